@@ -1,0 +1,42 @@
+meeva harvest testbench
+.include ../blocks/meeva.spice
+.include rfsource.spice
+.param pav_dbm=0 vdd=1.0
+
+* Antenna and harvester
+xsrc ant rf 0 rfsource
+xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva
+
+* Battery behind 10 ohm
+rbat vstore bat 10
+vbat bat 0 {vdd}
+
+* Untrimmed code 1000
+rtrim3 trim3 vstore 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* Tag load on the switched output
+cload vout 0 10p
+
+* Pump nodes at the settled values of a rectifier-alone run, tt, 0 dBm
+.ic v(xdut.n1)={0.26*vdd} v(xdut.n2)={0.51*vdd} v(xdut.n3)={0.755*vdd}
+
+.save v(ant) v(xsrc.src) i(vbat) v(xdut.n1) v(xdut.n2) v(xdut.n3)
+.tran 20p 1.2u 0.5u 20p
+
+.control
+run
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+let vant = v(ant)
+let iant = (v(xsrc.src) - v(ant))/50
+let ibat = i(vbat)
+wrdata harvest.txt vant iant ibat
+meas tran n1_v avg v(xdut.n1) from=1.0907u to=1.2u
+meas tran n2_v avg v(xdut.n2) from=1.0907u to=1.2u
+meas tran n3_v avg v(xdut.n3) from=1.0907u to=1.2u
+.endc
+.end

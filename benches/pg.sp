@@ -1,0 +1,50 @@
+Power-good threshold, hysteresis and edges
+.include ../blocks/meeva.spice
+
+* Drop gmin to 1e-15 S
+* The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
+* junction would add tens of pA of false leakage at vref.
+.option gmin=1e-15
+
+* Storage node ramp, 0.7 V to 1.15 V and back
+* The sweep has no battery level; vdd only bounds the top of the ramp. At 4.5 V/s
+* the coupling into vref and the comparator delay move the trips by under 2 mV.
+.param top={max(1.15, vdd+0.05)}
+vsrc src 0 pwl 0 0.7 5m 0.7 105m {top} 110m {top} 210m 0.7
+rsrc src vstore 10
+
+* Core with no RF and the untrimmed code 0101
+rrf rf 0 50
+xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva
+rt3 trim3 0 100
+rt2 trim2 vstore 100
+rt1 trim1 0 100
+rt0 trim0 vstore 100
+
+* Tag load
+rtag vout 0 1k
+ctag vout 0 1u
+
+* pg threshold for edge detection, half of vstore
+bhalf half 0 v=v(vstore)/2
+
+.tran 20u 210m
+.save v(vstore) v(pg) v(half)
+
+.control
+run
+meas tran vrise_v find v(vstore) when v(pg)=v(half) rise=1
+meas tran vfall_v find v(vstore) when v(pg)=v(half) fall=last
+let hyst_mv = (vrise_v - vfall_v) * 1000
+
+* Count pg edges over the whole sweep
+let high = v(pg) gt v(half)
+let count = length(high)
+let steps = abs(high[1,count-1] - high[0,count-2])
+let pg_edges = mean(steps) * (count - 1)
+
+echo "vrise_v = $&vrise_v"
+echo "hyst_mv = $&hyst_mv"
+echo "pg_edges = $&pg_edges"
+.endc
+.end

@@ -1,0 +1,76 @@
+Reference start-up and power-good hold at battery connection
+.include ../blocks/reference.spice
+.include ../blocks/divider.spice
+.include ../blocks/comparator.spice
+.include ../blocks/loadswitch.spice
+
+* Drop gmin to 1e-15 S
+* The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
+* junction would add tens of pA of false leakage at vref.
+.option gmin=1e-15
+
+* Monitor on a battery at vdd, 1 us edge, every node from 0 V
+* The rectifier and limiter are left out: their well diodes stall the time step
+* for hundreds of microseconds after a step from 0 V, and they do not load vref.
+vbat bat 0 pwl 0 0 10u 0 11u {vdd}
+rbat bat vstore 10
+xref vstore vref trim3 trim2 trim1 trim0 0 reference
+xdiv vstore vdiv 0 divider
+xcmp vstore vdiv vref pg 0 comparator
+xsw vstore pg vout 0 loadswitch
+cstore vstore 0 100f
+cref vref 0 5f
+cdiv vdiv 0 5f
+cpg pg 0 10f
+cout vout 0 20f
+rt3 trim3 0 100
+rt2 trim2 vstore 100
+rt1 trim1 0 100
+rt0 trim0 vstore 100
+rtag vout 0 1k
+ctag vout 0 1u
+
+* Second monitor on a 0.85 V battery
+* 0.85 V lies inside the hysteresis band at every corner, above the falling
+* trip (0.77 to 0.81 V) and below the rising trip (0.87 to 0.93 V), so a pg
+* pulse during start-up would latch. pg must stay low.
+vlow low 0 pwl 0 0 10u 0 11u 0.85
+rlow low vlow 10
+xlref vlow lref lt3 lt2 lt1 lt0 0 reference
+xldiv vlow ldiv 0 divider
+xlcmp vlow ldiv lref pglow 0 comparator
+xlsw vlow pglow voutlow 0 loadswitch
+clstore vlow 0 100f
+clref lref 0 5f
+cldiv ldiv 0 5f
+clpg pglow 0 10f
+clout voutlow 0 20f
+rl3 lt3 0 100
+rl2 lt2 vlow 100
+rl1 lt1 0 100
+rl0 lt0 vlow 100
+rtaglow voutlow 0 1k
+ctaglow voutlow 0 1u
+
+.tran 10u 15m uic
+.save v(vref) v(pg) v(vstore) v(pglow) v(vlow)
+
+.control
+run
+
+* Settling, last exit from the 1% band
+meas tran vref_final find v(vref) at=15m
+let excess = abs(v(vref) - vref_final) / vref_final - 0.01
+meas tran settle_end when excess=0 cross=last
+let settle_ms = (settle_end - 10u) * 1000
+
+* Time with pg high on the 0.85 V battery
+let pghigh = v(pglow) gt (v(vlow) / 2)
+meas tran pghigh_s integ pghigh from=10u to=15m
+let pg_high_ms = pghigh_s * 1000
+
+echo "vref_v = $&vref_final"
+echo "settle_ms = $&settle_ms"
+echo "pg_high_ms = $&pg_high_ms"
+.endc
+.end

@@ -1,0 +1,71 @@
+* Power-good comparator with hysteresis
+.subckt comparator vstore vdiv vref pg vss
+
+* Bias from vref
+* An lvt device at Vgs = vref carries about 25 pA/um at tt, so the comparator
+* current tracks the reference and starts with it.
+xnb nbias vref vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb nbias nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Tail source, eight mirror units
+xt1 tail nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2 tail nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3 tail nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt4 tail nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt5 tail nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt6 tail nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt7 tail nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt8 tail nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Input pair, two units a side, n-well on tail
+* Long, narrow units raise Vsg so that the pair keeps 0.15 V of drain headroom
+* over the load. The 16 um2 units set the offset sigma near 2.7 mV.
+xa1 outa vdiv tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2 outa vdiv tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1 outb vref tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2 outb vref tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Hysteresis unit on the vref side, steered onto outb while pg is high
+* One unit of L = 12 against two of L = 8 lowers the falling trip by about 14 mV at
+* vdiv. The unit always conducts and only its drain is steered, because switching its
+* source kicked vref by 25 mV through the gate capacitance at every pg rise.
+xh1 hdrain vref tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhon hdrain pg outb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhoff hdrain pgb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Mirror load
+xla outa outb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlb outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Second stage, half the tail current
+xn2 above outa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp2a above nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2b above nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2c above nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2d above nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Start-up hold
+* A zero-Vgs device in its own p-well, a copy of the upper reference device, charges
+* the ready node. Its current follows the reference current over corners, so pg is
+* held low until vref has settled: about 1 ms at tt against 0.2 ms for vref.
+* The gate capacitor keeps the drain junction from lifting ready on a fast edge.
+xrc vstore ready ready ready sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+xrcap vss ready vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xri1 notready ready vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xri2 notready ready vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrl ready notready vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Output inverter
+xo1n below above vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xo1p below above vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Gate with ready, pg = not (below or notready)
+xg1n pg below vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg2n pg notready vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg1p gmid below vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2p pg notready gmid vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Hysteresis control
+xhn pgb pg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp pgb pg vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends comparator

@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+"""Rectifier and L-section sizing by the non-iterative method."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meeva import closedform, measure  # noqa: E402
+from meeva.post import read_wrdata  # noqa: E402
+
+FREQUENCY = 915e6
+OMEGA = 2 * math.pi * FREQUENCY
+PERIOD = 1 / FREQUENCY
+R_ANTENNA = 50.0
+Q_INDUCTOR = 35.0
+Q_CAPACITOR = 200.0
+C_PAD = 200e-15
+L_BOND = 1e-9
+VO = 1.0
+STAGES = 2
+PAV_DESIGN_DBM = 0.0
+PAV_LOW_DBM = -10.0
+
+LENGTHS = (0.15, 0.25, 0.35, 0.5)
+W_SWEEP = 144.0
+WIDTHS = (96.0, 144.0, 288.0)
+VA_MATCH = [round(0.7 + 0.025 * k, 3) for k in range(9)]
+FINGER_WIDTH = 6.0
+VA_SWEEP = [round(0.3 + 0.05 * k, 3) for k in range(15)]
+VA_LOW = [round(0.35 + 0.05 * k, 3) for k in range(8)]
+CORNERS = {"tt": ("tt", 27.0), "ss_cold": ("ss", 0.0)}
+
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+BUILD = ROOT / "design" / "build"
+STUBS = """* Monitor stand-ins, so that the sweep loads the pad exactly as the core does
+.subckt limiter vstore vss
+.ends limiter
+.subckt reference vstore vref trim3 trim2 trim1 trim0 vss
+rref vref vss 1g
+.ends reference
+.subckt divider vstore vdiv vss
+rdiv vdiv vss 1g
+.ends divider
+.subckt comparator vstore vdiv vref pg vss
+rcmp pg vss 1g
+.ends comparator
+.subckt loadswitch vstore pg vout vss
+rsw vout vss 1g
+.ends loadswitch
+"""
+
+
+def rectifier_text(length, width):
+    """blocks/rectifier.spice with these sizes as its defaults."""
+    text = (ROOT / "blocks" / "rectifier.spice").read_text()
+    fingers = max(1, round(width / FINGER_WIDTH))
+    head = re.search(r"(?m)^\.subckt rectifier .*$", text)[0]
+    new = re.sub(r"wpump=\S+", f"wpump={width:g}", head)
+    new = re.sub(r"lpump=\S+", f"lpump={length:g}", new)
+    new = re.sub(r"nf=\S+", f"nf={fingers}", new)
+    return text.replace(head, new)
+
+
+def deck(corner, length, width, va, settle):
+    """One rectifier run: the core's pad node driven by a sine of amplitude va through 1 ohm."""
+    process, temp = CORNERS[corner]
+    stop = settle + 3 * 100 * PERIOD
+    return f"""* rectifier sweep {corner} L={length} W={width} Va={va}
+.lib {LIBRARY} {process}
+.include rectifier.spice
+.include stubs.spice
+.include meeva.spice
+.temp {temp}
+vs src 0 sin(0 {va} {FREQUENCY})
+rs src rf 1
+xdut rf vstore vout pg 0 0 0 0 0 meeva
+rb vstore bat 10
+vb bat 0 {VO}
+.ic v(xdut.n1)={VO / 4} v(xdut.n2)={VO / 2} v(xdut.n3)={3 * VO / 4}
+.save v(rf) i(vs) i(vb)
+.tran 20p {stop:.6g} {settle:.6g} 20p uic
+.control
+set num_threads=1
+set numdgt=12
+run
+set wr_singlescale
+set wr_vecnames
+let vrf = v(rf)
+let irf = -i(vs)
+let ibat = i(vb)
+wrdata sweep.txt vrf irf ibat
+.endc
+.end
+"""
+
+
+def simulate(corner, length, width, va):
+    """Efficiency, input admittance and settling of one rectifier point."""
+    settle = 0.3e-6 if va >= 0.7 else 1e-6
+    folder = BUILD / f"{corner}_L{length:g}_W{width:.4g}_Va{va:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    inputs = {"rectifier.spice": rectifier_text(length, width), "stubs.spice": STUBS,
+              "meeva.spice": (ROOT / "blocks" / "meeva.spice").read_text(), "run.sp": deck(corner, length, width, va, settle)}
+
+    # Rerun only what changed since the last sweep
+    same = all((folder / name).is_file() and (folder / name).read_text() == text for name, text in inputs.items())
+    if not (same and (folder / "sweep.txt").is_file()):
+        for name, text in inputs.items():
+            (folder / name).write_text(text)
+        (folder / "sweep.txt").unlink(missing_ok=True)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / "run.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise RuntimeError(f"ngspice failed in {folder}")
+    data = read_wrdata(folder / "sweep.txt", ("time", "vrf", "irf", "ibat"))
+    t = data["time"]
+    windows = [(t[0] + k * 100 * PERIOD, t[0] + (k + 1) * 100 * PERIOD) for k in range(3)]
+    windows[2] = (t[-1] - 100 * PERIOD, t[-1])
+    charge = [measure.window_mean(t, data["ibat"], *window) for window in windows]
+    power = measure.window_mean(t, data["vrf"] * data["irf"], *windows[2])
+    admittance = 1 / measure.input_impedance(t, data["vrf"], data["irf"], FREQUENCY, *windows[2])
+    residual = measure.settle_residual(*charge)
+    return {
+        "corner": corner, "length": length, "width": width, "va": va,
+        "ibat": charge[2], "pin": power, "eff": VO * charge[2] / power if power > 0 else float("nan"),
+        "rin": 1 / admittance.real if admittance.real > 0 else float("inf"), "cin": admittance.imag / OMEGA,
+        "unsettled_pct": 100 * residual / abs(charge[2]) if charge[2] else float("inf"),
+    }
+
+
+def run_all(points, jobs):
+    """Simulate every (corner, length, width, va) point, jobs at a time."""
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(lambda point: simulate(*point), points))
+    print(f"sweep: {len(results)} rectifier runs done", file=sys.stderr)
+    return results
+
+
+def pad_load(rin, cin):
+    """Impedance at the L-section's output: bond wire, then pad and rectifier in parallel."""
+    return 1j * OMEGA * L_BOND + 1 / (1j * OMEGA * C_PAD + 1 / rin + 1j * OMEGA * cin)
+
+
+def best_network(rin, cin):
+    """The lower-loss L-section for this load: (topology, shunt, series, efficiency)."""
+    found = []
+    for topology, design in (("shunt_l", measure.lsection_shunt_l), ("shunt_c", measure.lsection_shunt_c)):
+        try:
+            shunt, series = design(pad_load(rin, cin), FREQUENCY)
+        except ValueError:
+            continue
+        found.append((topology, shunt, series,
+                      measure.network_efficiency(pad_load(rin, cin), FREQUENCY, topology, shunt, series, Q_INDUCTOR, Q_CAPACITOR)))
+    return max(found, key=lambda entry: entry[3], default=None)
+
+
+def delivered(rin, cin, network, pav_dbm):
+    """Power into the rectifier through a fixed network: available x (1 - |reflection|^2) x network efficiency."""
+    topology, shunt, series, _ = network
+    load = pad_load(rin, cin)
+    z_in = measure.network_input_impedance(load, FREQUENCY, topology, shunt, series, Q_INDUCTOR, Q_CAPACITOR)
+    gain = measure.network_efficiency(load, FREQUENCY, topology, shunt, series, Q_INDUCTOR, Q_CAPACITOR)
+    return measure.available_power_w(pav_dbm) * (1 - abs(measure.reflection(z_in)) ** 2) * gain
+
+
+def matched_point(curve, pav_dbm=PAV_DESIGN_DBM):
+    """Where a rectifier curve at one width takes exactly the power that a network matched to it delivers.
+
+    For each Va the network is designed for R_in and C_in at that Va, and the match holds where
+    Va^2 / (2 R_in) equals the available power times the network's efficiency.
+    """
+    pav = measure.available_power_w(pav_dbm)
+    rows = []
+    for point in curve:
+        network = best_network(point["rin"], point["cin"])
+        if network:
+            rows.append((point, network, point["va"] ** 2 / (2 * point["rin"]) - pav * network[3]))
+    for (left, net_left, gap_left), (right, net_right, gap_right) in zip(rows, rows[1:]):
+        if gap_left <= 0 < gap_right:
+            share = -gap_left / (gap_right - gap_left)
+
+            def between(key):
+                return left[key] + share * (right[key] - left[key])
+
+            network = best_network(between("rin"), between("cin"))
+            return {"length": left["length"], "width": left["width"], "va": between("va"), "rin": between("rin"),
+                    "cin": between("cin"), "eff_rect": between("eff"), "network": network, "eff_total": between("eff") * network[3]}
+    return None
+
+
+def operating_point(curve, network, pav_dbm):
+    """Self-consistent Va and charging current of a rectifier curve behind a fixed network."""
+    gaps = []
+    for point in curve:
+        power = delivered(point["rin"], point["cin"], network, pav_dbm)
+        gaps.append(point["va"] ** 2 / (2 * point["rin"]) - power)
+    for left, right, gap_left, gap_right in zip(curve, curve[1:], gaps, gaps[1:]):
+        if gap_left <= 0 < gap_right:
+            share = -gap_left / (gap_right - gap_left)
+            va = left["va"] + share * (right["va"] - left["va"])
+            current = math.exp(math.log(max(left["ibat"], 1e-15)) * (1 - share) + math.log(max(right["ibat"], 1e-15)) * share)
+            return va, current
+    raise ValueError("the network's delivered power does not cross the rectifier's curve inside the sweep")
+
+
+def threshold(corner, length):
+    """Constant-current threshold of a diode-connected device with its bulk on the gate: Vgs at 100 nA x W/L."""
+    process, temp = CORNERS[corner]
+    folder = BUILD / f"vth_{corner}_L{length:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(f"""* threshold {corner} L={length}
+.lib {LIBRARY} {process}
+.temp {temp}
+xm d d 0 d sky130_fd_pr__nfet_01v8_lvt w=6 l={length} ad=1.74 as=1.74 pd=12.58 ps=12.58
+id 0 d {100e-9 * 6 / length}
+.control
+set num_threads=1
+op
+print v(d)
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    found = re.search(r"v\(d\) = (\S+)", done.stdout)
+    if done.returncode != 0 or not found:
+        raise RuntimeError(f"threshold run failed in {folder}")
+    return float(found[1])
+
+
+def plot(curves, chosen, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
+    for length, curve in curves.items():
+        va = [point["va"] for point in curve]
+        top.plot(va, [100 * point["eff"] for point in curve], label=f"L = {length:g} um")
+        bottom.semilogy(va, [point["rin"] for point in curve], label=f"L = {length:g} um")
+    top.axvline(chosen["va"], color="grey", linestyle=":")
+    bottom.axvline(chosen["va"], color="grey", linestyle=":")
+    top.set_ylabel("rectifier efficiency (%)")
+    top.set_ylim(0, 60)
+    bottom.set_ylabel(f"input resistance at W = {W_SWEEP:g} um (ohm)")
+    bottom.set_xlabel("input amplitude Va (V)")
+    top.legend(fontsize=8)
+    top.set_title("Rectifier alone, tt, 27 C, 1.0 V battery (schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+    BUILD.mkdir(parents=True, exist_ok=True)
+
+    # Sweep Va for each length at the nominal width
+    print(f"sweep: Va from {VA_SWEEP[0]:g} to {VA_SWEEP[-1]:g} V for each length, tt", file=sys.stderr)
+    points = [("tt", length, W_SWEEP, va) for length in LENGTHS for va in VA_SWEEP]
+    results = run_all(points, args.jobs)
+    curves = {length: [r for r in results if r["length"] == length] for length in LENGTHS}
+
+    # Sweep the matching range at three widths, and find each width's matched point
+    print("sweep: Va near the match at three widths for each length, tt", file=sys.stderr)
+    points = [("tt", length, width, va) for length in LENGTHS for width in WIDTHS for va in VA_MATCH]
+    results = run_all(points, args.jobs)
+    candidates = []
+    for length in LENGTHS:
+        found = []
+        for width in WIDTHS:
+            curve = sorted((r for r in results if r["length"] == length and r["width"] == width), key=lambda r: r["va"])
+            if (point := matched_point(curve)) is not None:
+                found.append(point)
+                print(f"sweep: L = {length:g} um, W = {width:g} um matches at Va = {point['va']:.3f} V, "
+                      f"estimate {100 * point['eff_total']:.1f}%", file=sys.stderr)
+        if found:
+            best = max(found, key=lambda point: point["eff_total"])
+            candidates.append(best | {"r_req": best["rin"]})
+
+    # Read -10 dBm through the fixed network at tt and ss_cold
+    print("sweep: low amplitudes at the sized width, tt and ss_cold", file=sys.stderr)
+    points = [(corner, c["length"], c["width"], va) for c in candidates for corner in CORNERS for va in VA_LOW + VA_MATCH]
+    results = run_all(points, args.jobs)
+    for candidate in candidates:
+        for corner in CORNERS:
+            curve = sorted((r for r in results if r["length"] == candidate["length"] and r["corner"] == corner), key=lambda r: r["va"])
+            try:
+                va, current = operating_point(curve, candidate["network"], PAV_LOW_DBM)
+            except ValueError:
+                va, current = float("nan"), float("nan")
+            candidate[f"va_low_{corner}"], candidate[f"ilow_{corner}"] = va, current
+
+    # Cross-check against the closed form with the extracted threshold
+    for candidate in candidates:
+        vth = threshold("tt", candidate["length"])
+        candidate["vth"] = vth
+        candidate["eff_moderate"] = closedform.efficiency_moderate_max(VO, STAGES, vth)
+        candidate["va_moderate"] = closedform.conduction_voltage(VO, STAGES, vth)
+        candidate["eff_strong"] = closedform.efficiency_strong(candidate["va"], VO, STAGES, vth) if candidate["va"] > candidate["va_moderate"] else float("nan")
+
+    # Choose the best 0 dBm point, then the most -10 dBm current at ss_cold
+    chosen = max(candidates, key=lambda c: (round(c["eff_total"], 3), c["ilow_ss_cold"]))
+    write_results(candidates, chosen, curves)
+    plot(curves, chosen, ROOT / "doc" / "design_sweep.png")
+    print(f"sweep: chosen L = {chosen['length']:g} um, W = {chosen['width']:.0f} um, Va_opt = {chosen['va']:g} V", file=sys.stderr)
+
+
+def write_results(candidates, chosen, curves):
+    lines = [
+        "# Rectifier sizing",
+        "",
+        "Generated by `make design` (design/sweep.py) from schematic runs of the rectifier alone, driven through 1 ohm,",
+        "with the core's well diodes and pad wire load, at 27 C (tt) and 0 C (ss), battery 1.0 V behind 10 ohm.",
+        "The harvester estimate counts the L-section's loss with inductor Q 35 and capacitor Q 200, bond wire and pad.",
+        "",
+        "| L (um) | Va_opt (V) | rectifier eff (%) | R_req (ohm) | W (um) | C_in (pF) | L-section | shunt | series | network eff (%) | estimate (%) | VTH (V) | closed form, moderate max (%) | closed form, strong at Va_opt (%) | Va at -10 dBm tt (V) | I at -10 dBm tt (uA) | I at -10 dBm ss_cold (uA) |",
+        "|---" * 17 + "|",
+    ]
+    for c in candidates:
+        topology, shunt, series, share = c["network"]
+        shunt_text = f"{shunt * 1e9:.2f} nH" if topology == "shunt_l" else f"{shunt * 1e12:.3f} pF"
+        series_text = f"{series * 1e12:.3f} pF" if topology == "shunt_l" else f"{series * 1e9:.2f} nH"
+        mark = " (chosen)" if c is chosen else ""
+        lines.append(
+            f"| {c['length']:g}{mark} | {c['va']:.3f} | {100 * c['eff_rect']:.1f} | {c['r_req']:.0f} | {c['width']:.0f} | {c['cin'] * 1e12:.3f} | "
+            f"{topology} | {shunt_text} | {series_text} | {100 * share:.1f} | {100 * c['eff_total']:.1f} | {c['vth']:.3f} | "
+            f"{100 * c['eff_moderate']:.1f} | {100 * c['eff_strong']:.1f} | {c['va_low_tt']:.3f} | {1e6 * c['ilow_tt']:.3g} | {1e6 * c['ilow_ss_cold']:.3g} |")
+    lines += ["", "## Va sweep at W = %g um, tt" % W_SWEEP, "",
+              "| L (um) | Va (V) | efficiency (%) | R_in (ohm) | C_in (pF) | still to settle (%) |", "|---" * 6 + "|"]
+    for length, curve in curves.items():
+        for point in curve:
+            lines.append(f"| {length:g} | {point['va']:.2f} | {100 * point['eff']:.2f} | {point['rin']:.4g} | {point['cin'] * 1e12:.3f} | {point['unsettled_pct']:.2g} |")
+    (ROOT / "design" / "results.md").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""meeva harvest measurements."""

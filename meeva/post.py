@@ -1,0 +1,168 @@
+"""Harvest post-processor."""
+
+import math
+import os
+import sys
+import warnings
+from pathlib import Path
+
+import numpy as np
+
+from meeva import measure
+
+FREQUENCY = 915e6
+WINDOW_PERIODS = 100
+HARVEST_COLUMNS = ("time", "vant", "iant", "ibat")
+
+# Scatter of a 100-period mean between windows of a settled 0 dBm run, as a share of the mean
+# (0.02 to 0.03% in the harvest runs at tt, ss_cold and ff_hot)
+WINDOW_SCATTER = 5e-4
+
+
+class InputError(ValueError):
+    pass
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, columns=HARVEST_COLUMNS):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
+    path = Path(path)
+    try:
+        with open(path) as stream:
+            first = stream.readline()
+    except FileNotFoundError:
+        raise InputError(f"{path} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path} can't be read: {error}") from None
+
+    # Check the header names
+    header = first.split()
+    if not header:
+        raise InputError(f"{path} has no header line")
+    if _is_number(header[0]):
+        raise InputError(f"{path} has no header line (set wr_vecnames before wrdata)")
+    if [name.lower() for name in header] != list(columns):
+        raise InputError(f"{path} has header '{' '.join(header)}', expected '{' '.join(columns)}'")
+
+    # Parse the rows, then search line by line only to report a bad one
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, skiprows=1, ndmin=2, comments=None)
+    except ValueError:
+        data = None
+    if data is not None and data.size == 0:
+        raise InputError(f"{path} has 0 data rows")
+    if data is None or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        _report_bad_line(path, len(columns))
+    if data.shape[0] < 2:
+        raise InputError(f"{path} has {data.shape[0]} data row")
+    return {name: data[:, k] for k, name in enumerate(columns)}
+
+
+def _report_bad_line(path, width):
+    for number, line in enumerate(path.read_text().splitlines()[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise InputError(f"{path} line {number} has {len(fields)} fields, expected {width}")
+        if not all(map(_is_number, fields)):
+            raise InputError(f"{path} line {number} is not numbers: {line.strip()[:80]}")
+        if not all(math.isfinite(float(field)) for field in fields):
+            raise InputError(f"{path} line {number} holds NaN or infinity: {line.strip()[:80]}")
+    raise InputError(f"{path} can't be parsed as {width} columns of numbers")
+
+
+def harvest_windows(t):
+    """Three equally spaced windows of WINDOW_PERIODS periods: first, middle and last."""
+    width = WINDOW_PERIODS / FREQUENCY
+    start, end = float(t[0]), float(t[-1])
+    if end - start < 3 * width - measure.PERIOD_TOLERANCE / FREQUENCY:
+        raise InputError(f"the data span {(end - start) * 1e9:.4g} ns, short of three windows of {WINDOW_PERIODS} "
+                         f"periods ({3 * width * 1e9:.4g} ns)")
+    middle = 0.5 * (start + end)
+    return [(start, start + width), (middle - 0.5 * width, middle + 0.5 * width), (end - width, end)]
+
+
+def harvest_figures(data, vdd, pav_dbm):
+    """Figures of one harvest run, by name, in print order."""
+    t, vant, iant, ibat = (data[name] for name in HARVEST_COLUMNS)
+    early, middle, late = harvest_windows(t)
+
+    # Battery current in each window
+    charge = [measure.window_mean(t, ibat, *window) for window in (early, middle, late)]
+    residual = measure.settle_residual(*charge, noise=WINDOW_SCATTER * abs(charge[2]))
+    if charge[2] != 0:
+        unsettled = 100 * residual / abs(charge[2])
+    else:
+        unsettled = 0.0 if residual == 0 else math.inf
+
+    # Antenna port in the last window
+    z_in = measure.input_impedance(t, vant, iant, FREQUENCY, *late)
+    return {
+        "eff_pct": measure.efficiency_pct(vdd, charge[2], pav_dbm),
+        "icharge_ua": 1e6 * charge[2],
+        "return_loss_db": measure.return_loss_db(z_in),
+        "eff_pct_w2": measure.efficiency_pct(vdd, charge[1], pav_dbm),
+        "icharge_ua_w2": 1e6 * charge[1],
+        "unsettled_pct": unsettled,
+        "zin_re_ohm": z_in.real,
+        "zin_im_ohm": z_in.imag,
+        "pin_uw": 1e6 * measure.window_mean(t, vant * iant, *late),
+    }
+
+
+def _environment_number(environ, name):
+    if name not in environ:
+        raise InputError(f"environment variable {name} is not set")
+    try:
+        value = float(environ[name])
+    except ValueError:
+        raise InputError(f"environment variable {name} is '{environ[name]}', not a number") from None
+    if not math.isfinite(value):
+        raise InputError(f"environment variable {name} is '{environ[name]}', not a finite number")
+    return value
+
+
+def harvest(environ):
+    """Print the harvest figures of the run in $SIGNOFF_DIR."""
+    if not environ.get("SIGNOFF_DIR"):
+        raise InputError("environment variable SIGNOFF_DIR is not set")
+    vdd = _environment_number(environ, "SIGNOFF_VDD")
+    pav_dbm = _environment_number(environ, "SIGNOFF_PAV_DBM")
+    path = Path(environ["SIGNOFF_DIR"]) / "harvest.txt"
+
+    # Progress goes to stderr, because every 'name = value' line of stdout is taken as a figure
+    data = read_wrdata(path)
+    span = data["time"][-1] - data["time"][0]
+    print(f"meeva.post: {path.name} holds {data['time'].size} samples over {span * FREQUENCY:.1f} periods, "
+          f"battery {vdd:g} V, available power {pav_dbm:g} dBm", file=sys.stderr)
+    for name, value in harvest_figures(data, vdd, pav_dbm).items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None, environ=None):
+    """Run one post-processor by bench name; returns the exit status."""
+    argv = sys.argv[1:] if argv is None else argv
+    environ = os.environ if environ is None else environ
+    if argv != ["harvest"]:
+        print("usage: python3 -m meeva.post harvest", file=sys.stderr)
+        return 2
+    try:
+        harvest(environ)
+    except ValueError as error:
+        print(f"meeva.post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
