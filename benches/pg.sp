@@ -1,5 +1,8 @@
 Power-good threshold, hysteresis and edges
-.include ../blocks/meeva.spice
+.include ../blocks/reference.spice
+.include ../blocks/divider.spice
+.include ../blocks/comparator.spice
+.include ../blocks/loadswitch.spice
 
 * Drop gmin to 1e-15 S
 * The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
@@ -9,13 +12,22 @@ Power-good threshold, hysteresis and edges
 * Storage node ramp, 0.7 V to 1.15 V and back
 * The sweep has no battery level; vdd only bounds the top of the ramp. At 4.5 V/s
 * the coupling into vref and the comparator delay move the trips by under 2 mV.
-.param top={max(1.15, vdd+0.05)}
+.param top={max(1.15,vdd+0.05)}
 vsrc src 0 pwl 0 0.7 5m 0.7 105m {top} 110m {top} 210m 0.7
 rsrc src vstore 10
 
-* Core with no RF and the untrimmed code 0101
-rrf rf 0 50
-xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva
+* Monitor with the untrimmed code 0101 and the core's wire loads
+* The rectifier and limiter are left out: with them one sweep runs for over
+* 10 minutes, and through 10 ohm they do not move vstore.
+xref vstore vref trim3 trim2 trim1 trim0 0 reference
+xdiv vstore vdiv 0 divider
+xcmp vstore vdiv vref pg 0 comparator
+xsw vstore pg vout 0 loadswitch
+cstore vstore 0 100f
+cref vref 0 5f
+cdiv vdiv 0 5f
+cpg pg 0 10f
+cout vout 0 20f
 rt3 trim3 0 100
 rt2 trim2 vstore 100
 rt1 trim1 0 100

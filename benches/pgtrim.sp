@@ -1,20 +1,34 @@
 Power-good trim at 27 C and drift over 0 to 70 C
-.include ../blocks/meeva.spice
+.include ../blocks/reference.spice
+.include ../blocks/divider.spice
+.include ../blocks/comparator.spice
+.include ../blocks/loadswitch.spice
 
 * Drop gmin to 1e-15 S
 * The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
 * junction would add tens of pA of false leakage at vref.
 .option gmin=1e-15
 
-* Rising storage node ramp, 0.65 V to 1.15 V at 4.5 V/s
-* The sweep has no battery level; vdd only bounds the top of the ramp.
-.param top={max(1.15, vdd+0.05)}
-vsrc src 0 pwl 0 0.65 5m 0.65 116m {top}
+* Rising storage node ramp at 4.5 V/s
+* The first code sweeps 0.65 V to 1.3 V. Later runs start 250 mV below the last
+* trip, under the falling trip, so that pg starts low, and stop 50 mV above it.
+* The sweep has no battery level; vdd only bounds the top of the first ramp.
+.param vstart=0.65 vstop={max(1.3,vdd+0.2)}
+vsrc src 0 pwl 0 {vstart} 5m {vstart} {5m + (vstop - vstart) / 4.5} {vstop}
 rsrc src vstore 10
 
-* Core with no RF and the tag load
-rrf rf 0 50
-xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva
+* Monitor with the core's wire loads and the tag load
+* The rectifier and limiter are left out: with them one sweep runs for over
+* 10 minutes, and through 10 ohm they do not move vstore.
+xref vstore vref trim3 trim2 trim1 trim0 0 reference
+xdiv vstore vdiv 0 divider
+xcmp vstore vdiv vref pg 0 comparator
+xsw vstore pg vout 0 loadswitch
+cstore vstore 0 100f
+cref vref 0 5f
+cdiv vdiv 0 5f
+cpg pg 0 10f
+cout vout 0 20f
 rtag vout 0 1k
 ctag vout 0 1u
 
@@ -31,7 +45,8 @@ rl0 trim0 0 {100 + b0 * 1e12}
 
 bhalf half 0 v=v(vstore)/2
 
-.tran 200u 116m
+.param tstop={5m + (vstop - vstart) / 4.5}
+.tran 200u {tstop}
 .save v(vstore) v(pg) v(half)
 
 .control
@@ -49,8 +64,14 @@ while code < 16
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
+  if code > 0
+    let low = vrise[code - 1] - 0.25
+    let high = vrise[code - 1] + 0.05
+    alterparam vstart = $&low
+    alterparam vstop = $&high
+  end
   reset
-  option temp = 27
+  option temp=27
   run
   meas tran trip find v(vstore) when v(pg)=v(half) rise=1
   let vrise[code] = trip
@@ -82,13 +103,17 @@ alterparam b3 = $&bit3
 alterparam b2 = $&bit2
 alterparam b1 = $&bit1
 alterparam b0 = $&bit0
+let low = vrise[best] - 0.25
+let high = vrise[best] + 0.07
+alterparam vstart = $&low
+alterparam vstop = $&high
 let error = abs(vrise[best] - target)
-foreach temp 0 70
+foreach celsius 0 70
   reset
-  option temp = $temp
+  option temp=$celsius
   run
   meas tran trip find v(vstore) when v(pg)=v(half) rise=1
-  echo "code $&best at $temp C rising trip $&trip V"
+  echo "code $&best at $celsius C rising trip $&trip V"
   let error = max(error, abs(trip - target))
   destroy all
 end
