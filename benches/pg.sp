@@ -45,9 +45,10 @@ bhalf half 0 v=v(vstore)/2
 
 .control
 run
-meas tran vrise_v find v(vstore) when v(pg)=v(half) rise=1
-meas tran vfall_v find v(vstore) when v(pg)=v(half) fall=last
-let hyst_mv = (vrise_v - vfall_v) * 1000
+meas tran rise_trip find v(vstore) when v(pg)=v(half) rise=1
+meas tran fall_trip find v(vstore) when v(pg)=v(half) fall=last
+let vrise_v = rise_trip
+let hyst_mv = (rise_trip - fall_trip) * 1000
 
 * Count pg edges over the whole sweep
 let high = v(pg) gt v(half)

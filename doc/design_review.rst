@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - A battery-loaded Dickson gives about 1.04 (Vo/2N)/Va, so a rectifier efficiency of 0.42 at Va 0.80 V is out of reach, and nfet_01v8_lvt at L = 0.15 um has a high threshold.
      - blocks eff_0dbm_typ
-     - Length is a sweep variable, bulk is tied to gate and drain, the network loss from C_in is counted when Va_opt is chosen, and the L-section type that absorbs C_in is used. The sweep confirmed the finding: the best schematic point stays below 33% at tt (see ``doc/failures.md``).
+     - Length and width are sweep variables, bulk is tied to gate and drain, and Va_opt is taken where a network matched to the rectifier, with its loss counted, delivers what the rectifier takes. The chosen width lets a series inductor and shunt capacitor absorb C_in. The sweep confirmed the finding: the best schematic point is 28.4% at tt, and the row stays open after three recorded attempts (``doc/failures.md``).
      - ``make design``; harvest at tt, 0 dBm
    * - R2
      - With the network fixed at 0 dBm, the rectifier sees only about 0.6 of its matched amplitude at -10 dBm, so the charging current falls far short of 2 uA.
@@ -65,15 +65,15 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - C1
      - A fast battery step to just below the rising threshold lets vdiv pass vref while vref is still settling, so pg latches high.
      - degrades function
-     - See the startup bench's pg figure and the monitor notes in the README.
+     - The comparator holds pg low until a ready latch, charged by a copy of the reference's upper device, has come up after vref. The startup bench runs a second monitor on a 0.85 V battery, inside the hysteresis band at every corner.
      - startup prints pg_high_ms; own row startup_pg_low
    * - C2
      - Two successive 100-cycle windows cannot see a pump time constant of 20 us, so an unsettled run reads as settled.
      - wrong figure on a binding row
-     - Three windows spread over the run, and an Aitken estimate of what is still to settle. A run that still has more than 2% to settle fails its own row.
+     - Three equally spaced windows over the run, and an Aitken estimate of what is still to settle. A 0 dBm run that still has more than 2% to settle fails its own row. At -10 and -15 dBm the charging current is at the simulator's scatter, so settling there is listed as open.
      - harvest prints unsettled_pct; own row harvest_settled
    * - C3
      - A part near the edge of the untrimmed range needs a large correction whose temperature growth and half step exceed 30 mV.
      - blocks pg_rise_trimmed for edge parts
-     - Not fixed in the first cut. The trimmed error at 3 sigma stands in the pending list.
-     - pgtrim; pending row pg_rise_trimmed_3sigma
+     - Not fixed in the first cut, whose trim steps are binary (largest step 28.5 mV at tt). The trimmed error at 3 sigma with geometric steps stands in the pending list.
+     - pgtrim prints step_max_mv; pending row pg_rise_trimmed_3sigma

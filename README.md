@@ -22,7 +22,30 @@ The power-good monitor divides vstore by 6 with a stack of diode-connected devic
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (all six blocks as transistors, with estimated junction areas, wire loads and the rectifier's well diodes; nothing is drawn yet). They were made by the whole sign-off run of `make check` on a clean clone (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Efficiency at 0 dBm, 1.0 V battery, tt | at least 33% | 28.3% | tt | missed, open |
+| Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.1% | ss_cold, 0.9 V | met |
+| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.04 uA | ff_hot | missed, open |
+| Input return loss at 0 dBm, every corner | at least 6 dB | 17.3 dB | ff_hot, 1.1 V | met |
+| Storage node at +10 dBm, 1 nF and 1 Mohm, from 1.6 V, every corner | at most 1.95 V | 1.716 V | ss_cold | met |
+| Limiter loop phase margin, 0.1 to 5 mA, every corner | at least 45 deg | 90.0 deg | tt | met |
+| Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.818 to 0.966 V | low end at tt | met |
+| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 77.1 mV | tt | met |
+| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C | within 30 mV of 0.90 V | no value | | open (bench) |
+| Reference settling after battery connection, every corner | at most 2 ms | 3.40 ms | ss_cold | missed, open |
+| Battery current with no RF, 1.0 V, tt | at most 300 nA | 20.6 nA | tt | met |
+| Model against transistors, efficiency at 0 dBm | within 3 pp | | | model not built |
+| Stretch: efficiency at 0 dBm, tt | at least 40% | 28.3% | tt | missed |
+| Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.02 uA | tt | missed |
+| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.04% | tt, 1.0 V | met |
+| Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 170 nA | ff_hot | met |
+| Own: power-good edges over one slow rise and fall | exactly 2 | 2 | every corner | met |
+| Own: power-good high after a 0.85 V battery is connected | at most 1 us | 0.34 us | ff_hot | met |
+
+The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. The efficiency rows rest on a two-stage rectifier whose conversion falls as 1.04 (Vo/2N)/Va. Three recorded attempts are in `doc/failures.md`, and the best is 28.3% at tt. At -10 dBm the network matched at 0 dBm leaves the rectifier near 0.5 V, below conduction.
 
 ## Signals
 
@@ -37,11 +60,50 @@ RESULTS_TABLE
 
 ## Key parameters
 
-KEY_PARAMETERS
+Schematic figures at the corners of the specification (tt: 1.0 V, 27 C; ss_cold: ss, 0.9 V, 0 C, high R and C; ff_hot: ff, 1.1 V, 70 C, low R and C). The result table above names the run.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Frequency | | 915 | | MHz |
+| Antenna resistance | | 50 | | ohm |
+| Battery voltage | 0.9 | 1.0 | 1.1 | V |
+| Battery series resistance | | 10 | | ohm |
+| Temperature | 0 | | 70 | C |
+| Available power for the efficiency rows | | 0 | | dBm |
+| Storage node, +10 dBm, 1 nF and 1 Mohm in place of the battery | | | 1.95 | V |
+| Power-good rising threshold, untrimmed | 0.78 | 0.90 | 1.02 | V |
+| Power-good hysteresis | 50 | | | mV |
+| Battery current with no RF, tt | | | 300 | nA |
+| Pump devices (nfet_01v8_lvt), W / L | | 144 / 0.35 | | um |
+| Pump capacitors | | 29 | | pF |
+| L-section, series inductor (Q 35) | | 22.7 | | nH |
+| L-section, shunt capacitor (Q 200) | | 0.15 | | pF |
+| Bond wire and pad | | 1 / 200 | | nH / fF |
 
 ## Design sweep
 
-DESIGN_SWEEP
+`make design` ran `design/sweep.py` on the rectifier alone (schematic, with the core's well diodes and pad wire load), and wrote `design/results.md` and the plot below. Va was swept from 0.3 to 1.0 V in 50 mV steps for lengths of 0.15, 0.25, 0.35 and 0.5 um. Runs above 1.0 V took over 5 minutes each and were left out. For widths of 96, 144 and 288 um the sweep found the Va at which a network matched to the rectifier delivers what the rectifier takes, and the efficiency of rectifier and network together there.
+
+| Figure | Value |
+|---|---|
+| Length, width | 0.35 um, 144 um |
+| Va_opt | 0.871 V |
+| R_req (first-harmonic input resistance at Va_opt) | 414 ohm |
+| C_in at Va_opt, with wells and wire load | 0.652 pF |
+| Rectifier efficiency at Va_opt | 30.3% |
+| L-section (closed form) | series 22.71 nH, shunt 0.291 pF, network efficiency 92.8% |
+| Estimate, rectifier times network | 28.1% |
+| Threshold (constant current, 100 nA x W/L, bulk on gate) | 0.397 V |
+| Closed form, moderate-inversion maximum at that threshold | 38.7% |
+| Closed form, strong inversion at Va_opt | 29.8% |
+| -10 dBm through the fixed network, tt | Va 0.528 V, 0.082 uA |
+| -10 dBm through the fixed network, ss_cold | 0.017 uA |
+
+The closed-form maximum of the reference paper's Section IV assumes no input capacitance, so it lies well above what a network with inductor Q 35 can deliver. The shunt capacitor of the bench network is 0.15 pF, not the closed form's 0.29 pF, because the pad carries the rectifier's harmonics and the whole harvester peaks there (`doc/failures.md`).
+
+![Rectifier efficiency and input resistance against Va](doc/design_sweep.png)
+
+*Rectifier alone, tt, 1.0 V battery, schematic (`make design`). The dotted line is the chosen Va_opt.*
 
 ## Files
 
