@@ -10,21 +10,7 @@ import numbers
 
 import numpy as np
 
-
-def _number(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a real number, not {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} must be finite, not {value}")
-    return value
-
-
-def _positive(name, value):
-    value = _number(name, value)
-    if value <= 0:
-        raise ValueError(f"{name} must be positive, not {value}")
-    return value
+from meeva.measure import _number, _positive
 
 
 def _stages(stages):
