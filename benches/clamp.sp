@@ -12,11 +12,11 @@ xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva
 cstore vstore 0 1n
 rstore vstore 0 1meg
 
-* Tie the trim to the untrimmed code 1000
-rtrim3 trim3 vstore 1k
-rtrim2 trim2 0 1k
+* Tie the trim to the untrimmed code 0101
+rtrim3 trim3 0 1k
+rtrim2 trim2 vstore 1k
 rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+rtrim0 trim0 vstore 1k
 
 * Leave the tag input unloaded
 cload vout 0 10p

@@ -11,11 +11,11 @@ xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva
 rbat vstore bat 10
 vbat bat 0 {vdd}
 
-* Untrimmed code 1000
-rtrim3 trim3 vstore 1k
-rtrim2 trim2 0 1k
+* Untrimmed code 0101
+rtrim3 trim3 0 1k
+rtrim2 trim2 vstore 1k
 rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+rtrim0 trim0 vstore 1k
 
 * Tag load on the switched output
 cload vout 0 10p

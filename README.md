@@ -4,11 +4,11 @@ meeva is a 915 MHz RF energy-harvesting front end for a battery-less sensor tag,
 
 ## How it works
 
-The rectifier has four diode-connected nfet_01v8_lvt devices and MIM pump capacitors. Each device's bulk is tied to its gate and drain, so the source junction is forward biased while the device conducts and its threshold drops. Devices 2 and 3 sit in isolated p-wells inside a deep n-well on the storage node, and device 4 has its own deep n-well tied to its p-well, because that p-well peaks near 3/4 vstore + Va.
+The rectifier has four diode-connected nfet_01v8_lvt devices and MIM pump capacitors. Each device's bulk is tied to its gate and drain, so the source junction is forward biased while the device conducts and its threshold drops. Devices 2 to 4 sit in isolated p-wells inside deep n-wells. Devices 2 and 4 each have their own deep n-well tied to their p-well, so that only the low-capacitance deep n-well to substrate junction loads their pump node, and device 4's p-well, which peaks near 3/4 vstore + Va, never forward-biases a junction to vstore. Device 3's p-well barely swings and shares a deep n-well on vstore.
 
 The rectifier is sized by the non-iterative method of *A Non-Iterative Method for Design of Radio Frequency Energy Harvesters* (Izad et al., IEEE TCAS-I, 2024), Section II-B. The rectifier alone is swept against its input amplitude Va, and its first-harmonic input resistance and capacitance give the L-section in closed form (the same paper, Section III). The efficiency of a battery-loaded two-stage Dickson falls as 1.04 (Vo/2N)/Va, while its input capacitance, set mostly by overlap and junctions, rises with the width that a low Va needs. Va_opt is therefore taken where rectifier and network together are most efficient, at the amplitude where a network matched to the rectifier delivers exactly the power that the rectifier takes. At the chosen width the rectifier's own capacitance supplies most of the susceptance that the match needs, so the L-section is a series inductor and a small shunt capacitor. A shunt inductor would have to resonate that capacitance away at Q 35, which cost 3 percentage points at tt.
 
-The power-good monitor divides vstore by 6 with a stack of diode-connected devices, each in its own well, and compares the result with a zero-Vgs reference near 0.15 V in a self-biased hysteretic comparator. The reference's lower device has four binary width segments for a one-point trim. The load switch turns on over at least 0.25 ms, so that the inrush into the tag's 1 uF stays small.
+The power-good monitor divides vstore by 6 with a stack of diode-connected devices, each in its own well, and compares the result with a zero-Vgs reference near 0.15 V in a self-biased hysteretic comparator. The reference's lower device has four binary width segments for a one-point trim. A start-up hold keeps pg low until the reference has settled. The load switch's gate is slew-limited by a MIM capacitor, so that the inrush into the tag's 1 uF stays small; its turn-on time, drop and leakage are not yet measured by a bench.
 
 ```
  antenna 50R   L-section (bench)   pad     core (vstore is the storage node)
@@ -56,7 +56,7 @@ The open rows, with their reasons, are listed in `signoff/pending`, which CI pri
 | vss | supply | ground | Substrate and ground |
 | vout | output | vstore | Switched supply to the tag, on while pg is high |
 | pg | output | vstore | Power good, high while vstore is above the rising threshold, with hysteresis |
-| trim3 to trim0 | input | static | Reference trim code, each pin tied to vstore or vss; code 1000 is untrimmed |
+| trim3 to trim0 | input | static | Reference trim code, each pin tied to vstore or vss; code 0101 is untrimmed |
 
 ## Key parameters
 
