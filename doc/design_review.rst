@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - A battery-loaded Dickson gives about 1.04 (Vo/2N)/Va, so a rectifier efficiency of 0.42 at Va 0.80 V is out of reach, and nfet_01v8_lvt at L = 0.15 um has a high threshold.
      - blocks eff_0dbm_typ
-     - Length and width are sweep variables, bulk is tied to gate and drain, and Va_opt is taken where a network matched to the rectifier, with its loss counted, delivers what the rectifier takes. The chosen width lets a series inductor and shunt capacitor absorb C_in. The sweep confirmed the finding: the best schematic point is 28.4% at tt, and the row stays open after three recorded attempts (``doc/failures.md``).
+     - Length and width are sweep variables, bulk is tied to gate and drain, and Va_opt is taken where a network matched to the rectifier, with its loss counted, delivers what the rectifier takes. The chosen width lets a series inductor and shunt capacitor absorb C_in. The sweep confirmed the finding: the best schematic point is 28.3% at tt, and the row stays open after three recorded attempts (``doc/failures.md``).
      - ``make design``; harvest at tt, 0 dBm
    * - R2
      - With the network fixed at 0 dBm, the rectifier sees only about 0.6 of its matched amplitude at -10 dBm, so the charging current falls far short of 2 uA.

@@ -10,9 +10,9 @@ The row eff_0dbm_typ asks for 33% at tt with a 1.0 V battery. It stays open. The
 
 1. Pump capacitors of 7.3 pF, W = 288 um, L = 0.35 um, series-inductor and shunt-capacitor network sized from a rectifier run without the well diodes: 23.2% at tt (harvest deck run by hand). The return loss was 7.8 dB. The network had been sized for the wrong resistance: the well diodes and the pad wire load were missing from the rectifier run, and the required resistance did not count the network's own loss.
 2. Pump capacitors raised to 29 pF and the network sized from the rectifier run with the core's well diodes and wire load, at the delivered power. At W = 288 um the load is too capacitive for a shunt capacitor, and the shunt-inductor network of the plan gives 24.9% at tt with a return loss of 15.5 dB (25.7% once device 2's deep n-well was tied to its p-well, which loads the pump node with the deep n-well to substrate junction, 0.077 fF/um2, instead of the p-well to deep n-well junction, 0.38 fF/um2). A grid of the inductor and capacitor at plus and minus 10% found nothing better than the closed-form values.
-3. The width swept at 96, 144 and 288 um, each at the Va where a network matched to it delivers what the rectifier takes (`make design`). W = 144 um matches at Va 0.87 V with an input Q low enough for a shunt capacitor, so the series-inductor network replaces the plan's shunt inductor: 28.3% at tt and 24.7% at ss_cold with a 0.9 V battery (signoff sim, harvest bench). A grid of the network at plus and minus 10% gives at most 0.3 percentage points more.
+3. The width swept at 96, 144 and 288 um, each at the Va where a network matched to it delivers what the rectifier takes (`make design`). W = 144 um matches at Va 0.87 V with an input Q low enough for a shunt capacitor, so the series-inductor network replaces the plan's shunt inductor. With the closed-form network (22.7 nH, 0.29 pF) the harvest bench gives 27.9% at tt and 24.3% at ss_cold with a 0.9 V battery (signoff sim); with the shunt capacitor at 0.15 pF (next entry), 28.3% at tt and 25.1% at ss_cold, 0.9 V (sign-off run).
 
-The best figure is 28.4% at tt, against 33%, with the network's capacitor at 0.15 pF (see the next entry).
+The best figure is 28.3% at tt in the sign-off run, against 33%, with the network's capacitor at 0.15 pF (see the next entry).
 
 ### Closed-form shunt capacitor too large
 
