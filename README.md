@@ -28,7 +28,7 @@ Every figure below comes from the schematic (all six blocks as transistors, with
 |---|---|---|---|---|
 | Efficiency at 0 dBm, 1.0 V battery, tt | at least 33% | 28.3% | tt | missed, open |
 | Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.1% | ss_cold, 0.9 V | met |
-| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.04 uA | ff_hot | missed, open |
+| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.05 uA | ff_hot | missed, open |
 | Input return loss at 0 dBm, every corner | at least 6 dB | 17.3 dB | ff_hot, 1.1 V | met |
 | Storage node at +10 dBm, 1 nF and 1 Mohm, from 1.6 V, every corner | at most 1.95 V | 1.716 V | ss_cold | met |
 | Limiter loop phase margin, 0.1 to 5 mA, every corner | at least 45 deg | 90.0 deg | tt | met |
@@ -36,12 +36,12 @@ Every figure below comes from the schematic (all six blocks as transistors, with
 | Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 77.1 mV | tt | met |
 | Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C | within 30 mV of 0.90 V | no value | | open (bench) |
 | Reference settling after battery connection, every corner | at most 2 ms | 3.40 ms | ss_cold | missed, open |
-| Battery current with no RF, 1.0 V, tt | at most 300 nA | 20.6 nA | tt | met |
+| Battery current with no RF, 1.0 V, tt | at most 300 nA | 21.1 nA | tt | met |
 | Model against transistors, efficiency at 0 dBm | within 3 pp | | | model not built |
 | Stretch: efficiency at 0 dBm, tt | at least 40% | 28.3% | tt | missed |
 | Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.02 uA | tt | missed |
-| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.04% | tt, 1.0 V | met |
-| Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 170 nA | ff_hot | met |
+| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.03% | tt, 1.0 V | met |
+| Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 178 nA | ff_hot | met |
 | Own: power-good edges over one slow rise and fall | exactly 2 | 2 | every corner | met |
 | Own: power-good high after a 0.85 V battery is connected | at most 1 us | 0.34 us | ff_hot | met |
 
