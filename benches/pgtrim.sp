@@ -1,8 +1,5 @@
 Power-good trim at 27 C and drift over 0 to 70 C
-.include ../blocks/reference.spice
-.include ../blocks/divider.spice
-.include ../blocks/comparator.spice
-.include ../blocks/loadswitch.spice
+.include ../blocks/monitor.spice
 
 * Drop gmin to 1e-15 S
 * The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
@@ -20,15 +17,8 @@ rsrc src vstore 10
 * Monitor with the core's wire loads and the tag load
 * The rectifier and limiter are left out: with them one sweep runs for over
 * 10 minutes, and through 10 ohm they do not move vstore.
-xref vstore vref trim3 trim2 trim1 trim0 0 reference
-xdiv vstore vdiv 0 divider
-xcmp vstore vdiv vref pg 0 comparator
-xsw vstore pg vout 0 loadswitch
+xmon vstore vout pg trim3 trim2 trim1 trim0 0 monitor
 cstore vstore 0 100f
-cref vref 0 5f
-cdiv vdiv 0 5f
-cpg pg 0 10f
-cout vout 0 20f
 rtag vout 0 1k
 ctag vout 0 1u
 

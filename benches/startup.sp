@@ -1,8 +1,5 @@
 Reference start-up and power-good hold at battery connection
-.include ../blocks/reference.spice
-.include ../blocks/divider.spice
-.include ../blocks/comparator.spice
-.include ../blocks/loadswitch.spice
+.include ../blocks/monitor.spice
 
 * Drop gmin to 1e-15 S
 * The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
@@ -14,15 +11,8 @@ Reference start-up and power-good hold at battery connection
 * for hundreds of microseconds after a step from 0 V, and they do not load vref.
 vbat bat 0 pwl 0 0 10u 0 11u {vdd}
 rbat bat vstore 10
-xref vstore vref trim3 trim2 trim1 trim0 0 reference
-xdiv vstore vdiv 0 divider
-xcmp vstore vdiv vref pg 0 comparator
-xsw vstore pg vout 0 loadswitch
+xmon vstore vout pg trim3 trim2 trim1 trim0 0 monitor
 cstore vstore 0 100f
-cref vref 0 5f
-cdiv vdiv 0 5f
-cpg pg 0 10f
-cout vout 0 20f
 rt3 trim3 0 100
 rt2 trim2 vstore 100
 rt1 trim1 0 100
@@ -36,15 +26,8 @@ ctag vout 0 1u
 * pulse during start-up would latch. pg must stay low.
 vlow low 0 pwl 0 0 10u 0 11u 0.85
 rlow low vlow 10
-xlref vlow lref lt3 lt2 lt1 lt0 0 reference
-xldiv vlow ldiv 0 divider
-xlcmp vlow ldiv lref pglow 0 comparator
-xlsw vlow pglow voutlow 0 loadswitch
+xlmon vlow voutlow pglow lt3 lt2 lt1 lt0 0 monitor
 clstore vlow 0 100f
-clref lref 0 5f
-cldiv ldiv 0 5f
-clpg pglow 0 10f
-clout voutlow 0 20f
 rl3 lt3 0 100
 rl2 lt2 vlow 100
 rl1 lt1 0 100
@@ -53,14 +36,14 @@ rtaglow voutlow 0 1k
 ctaglow voutlow 0 1u
 
 .tran 10u 15m uic
-.save v(vref) v(pg) v(vstore) v(pglow) v(vlow)
+.save v(xmon.vref) v(pg) v(vstore) v(pglow) v(vlow)
 
 .control
 run
 
 * Settling, last exit from the 1% band
-meas tran vref_final find v(vref) at=15m
-let excess = abs(v(vref) - vref_final) / vref_final - 0.01
+meas tran vref_final find v(xmon.vref) at=15m
+let excess = abs(v(xmon.vref) - vref_final) / vref_final - 0.01
 meas tran settle_end when excess=0 cross=last
 let settle_ms = (settle_end - 10u) * 1000
 

@@ -1,13 +1,11 @@
 * meeva harvester core
+.include monitor.spice
 .subckt meeva rf vstore vout pg trim3 trim2 trim1 trim0 vss
 
-* Leaf blocks
+* Blocks
 xrect rf vstore vss n1 n2 n3 rectifier
 xlim vstore vss limiter
-xref vstore vref trim3 trim2 trim1 trim0 vss reference
-xdiv vstore vdiv vss divider
-xcmp vstore vdiv vref pg vss comparator
-xsw vstore pg vout vss loadswitch
+xmon vstore vout pg trim3 trim2 trim1 trim0 vss monitor
 
 * Pump device wells, kept out of the LVS schematic
 * Devices 2 and 4 each sit in a p-well inside a deep n-well tied to that p-well, so that only the
@@ -23,8 +21,4 @@ xdn4 vss n3 sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 * Estimated wire loads
 crf rf vss 60f
 cstore vstore vss 100f
-cdiv vdiv vss 5f
-cref vref vss 5f
-cpg pg vss 10f
-cout vout vss 20f
 .ends meeva

@@ -110,7 +110,8 @@ def simulate(corner, length, width, va):
     folder = BUILD / f"{corner}_L{length:g}_W{width:.4g}_Va{va:g}"
     folder.mkdir(parents=True, exist_ok=True)
     inputs = {"rectifier.spice": rectifier_text(length, width), "stubs.spice": STUBS,
-              "meeva.spice": (ROOT / "blocks" / "meeva.spice").read_text(), "run.sp": deck(corner, length, width, va, settle)}
+              "meeva.spice": (ROOT / "blocks" / "meeva.spice").read_text(),
+              "monitor.spice": (ROOT / "blocks" / "monitor.spice").read_text(), "run.sp": deck(corner, length, width, va, settle)}
 
     # Rerun only what changed since the last sweep
     same = all((folder / name).is_file() and (folder / name).read_text() == text for name, text in inputs.items())

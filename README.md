@@ -110,7 +110,7 @@ The closed-form maximum of the reference paper's Section IV assumes no input cap
 | What | Where |
 |---|---|
 | Leaf blocks, one subcircuit a file | `blocks/rectifier.spice`, `blocks/limiter.spice`, `blocks/reference.spice`, `blocks/divider.spice`, `blocks/comparator.spice`, `blocks/loadswitch.spice` |
-| Top level with well diodes and estimated wire loads | `blocks/meeva.spice` |
+| Top level with well diodes and estimated wire loads, and the monitor level | `blocks/meeva.spice`, `blocks/monitor.spice` |
 | Antenna, L-section and pad model | `benches/rfsource.spice` |
 | Testbenches | `benches/*.sp` |
 | Measurement library and harvest post-processing | `meeva/` |
