@@ -50,6 +50,7 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - The start-up hold took over 15 ms at ss_cold with its device's bulk on vss. Bulk on the ready node and a MOS capacitor against the edge kick give 9.3 ms at ss_cold, 1.1 ms at tt and 42 us at ff_hot, against vref settling of 3.4, 0.19 and 0.04 ms.
 - Whole-core power-good sweeps did not finish in 10 minutes: the rectifier's well diodes stall the time step. The pg, pgtrim and startup benches instantiate the four monitor blocks with their wire loads, and the rectifier and limiter, which do not move vstore through 10 ohm, are left out.
 - The trim search at ff_hot found no edge: the first code's threshold there is 1.17 V, above the first ramp's 1.15 V top. The first ramp now reaches 1.3 V. The trimmed part's re-measure at 70 C, ff still finds no edge, and the row stays open there.
+- With the monitor's p-well to deep n-well junctions added as the kit's pw2dn diode, the idle bench settled on false operating points (the divider at 1.5 uA with a tap at 0.15 V, vref at 7 uV) and its transient did not finish. The kit's model gives a series resistance of 900e-12 ohm per um2 of area, a few picoohms, whose 2e11 S beside a node held by nanoamperes leaves the matrix singular (one pw2dn on a 1 Gohm node fails its operating point in ngspice). The p-wells on nanoampere nodes now use well_pw2dn in `blocks/wells.spice`, the kit's diode with every parameter and corner parameter kept but the series resistance left out. Idle at tt moved from 21.07 to 21.11 nA (signoff sim, schematic).
 - The idle bench crawled at ff_hot with the trapezoidal rule, and at tt with gear and a 20 us step. Gear with a 10 us step runs in seconds at both.
 - The harvest run at ff_hot and -10 dBm stopped with a time step too small at the first pump node with a 25 ps step. A 20 ps step runs at every corner.
 
