@@ -27,7 +27,7 @@ cload vout 0 10p
 * Save the pump nodes and each well diode with its capacitance current
 .save v(vstore) v(xdut.n1) v(xdut.n2) v(xdut.n3)
 .save @d.xdut.xdn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xdut.xdn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
-.save @d.xdut.xpw3.dsky130_fd_pr__model__parasitic__diode_pw2dn[id] @d.xdut.xpw3.dsky130_fd_pr__model__parasitic__diode_pw2dn[capcur]
+.save @d.xdut.xpw3.dj[id] @d.xdut.xpw3.dj[capcur]
 .save @d.xdut.xdn3.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xdut.xdn3.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
 .save @d.xdut.xdn4.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xdut.xdn4.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
 
@@ -47,7 +47,7 @@ let vdev = (vd12+vd34+abs(vd12-vd34))/2
 
 * Subtract the capacitance current, which [id] includes in a transient
 let idn2 = @d.xdut.xdn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]-@d.xdut.xdn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
-let ipw3 = @d.xdut.xpw3.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]-@d.xdut.xpw3.dsky130_fd_pr__model__parasitic__diode_pw2dn[capcur]
+let ipw3 = @d.xdut.xpw3.dj[id]-@d.xdut.xpw3.dj[capcur]
 let idn3 = @d.xdut.xdn3.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]-@d.xdut.xdn3.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
 let idn4 = @d.xdut.xdn4.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]-@d.xdut.xdn4.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
 

@@ -3,9 +3,12 @@ meeva harvest testbench
 .include rfsource.spice
 .param pav_dbm=0 vdd=1.0
 
+* Sizes, for the sensitivity attempts outside CI
+.param lmatch=21.5n cmatch=0.015p wpump=144 cside=38 tstop=1.2u
+
 * Antenna and harvester
-xsrc ant rf 0 rfsource
-xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva
+xsrc ant rf 0 rfsource lmatch={lmatch} cmatch={cmatch}
+xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva wpump={wpump} cside={cside}
 
 * Battery behind 10 ohm
 rbat vstore bat 10
@@ -24,7 +27,12 @@ cload vout 0 10p
 .ic v(xdut.n1)={0.26*vdd} v(xdut.n2)={0.51*vdd} v(xdut.n3)={0.755*vdd}
 
 .save v(ant) v(xsrc.src) i(vbat) v(xdut.n1) v(xdut.n2) v(xdut.n3)
-.tran 20p 1.2u 0.5u 20p
+.tran 20p {tstop} 0.5u 20p
+
+* Pump node levels over the last 100 periods
+.meas tran n1_v avg v(xdut.n1) from={tstop-109.3n} to={tstop}
+.meas tran n2_v avg v(xdut.n2) from={tstop-109.3n} to={tstop}
+.meas tran n3_v avg v(xdut.n3) from={tstop-109.3n} to={tstop}
 
 .control
 run
@@ -35,8 +43,5 @@ let vant = v(ant)
 let iant = (v(xsrc.src) - v(ant))/50
 let ibat = i(vbat)
 wrdata harvest.txt vant iant ibat
-meas tran n1_v avg v(xdut.n1) from=1.0907u to=1.2u
-meas tran n2_v avg v(xdut.n2) from=1.0907u to=1.2u
-meas tran n3_v avg v(xdut.n3) from=1.0907u to=1.2u
 .endc
 .end

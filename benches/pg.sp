@@ -6,11 +6,18 @@ Power-good threshold, hysteresis and edges
 * junction would add tens of pA of false leakage at vref.
 .option gmin=1e-15
 
-* Storage node ramp, 0.7 V to 1.15 V and back
-* The sweep has no battery level; vdd only bounds the top of the ramp. At 4.5 V/s
-* the coupling into vref and the comparator delay move the trips by under 2 mV.
-.param top={max(1.15,vdd+0.05)}
-vsrc src 0 pwl 0 0.7 5m 0.7 105m {top} 110m {top} 210m 0.7
+* Integrate with gear
+* The trapezoidal rule rings between the rails at the fast pg edge at ff and 70 C,
+* which counts as false edges.
+.option method=gear
+
+* Storage node ramp at 0.5 V/s, 0.7 V to 1.15 V and back
+* The sweep has no battery level; vdd only bounds the top of the ramp. At ss and 0 C
+* the reference's few pA lag a ramp: 4.5 V/s read the rising trip 33 mV high, and
+* 0.5 V/s reads it 4 mV above a ramp of 0.15 V/s.
+.param top={max(1.15,vdd+0.05)} slope=0.5
+.param tramp={(top - 0.7) / slope}
+vsrc src 0 pwl 0 0.7 5m 0.7 {5m + tramp} {top} {10m + tramp} {top} {10m + 2 * tramp} 0.7
 rsrc src vstore 10
 
 * Monitor with the untrimmed code 0101 and the core's wire loads
@@ -30,7 +37,7 @@ ctag vout 0 1u
 * pg threshold for edge detection, half of vstore
 bhalf half 0 v=v(vstore)/2
 
-.tran 20u 210m
+.tran 2m {10m + 2 * tramp}
 .save v(vstore) v(pg) v(half)
 
 .control

@@ -1,9 +1,10 @@
 * Antenna, matching network and pad
-.subckt rfsource ant rf vss lmatch=22.7n cmatch=0.15p
+.subckt rfsource ant rf vss lmatch=21.5n cmatch=0.015p
 
 * Element values
-* The inductor is the closed form of make design (design/results.md). Its capacitor, 0.29 pF, assumes a sine at
-* the pad; with the rectifier's harmonics the whole harvester peaks near 0.15 pF (harvest bench, tt and ss_cold).
+* Chosen on the harvest bench at ss and 0 C with a 0.9 V battery, where eff_0dbm is tightest, from a grid
+* around the closed form of make design: 20 to 22 nH and 0.005 to 0.08 pF changed the efficiency by under
+* 0.6 pp, so the network sits on a plateau.
 
 * Antenna, 50 ohm, open-circuit peak sqrt(8 x 50 ohm x Pav)
 vant src vss sin(0 {sqrt(8*50*1e-3*pwr(10, pav_dbm/10))} 915meg)

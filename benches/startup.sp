@@ -22,7 +22,7 @@ ctag vout 0 1u
 
 * Second monitor on a 0.85 V battery
 * 0.85 V lies inside the hysteresis band at every corner, above the falling
-* trip (0.77 to 0.81 V) and below the rising trip (0.87 to 0.93 V), so a pg
+* trip (0.80 to 0.82 V) and below the rising trip (0.88 to 0.91 V), so a pg
 * pulse during start-up would latch. pg must stay low.
 vlow low 0 pwl 0 0 10u 0 11u 0.85
 rlow low vlow 10
@@ -47,6 +47,10 @@ let excess = abs(v(xmon.vref) - vref_final) / vref_final - 0.01
 meas tran settle_end when excess=0 cross=last
 let settle_ms = (settle_end - 10u) * 1000
 
+* Overshoot above the final value, battery edge included
+meas tran vref_peak max v(xmon.vref) from=10u to=15m
+let vref_overshoot_mv = (vref_peak - vref_final) * 1000
+
 * Time with pg high on the 0.85 V battery
 let pghigh = v(pglow) gt (v(vlow) / 2)
 meas tran pghigh_s integ pghigh from=10u to=15m
@@ -55,5 +59,6 @@ let pg_high_ms = pghigh_s * 1000
 echo "vref_v = $&vref_final"
 echo "settle_ms = $&settle_ms"
 echo "pg_high_ms = $&pg_high_ms"
+echo "vref_overshoot_mv = $&vref_overshoot_mv"
 .endc
 .end

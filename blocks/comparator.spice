@@ -20,29 +20,43 @@ xt8 tail nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29
 * Input pair, two units a side, n-well on tail
 * Long, narrow units raise Vsg so that the pair keeps 0.15 V of drain headroom
 * over the load. The 16 um2 units set the offset sigma near 2.7 mV.
-xa1 outa vdiv tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2 outa vdiv tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr1 outb vref tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr2 outb vref tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vref drives the mirror's output side, so that with no tail current outa rests
+* low, which reads as below the threshold.
+xa1 outa vref tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2 outa vref tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1 outb vdiv tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2 outb vdiv tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Hysteresis unit on the vref side, steered onto outb while pg is high
+* Hysteresis unit on the vref side, steered onto outa while pg is high
 * One unit of L = 12 against two of L = 8 lowers the falling trip by about 14 mV at
 * vdiv. The unit always conducts and only its drain is steered, because switching its
 * source kicked vref by 25 mV through the gate capacitance at every pg rise.
 xh1 hdrain vref tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhon hdrain pg outb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhoff hdrain pgb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhon hdrain pg outa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhoff hdrain pgb hdump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Dump load, a quarter of a mirror device
+* It holds hdrain near the level of outa while pg is low. Dumped to vss, hdrain took
+* its charge from outa at every pg rise and pg chattered on a slow ramp at ss and 0 C.
+xhd hdump hdump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Mirror load
 xla outa outb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xlb outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Second stage, half the tail current
-xn2 above outa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp2a above nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2b above nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2c above nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2d above nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Second stage, half the tail current, sense high while below the threshold
+xn2 sense outa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp2a sense nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2b sense nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2c sense nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2d sense nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Sense bootstrap to vstore, about 80 fF
+* Below about 0.5 V at ss and 0 C the bias is not defined and the second stage's
+* pull-ups give well under 1 pA, too little to lift the 20 fF on sense as vstore rises
+* at tens of V/s. The MIM makes sense follow vstore by charge sharing instead, so pg
+* is held low from 0 V. Its bottom plate is on vstore, where its own load is lost.
+xcs sense vstore sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Start-up hold
 * A zero-Vgs device in its own p-well, a copy of the upper reference device, charges
@@ -55,15 +69,20 @@ xri1 notready ready vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=
 xri2 notready ready vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrl ready notready vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Output inverter
-xo1n below above vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xo1p below above vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Output inverters
+xo1n above sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xo1p above sense vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xo2n below above vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xo2p below above vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Gate with ready, pg = not (below or notready)
-xg1n pg below vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xg2n pg notready vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xg1p gmid below vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2p pg notready gmid vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At a supply under the thresholds the short lvt pfet leaks about 14 times more per
+* square than the nfet at Vgs = vstore, so the pull-downs have about ten times the pull-ups'
+* W/L. pg is then low from the lowest supply at which any device can pull it.
+xg1n pg below vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg2n pg notready vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xg1p gmid below vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg2p pg notready gmid vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Hysteresis control
 xhn pgb pg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
