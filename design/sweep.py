@@ -34,6 +34,8 @@ PAV_LOW_DBM = -10.0
 LENGTHS = (0.15, 0.25, 0.35, 0.5)
 W_SWEEP = 144.0
 WIDTHS = (96.0, 144.0, 288.0)
+CSIDE = 38.0
+CSIDES = (34.0, 38.0, 46.0)
 VA_MATCH = [round(0.7 + 0.025 * k, 3) for k in range(9)]
 FINGER_WIDTH = 6.0
 VA_SWEEP = [round(0.3 + 0.05 * k, 3) for k in range(15)]
@@ -71,12 +73,28 @@ def rectifier_text(length, width):
     return text.replace(head, new)
 
 
-def deck(corner, length, width, va, settle):
+def core_text(width, cside):
+    """blocks/meeva.spice with this pump width and tile side, which also sets the tiles' bottom-plate loads."""
+    text = (ROOT / "blocks" / "meeva.spice").read_text()
+    head = re.search(r"(?m)^\.subckt meeva .*$", text)[0]
+    new = re.sub(r"wpump=\S+", f"wpump={width:g}", head)
+    return text.replace(head, re.sub(r"cside=\S+", f"cside={cside:g}", new))
+
+
+def wire_load():
+    """The estimated wire load on rf in blocks/meeva.spice, which the rectifier's own Q leaves out."""
+    found = re.search(r"(?m)^crf rf vss (\S+)f\s*$", (ROOT / "blocks" / "meeva.spice").read_text())
+    if not found:
+        raise RuntimeError("blocks/meeva.spice has no wire load 'crf rf vss <value>f'")
+    return float(found[1]) * 1e-15
+
+
+def deck(corner, length, width, va, settle, method="trap"):
     """One rectifier run: the core's pad node driven by a sine of amplitude va through 1 ohm."""
     process, temp = CORNERS[corner]
     stop = settle + 3 * 100 * PERIOD
     return f"""* rectifier sweep {corner} L={length} W={width} Va={va}
-.lib {LIBRARY} {process}
+.lib {LIBRARY} {process}{chr(10) + ".option method=gear" if method == "gear" else ""}
 .include rectifier.spice
 .include stubs.spice
 .include meeva.spice
@@ -104,24 +122,33 @@ wrdata sweep.txt vrf irf ibat
 """
 
 
-def simulate(corner, length, width, va):
+def simulate(corner, length, width, va, cside=CSIDE):
     """Efficiency, input admittance and settling of one rectifier point."""
     settle = 0.3e-6 if va >= 0.7 else 1e-6
-    folder = BUILD / f"{corner}_L{length:g}_W{width:.4g}_Va{va:g}"
+    folder = BUILD / f"{corner}_L{length:g}_W{width:.4g}_C{cside:g}_Va{va:g}"
     folder.mkdir(parents=True, exist_ok=True)
     inputs = {"rectifier.spice": rectifier_text(length, width), "stubs.spice": STUBS,
-              "meeva.spice": (ROOT / "blocks" / "meeva.spice").read_text(),
-              "monitor.spice": (ROOT / "blocks" / "monitor.spice").read_text(), "run.sp": deck(corner, length, width, va, settle)}
+              "meeva.spice": core_text(width, cside),
+              "monitor.spice": (ROOT / "blocks" / "monitor.spice").read_text(),
+              "wells.spice": (ROOT / "blocks" / "wells.spice").read_text(), "run.sp": deck(corner, length, width, va, settle)}
 
     # Rerun only what changed since the last sweep
-    same = all((folder / name).is_file() and (folder / name).read_text() == text for name, text in inputs.items())
-    if not (same and (folder / "sweep.txt").is_file()):
+    # Above about 1.0 V the pump nodes' substrate junctions conduct forward, and the trapezoidal rule can stop
+    # with a time step too small; such a point is rerun with gear, and its method is kept with its result.
+    method = "trap"
+    for method in ("trap", "gear"):
+        inputs["run.sp"] = deck(corner, length, width, va, settle, method)
+        same = all((folder / name).is_file() and (folder / name).read_text() == text for name, text in inputs.items())
+        if same and (folder / "sweep.txt").is_file():
+            break
         for name, text in inputs.items():
             (folder / name).write_text(text)
         (folder / "sweep.txt").unlink(missing_ok=True)
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "run.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
+        if done.returncode == 0 and (folder / "sweep.txt").is_file():
+            break
+        if method == "gear" or "Timestep too small" not in done.stdout + done.stderr:
             raise RuntimeError(f"ngspice failed in {folder}")
     data = read_wrdata(folder / "sweep.txt", ("time", "vrf", "irf", "ibat"))
     t = data["time"]
@@ -132,7 +159,7 @@ def simulate(corner, length, width, va):
     admittance = 1 / measure.input_impedance(t, data["vrf"], data["irf"], FREQUENCY, *windows[2])
     residual = measure.settle_residual(*charge)
     return {
-        "corner": corner, "length": length, "width": width, "va": va,
+        "corner": corner, "length": length, "width": width, "cside": cside, "va": va, "method": method,
         "ibat": charge[2], "pin": power, "eff": VO * charge[2] / power if power > 0 else float("nan"),
         "rin": 1 / admittance.real if admittance.real > 0 else float("inf"), "cin": admittance.imag / OMEGA,
         "unsettled_pct": 100 * residual / abs(charge[2]) if charge[2] else float("inf"),
@@ -197,6 +224,30 @@ def matched_point(curve, pav_dbm=PAV_DESIGN_DBM):
             return {"length": left["length"], "width": left["width"], "va": between("va"), "rin": between("rin"),
                     "cin": between("cin"), "eff_rect": between("eff"), "network": network, "eff_total": between("eff") * network[3]}
     return None
+
+
+def width_matched(point, wire):
+    """The chain at one Va with the width scaled until a network matched to it delivers what the rectifier takes.
+
+    Conductance and the rectifier's own capacitance both scale with width (the pump tiles with it), so its Q,
+    omega C R_in with the wire load left out, does not change; the wire load and the pad stay fixed.
+    """
+    pav = measure.available_power_w(PAV_DESIGN_DBM)
+    own = point["cin"] - wire
+    q_rect = OMEGA * own * point["rin"]
+    share = 0.9
+    for _ in range(50):
+        r_match = point["va"] ** 2 / (2 * pav * share)
+        scale = point["rin"] / r_match
+        network = best_network(r_match, own * scale + wire)
+        if network is None:
+            return {"q_rect": q_rect, "r_match": r_match, "width": point["width"] * scale, "q_m": math.nan,
+                    "network": None, "eff_total": math.nan}
+        if abs(network[3] - share) < 1e-6:
+            break
+        share = network[3]
+    return {"q_rect": q_rect, "r_match": r_match, "width": point["width"] * scale,
+            "q_m": math.sqrt(max(r_match / R_ANTENNA - 1, 0)), "network": network, "eff_total": point["eff"] * network[3]}
 
 
 def operating_point(curve, network, pav_dbm):
@@ -265,6 +316,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
     BUILD.mkdir(parents=True, exist_ok=True)
+    wire = wire_load()
 
     # Sweep Va for each length at the nominal width
     print(f"sweep: Va from {VA_SWEEP[0]:g} to {VA_SWEEP[-1]:g} V for each length, tt", file=sys.stderr)
@@ -272,71 +324,100 @@ def main():
     results = run_all(points, args.jobs)
     curves = {length: [r for r in results if r["length"] == length] for length in LENGTHS}
 
-    # Sweep the matching range at three widths, and find each width's matched point
-    print("sweep: Va near the match at three widths for each length, tt", file=sys.stderr)
-    points = [("tt", length, width, va) for length in LENGTHS for width in WIDTHS for va in VA_MATCH]
+    # Estimate the chain at each Va with the width that matches it
+    for curve in curves.values():
+        for point in curve:
+            point |= {"matched": width_matched(point, wire) if point["eff"] > 0 and point["rin"] < 1e5 else None}
+    peaks = {length: max((p["matched"]["eff_total"] for p in curve if p["matched"] and math.isfinite(p["matched"]["eff_total"])),
+                         default=-1.0) for length, curve in curves.items()}
+    length = max(peaks, key=peaks.get)
+    print(f"sweep: L = {length:g} um has the best width-matched chain estimate, {100 * peaks[length]:.1f}%", file=sys.stderr)
+
+    # Sweep the matching range at three widths and three pump tiles for that length
+    print("sweep: Va near the match at three widths and three pump tiles, tt", file=sys.stderr)
+    points = [("tt", length, width, va, cside) for width in WIDTHS for cside in CSIDES for va in VA_MATCH]
     results = run_all(points, args.jobs)
     candidates = []
-    for length in LENGTHS:
-        found = []
-        for width in WIDTHS:
-            curve = sorted((r for r in results if r["length"] == length and r["width"] == width), key=lambda r: r["va"])
+    for width in WIDTHS:
+        for cside in CSIDES:
+            curve = sorted((r for r in results if r["width"] == width and r["cside"] == cside), key=lambda r: r["va"])
             if (point := matched_point(curve)) is not None:
-                found.append(point)
-                print(f"sweep: L = {length:g} um, W = {width:g} um matches at Va = {point['va']:.3f} V, "
+                candidates.append(point | {"cside": cside, "r_req": point["rin"]})
+                print(f"sweep: W = {width:g} um, pump tile {cside:g} um matches at Va = {point['va']:.3f} V, "
                       f"estimate {100 * point['eff_total']:.1f}%", file=sys.stderr)
-        if found:
-            best = max(found, key=lambda point: point["eff_total"])
-            candidates.append(best | {"r_req": best["rin"]})
+    if not candidates:
+        raise RuntimeError("no width and pump tile matches inside the Va range of the sweep")
 
     # Read -10 dBm through the fixed network at tt and ss_cold
     print("sweep: low amplitudes at the sized width, tt and ss_cold", file=sys.stderr)
-    points = [(corner, c["length"], c["width"], va) for c in candidates for corner in CORNERS for va in VA_LOW + VA_MATCH]
+    chosen = max(candidates, key=lambda c: c["eff_total"])
+    points = [(corner, length, chosen["width"], va, chosen["cside"]) for corner in CORNERS for va in VA_LOW + VA_MATCH]
     results = run_all(points, args.jobs)
-    for candidate in candidates:
-        for corner in CORNERS:
-            curve = sorted((r for r in results if r["length"] == candidate["length"] and r["corner"] == corner), key=lambda r: r["va"])
-            try:
-                va, current = operating_point(curve, candidate["network"], PAV_LOW_DBM)
-            except ValueError:
-                va, current = float("nan"), float("nan")
-            candidate[f"va_low_{corner}"], candidate[f"ilow_{corner}"] = va, current
+    for corner in CORNERS:
+        curve = sorted((r for r in results if r["corner"] == corner), key=lambda r: r["va"])
+        try:
+            va, current = operating_point(curve, chosen["network"], PAV_LOW_DBM)
+        except ValueError:
+            va, current = float("nan"), float("nan")
+        chosen[f"va_low_{corner}"], chosen[f"ilow_{corner}"] = va, current
 
     # Cross-check against the closed form with the extracted threshold
-    for candidate in candidates:
-        vth = threshold("tt", candidate["length"])
-        candidate["vth"] = vth
-        candidate["eff_moderate"] = closedform.efficiency_moderate_max(VO, STAGES, vth)
-        candidate["va_moderate"] = closedform.conduction_voltage(VO, STAGES, vth)
-        candidate["eff_strong"] = closedform.efficiency_strong(candidate["va"], VO, STAGES, vth) if candidate["va"] > candidate["va_moderate"] else float("nan")
+    vth = threshold("tt", length)
+    chosen["vth"] = vth
+    chosen["eff_moderate"] = closedform.efficiency_moderate_max(VO, STAGES, vth)
+    chosen["va_moderate"] = closedform.conduction_voltage(VO, STAGES, vth)
+    chosen["eff_strong"] = closedform.efficiency_strong(chosen["va"], VO, STAGES, vth) if chosen["va"] > chosen["va_moderate"] else float("nan")
 
-    # Choose the best 0 dBm point, then the most -10 dBm current at ss_cold
-    chosen = max(candidates, key=lambda c: (round(c["eff_total"], 3), c["ilow_ss_cold"]))
-    write_results(candidates, chosen, curves)
+    write_results(candidates, chosen, curves, wire)
     plot(curves, chosen, ROOT / "doc" / "design_sweep.png")
-    print(f"sweep: chosen L = {chosen['length']:g} um, W = {chosen['width']:.0f} um, Va_opt = {chosen['va']:g} V", file=sys.stderr)
+    print(f"sweep: chosen L = {length:g} um, W = {chosen['width']:.0f} um, pump tile {chosen['cside']:g} um, "
+          f"Va_opt = {chosen['va']:.3f} V", file=sys.stderr)
 
 
-def write_results(candidates, chosen, curves):
+def write_results(candidates, chosen, curves, wire):
+    topology, shunt, series, share = chosen["network"]
     lines = [
         "# Rectifier sizing",
         "",
         "Generated by `make design` (design/sweep.py) from schematic runs of the rectifier alone, driven through 1 ohm,",
-        "with the core's well diodes and pad wire load, at 27 C (tt) and 0 C (ss), battery 1.0 V behind 10 ohm.",
-        "The harvester estimate counts the L-section's loss with inductor Q 35 and capacitor Q 200, bond wire and pad.",
+        "with the core's well diodes, pump-tile bottom plates and pad wire load, at 27 C (tt) and 0 C (ss), battery 1.0 V",
+        "behind 10 ohm. The harvester estimate counts the L-section's loss with inductor Q 35 and capacitor Q 200, bond",
+        "wire and pad. Each pump capacitor is four square MIM tiles of the side given.",
         "",
-        "| L (um) | Va_opt (V) | rectifier eff (%) | R_req (ohm) | W (um) | C_in (pF) | L-section | shunt | series | network eff (%) | estimate (%) | VTH (V) | closed form, moderate max (%) | closed form, strong at Va_opt (%) | Va at -10 dBm tt (V) | I at -10 dBm tt (uA) | I at -10 dBm ss_cold (uA) |",
-        "|---" * 17 + "|",
+        "## Width-matched chain at each Va, tt",
+        "",
+        f"Rectifier Q is omega C_in R_in with the {wire * 1e15:g} fF wire load and the pad left out. The width is scaled",
+        "at each Va until a network matched to it delivers what the rectifier takes at 0 dBm; Q_m is sqrt(R_match/50 - 1).",
+        "",
+        f"| L (um) | Va (V) | rectifier eff (%) | R_in at {W_SWEEP:g} um (ohm) | C_in (pF) | rectifier Q | R_match (ohm) | W matched (um) | Q_m | network eff (%) | chain estimate (%) |",
+        "|---" * 11 + "|",
     ]
-    for c in candidates:
-        topology, shunt, series, share = c["network"]
-        shunt_text = f"{shunt * 1e9:.2f} nH" if topology == "shunt_l" else f"{shunt * 1e12:.3f} pF"
-        series_text = f"{series * 1e12:.3f} pF" if topology == "shunt_l" else f"{series * 1e9:.2f} nH"
+    for length, curve in curves.items():
+        for point in curve:
+            matched = point["matched"]
+            if not matched or matched["network"] is None:
+                continue
+            lines.append(f"| {length:g} | {point['va']:.2f} | {100 * point['eff']:.2f} | {point['rin']:.4g} | {point['cin'] * 1e12:.3f} | "
+                         f"{matched['q_rect']:.2f} | {matched['r_match']:.0f} | {matched['width']:.0f} | {matched['q_m']:.2f} | "
+                         f"{100 * matched['network'][3]:.1f} | {100 * matched['eff_total']:.1f} |")
+    lines += ["", f"## Matched points at L = {chosen['length']:g} um, tt", "",
+              "| W (um) | pump tile (um) | Va_opt (V) | rectifier eff (%) | R_req (ohm) | C_in (pF) | L-section | shunt | series | network eff (%) | estimate (%) |",
+              "|---" * 11 + "|"]
+    for c in sorted(candidates, key=lambda c: (c["width"], c["cside"])):
+        topology_c, shunt_c, series_c, share_c = c["network"]
+        shunt_text = f"{shunt_c * 1e9:.2f} nH" if topology_c == "shunt_l" else f"{shunt_c * 1e12:.3f} pF"
+        series_text = f"{series_c * 1e12:.3f} pF" if topology_c == "shunt_l" else f"{series_c * 1e9:.2f} nH"
         mark = " (chosen)" if c is chosen else ""
-        lines.append(
-            f"| {c['length']:g}{mark} | {c['va']:.3f} | {100 * c['eff_rect']:.1f} | {c['r_req']:.0f} | {c['width']:.0f} | {c['cin'] * 1e12:.3f} | "
-            f"{topology} | {shunt_text} | {series_text} | {100 * share:.1f} | {100 * c['eff_total']:.1f} | {c['vth']:.3f} | "
-            f"{100 * c['eff_moderate']:.1f} | {100 * c['eff_strong']:.1f} | {c['va_low_tt']:.3f} | {1e6 * c['ilow_tt']:.3g} | {1e6 * c['ilow_ss_cold']:.3g} |")
+        lines.append(f"| {c['width']:.0f}{mark} | {c['cside']:g} | {c['va']:.3f} | {100 * c['eff_rect']:.1f} | {c['r_req']:.0f} | "
+                     f"{c['cin'] * 1e12:.3f} | {topology_c} | {shunt_text} | {series_text} | {100 * share_c:.1f} | {100 * c['eff_total']:.1f} |")
+    lines += ["", "## Chosen point", "",
+              "| Quantity | Value |", "|---|---|",
+              f"| threshold VTH at tt (V) | {chosen['vth']:.3f} |",
+              f"| closed form, moderate inversion maximum (%) | {100 * chosen['eff_moderate']:.1f} |",
+              f"| closed form, strong inversion at Va_opt (%) | {100 * chosen['eff_strong']:.1f} |",
+              f"| Va at -10 dBm through the fixed network, tt (V) | {chosen['va_low_tt']:.3f} |",
+              f"| charging current at -10 dBm, tt (uA) | {1e6 * chosen['ilow_tt']:.3g} |",
+              f"| charging current at -10 dBm, ss_cold (uA) | {1e6 * chosen['ilow_ss_cold']:.3g} |"]
     lines += ["", "## Va sweep at W = %g um, tt" % W_SWEEP, "",
               "| L (um) | Va (V) | efficiency (%) | R_in (ohm) | C_in (pF) | still to settle (%) |", "|---" * 6 + "|"]
     for length, curve in curves.items():

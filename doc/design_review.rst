@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. A second reading of the plan added three cases (C1 to C3). Each finding below names the failing case, its severity, what was done and the test or run that covers it. A finding whose row is still unmet is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. A second reading of the plan added three cases (C1 to C3), and a second round after the first build added S1 to S5. Each finding below names the failing case, its severity, what was done and the test or run that covers it. A finding whose row is still unmet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,28 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - blocks pg_rise_trimmed for edge parts
      - Not fixed in the first cut, whose trim steps are binary (largest step 28.5 mV at tt). The trimmed error at 3 sigma with geometric steps stands in the pending list.
      - pgtrim prints step_max_mv; pending row pg_rise_trimmed_3sigma
+   * - S1
+     - The reference's own capacitance on vref, about 330 fF, with the upper p-well's 80 fF, sets a settling floor near 2 ms at ss_cold even with every comparator gate off vref.
+     - blocks ref_startup
+     - Measured with the monitor's wells: 5.6 ms at ss_cold, 0.68 ms at tt, 0.035 ms at ff_hot. No active start-up was built: an ideal one released 3 mV below the final value still needs 1.4 ms at ss_cold (hand runs), and a release that close is inside the mismatch of any replica. Faster lower units add 12 to 35 mV of drift. The row stays open with three recorded attempts (``doc/failures.md``), and the fast-ramp case of the start-up hold with it.
+     - startup at every corner (settle_ms, pg_high_ms, vref_overshoot_mv); pgramp (vrise_500_v)
+   * - S2
+     - The met3 bottom plates of the pump tiles sit on n1 and n3, about 55 fF a 60 um tile, as large as the rectifier's own input capacitance, and were not simulated.
+     - blocks eff_0dbm on the extracted core
+     - The plates are estimated loads in ``blocks/meeva.spice`` on n1 and n3 (pump tiles), vstore (limiter) and vout (switch), scaled with the MIM corner; the storage and output tiles' plates sit on vss. The width, the tile size and the network were re-derived with them: 38 um tiles, W = 144 um, 21.5 nH and 0.015 pF give 25.0% at ss_cold with a 0.9 V battery and 28.0% at tt (harvest bench, schematic).
+     - ``make design``; harvest at every corner
+   * - S3
+     - A model tabulated against available power with 0 dBm left out misses the efficiency peak by about 3 pp.
+     - blocks model_agreement
+     - Covered when the model is built: it will tabulate the rectifier alone against Va and storage voltage and solve the network itself. Not built yet (``signoff/pending``).
+     - model bench at every corner, when built
+   * - S4
+     - A model bench of whole-core runs, one per table point, takes about 2 hours a corner.
+     - process risk
+     - Covered when the model is built: rectifier-alone runs for the tables and one whole-core run for the comparison, timed at ss_cold. Not built yet.
+     - recorded run times of the model bench, when built
+   * - S5
+     - The monitor's well diodes were planned for the top level only, so the pg, trim and start-up benches would judge the monitor without them.
+     - wrong figure on ref_startup and startup_pg_low
+     - The wells of the reference's upper device, the divider and the comparator's ready device are in ``blocks/monitor.spice``. The kit's pw2dn has a series resistance of a few picoohms that leaves ngspice's matrix singular on nanoampere nodes, so those p-wells use the kit's model less that resistance (``blocks/wells.spice``).
+     - pg, pgtrim, pgramp, startup and refleak at every corner

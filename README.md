@@ -4,11 +4,11 @@ meeva is a 915 MHz RF energy-harvesting front end for a battery-less sensor tag,
 
 ## How it works
 
-The rectifier has four diode-connected nfet_01v8_lvt devices and MIM pump capacitors. Each device's bulk is tied to its gate and drain, so the source junction is forward biased while the device conducts and its threshold drops. Devices 2 to 4 sit in isolated p-wells inside deep n-wells. Devices 2 and 4 each have their own deep n-well tied to their p-well, so that only the low-capacitance deep n-well to substrate junction loads their pump node, and device 4's p-well, which peaks near 3/4 vstore + Va, never forward-biases a junction to vstore. Device 3's p-well barely swings and shares a deep n-well on vstore.
+The rectifier has four diode-connected nfet_01v8_lvt devices and MIM pump capacitors. Each device's bulk is tied to its gate and drain, so the source junction is forward biased while the device conducts and its threshold drops. Devices 2 to 4 sit in isolated p-wells inside deep n-wells. Devices 2 and 4 each have their own deep n-well tied to their p-well, so that only the low-capacitance deep n-well to substrate junction loads their pump node, and device 4's p-well, which peaks near 3/4 vstore + Va, never forward-biases a junction to vstore. Device 3's p-well barely swings and shares a deep n-well on vstore. Each pump capacitor is four 38 um MIM tiles. The kit's MIM has its met3 bottom plate on its second terminal, about 24 fF to the substrate a tile, so the pump tiles' plates load n1 and n3. The schematic carries them as estimated loads, and the tiles are as small as the pump's own drop allows.
 
 The rectifier is sized by the non-iterative method of *A Non-Iterative Method for Design of Radio Frequency Energy Harvesters* (Izad et al., IEEE TCAS-I, 2024), Section II-B. The rectifier alone is swept against its input amplitude Va, and its first-harmonic input resistance and capacitance give the L-section in closed form (the same paper, Section III). The efficiency of a battery-loaded two-stage Dickson falls as 1.04 (Vo/2N)/Va, while its input capacitance, set mostly by overlap and junctions, rises with the width that a low Va needs. Va_opt is therefore taken where rectifier and network together are most efficient, at the amplitude where a network matched to the rectifier delivers exactly the power that the rectifier takes. At the chosen width the rectifier's own capacitance supplies most of the susceptance that the match needs, so the L-section is a series inductor and a small shunt capacitor. A shunt inductor would have to resonate that capacitance away at Q 35, which cost 3 percentage points at tt.
 
-The power-good monitor divides vstore by 6 with a stack of diode-connected devices, each in its own well, and compares the result with a zero-Vgs reference near 0.15 V in a self-biased hysteretic comparator. The reference's lower device has four binary width segments for a one-point trim. A start-up hold keeps pg low until the reference has settled. The load switch's gate is slew-limited by a MIM capacitor, so that the inrush into the tag's 1 uF stays small; its turn-on time, drop and leakage are not yet measured by a bench.
+The power-good monitor divides vstore by 6 with a stack of diode-connected devices, each in its own well, and compares the result with a zero-Vgs reference near 0.15 V in a self-biased hysteretic comparator. The reference's lower device has four binary width segments for a one-point trim. A start-up hold keeps pg low until the reference has settled. pg is low from the lowest supply at which any device conducts: with no tail current the comparator's mirror reads "below", and the output gate's pull-downs are ten times stronger than its pull-ups. The load switch (ten 210 um pfet_01v8_lvt sections at L = 2 um) is slew-limited by a MIM Miller capacitor, so that the inrush into the tag's 1 uF stays under 4 mA. While pg is high, a nanoampere string pulls the pass device's n-well about 0.3 V below vstore at ss and 0 C, which lowers the drop at 1 mA; while pg is low the n-well is tied to vstore, which keeps the off leakage low.
 
 ```
  antenna 50R   L-section (bench)   pad     core (vstore is the storage node)
@@ -22,30 +22,40 @@ The power-good monitor divides vstore by 6 with a stack of diode-connected devic
 
 ## Results
 
-Every figure below comes from the schematic (all six blocks as transistors, with estimated junction areas, wire loads and the rectifier's well diodes; nothing is drawn yet). They were made by the whole sign-off run of `make check` on a clean clone (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner.
+Every figure below comes from the schematic view: all six blocks as transistors, with estimated junction and well areas, MIM bottom plates and wire loads; nothing is drawn yet. They were made by the whole sign-off run of `make check` (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner, the trimmed row 10.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Efficiency at 0 dBm, 1.0 V battery, tt | at least 33% | 28.3% | tt | missed, open |
-| Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.1% | ss_cold, 0.9 V | met |
-| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.05 uA | ff_hot | missed, open |
-| Input return loss at 0 dBm, every corner | at least 6 dB | 17.3 dB | ff_hot, 1.1 V | met |
-| Storage node at +10 dBm, 1 nF and 1 Mohm, from 1.6 V, every corner | at most 1.95 V | 1.716 V | ss_cold | met |
-| Limiter loop phase margin, 0.1 to 5 mA, every corner | at least 45 deg | 90.0 deg | tt | met |
-| Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.818 to 0.966 V | low end at tt | met |
-| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 77.1 mV | tt | met |
-| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C | within 30 mV of 0.90 V | no value | | open (bench) |
-| Reference settling after battery connection, every corner | at most 2 ms | 3.40 ms | ss_cold | missed, open |
-| Battery current with no RF, 1.0 V, tt | at most 300 nA | 21.1 nA | tt | met |
-| Model against transistors, efficiency at 0 dBm | within 3 pp | | | model not built |
-| Stretch: efficiency at 0 dBm, tt | at least 40% | 28.3% | tt | missed |
-| Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.02 uA | tt | missed |
-| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.03% | tt, 1.0 V | met |
-| Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 178 nA | ff_hot | met |
-| Own: power-good edges over one slow rise and fall | exactly 2 | 2 | every corner | met |
-| Own: power-good high after a 0.85 V battery is connected | at most 1 us | 0.34 us | ff_hot | met |
+| Row | Limit | Worst | Where | View and run | Status |
+|---|---|---|---|---|---|
+| Efficiency at 0 dBm, 1.0 V battery, tt | at least 33% | 27.99% | tt | schematic, sign-off run | out of reach, open |
+| Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.02% | ss_cold, 0.9 V | schematic, sign-off run | met |
+| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.15 uA | ff_hot | schematic, sign-off run | missed, open |
+| Input return loss at 0 dBm, every corner | at least 6 dB | 14.8 dB | ff_hot, 1.1 V | schematic, sign-off run | met |
+| Storage node at +10 dBm, 1 nF and 1 Mohm, from 1.6 V, every corner | at most 1.95 V | 1.718 V | ss_cold | schematic, sign-off run | met |
+| Limiter loop phase margin, 0.1 to 5 mA, every corner | at least 45 deg | 90.0 deg | tt | schematic, sign-off run | met |
+| Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.822 to 0.955 V | low end at ss_cold | schematic, sign-off run | met |
+| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 65.4 mV | ss_cold | schematic, sign-off run | met |
+| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 23.6 mV | ss_cold, sample 1 | schematic, sign-off run | met |
+| Reference settling after battery connection, every corner | at most 2 ms | 5.61 ms | ss_cold | schematic, sign-off run | missed, open |
+| Battery current with no RF, 1.0 V, tt | at most 300 nA | 23.5 nA | tt | schematic, sign-off run | met |
+| Model against transistors, efficiency at 0 dBm | within 3 pp | | | model not built | open |
+| Stretch: efficiency at 0 dBm, tt | at least 40% | 27.99% | tt | schematic, sign-off run | missed |
+| Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.026 uA | tt | schematic, sign-off run | missed |
+| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.0015% | ff_hot, 0.9 V | schematic, sign-off run | met |
+| Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 201 nA | ff_hot | schematic, sign-off run | met |
+| Own: power-good edges over one slow rise and fall | exactly 2 | 2 | every corner | schematic, sign-off run | met |
+| Own: power-good high after a 0.85 V battery is connected | at most 1 us | 0 us | every corner | schematic, sign-off run | met |
+| Own: highest pg below the falling threshold, store rising from 0 V | at most 0.1 V | 0.069 V | ss_cold | schematic, sign-off run | met |
+| Own: highest vout below the falling threshold, store rising from 0 V | at most 0.1 V | 0.001 V | ss_cold | schematic, sign-off run | met |
+| Own: rising trip on a 50 V/s ramp from 0 V | 0.78 to 1.02 V | 1.004 V | ss_cold | schematic, sign-off run | met |
+| Own: rising trip on a 500 V/s ramp from 0 V | 0.78 to 1.02 V | 1.319 V | ss_cold | schematic, sign-off run | missed, open |
+| Own: reference peak above its final value at battery connection | at most 1.5 mV | 101 mV | ff_hot | schematic, sign-off run | missed, open |
+| Own: reference leakage margin, leak for 10 mV over junction leakage at 70 C | at least 10 | 0.0065 | ss_cold | schematic, sign-off run | missed, open |
+| Own: load switch turn-on | at least 0.25 ms | 0.73 ms | ff_hot | schematic, sign-off run | met |
+| Own: load switch drop at 1 mA | at most 50 mV | 46.0 mV | ss_cold | schematic, sign-off run | met |
+| Own: load switch inrush into 1 uF | at most 4 mA | 3.09 mA | ff_hot | schematic, sign-off run | met |
+| Own: load switch off leakage, pg low | at most 0.3 uA | 0.273 uA | ff_hot | schematic, sign-off run | met |
 
-The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. The efficiency rows rest on a two-stage rectifier whose conversion falls as 1.04 (Vo/2N)/Va. Three recorded attempts are in `doc/failures.md`, and the best is 28.3% at tt. At -10 dBm the network matched at 0 dBm leaves the rectifier near 0.5 V, below conduction.
+The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. eff_0dbm_typ carries out_of_reach in the locked limits: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). Its three recorded attempts are in `doc/failures.md`. At -10 dBm the network matched at 0 dBm leaves the rectifier near 0.55 V, below conduction (Sensitivity, below). The reference runs on a few pA at ss and 0 C, which sets its settling time, its leakage margin and the 500 V/s ramp case; their attempts are in `doc/failures.md`. The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
 
 ## Signals
 
@@ -75,53 +85,84 @@ Schematic figures at the corners of the specification (tt: 1.0 V, 27 C; ss_cold:
 | Power-good hysteresis | 50 | | | mV |
 | Battery current with no RF, tt | | | 300 | nA |
 | Pump devices (nfet_01v8_lvt), W / L | | 144 / 0.35 | | um |
-| Pump capacitors | | 29 | | pF |
-| L-section, series inductor (Q 35) | | 22.7 | | nH |
-| L-section, shunt capacitor (Q 200) | | 0.15 | | pF |
+| Pump capacitors, four 38 um MIM tiles | | 11.6 | | pF |
+| L-section, series inductor (Q 35) | | 21.5 | | nH |
+| L-section, shunt capacitor (Q 200) | | 0.015 | | pF |
 | Bond wire and pad | | 1 / 200 | | nH / fF |
+| Load switch (pfet_01v8_lvt), W / L | | 2100 / 2 | | um |
 
 ## Design sweep
 
-`make design` ran `design/sweep.py` on the rectifier alone (schematic, with the core's well diodes and pad wire load), and wrote `design/results.md` and the plot below. Va was swept from 0.3 to 1.0 V in 50 mV steps for lengths of 0.15, 0.25, 0.35 and 0.5 um. Runs above 1.0 V took over 5 minutes each and were left out. For widths of 96, 144 and 288 um the sweep found the Va at which a network matched to the rectifier delivers what the rectifier takes, and the efficiency of rectifier and network together there.
+`make design` runs `design/sweep.py` on the rectifier alone (schematic, with the core's well diodes, the pump tiles' bottom plates and the pad wire load) and writes `design/results.md` and the plot below. Va is swept from 0.3 to 1.0 V in 50 mV steps for lengths of 0.15, 0.25, 0.35 and 0.5 um at W = 144 um. For the best length it then finds, for widths of 96, 144 and 288 um and pump tiles of 34, 38 and 46 um, the Va at which a network matched to the rectifier delivers what the rectifier takes.
+
+The rectifier's own input Q, omega C_in R_in with the pad and wire load left out, does not depend on the width: the devices' conductance and capacitance both scale with it, and so do the pump tiles, which carry the stage current. The width therefore only sets R_in, and the chain's efficiency at each Va is fixed once a network is matched to it. The sweep prints, for each Va, the rectifier's Q and the chain at the width that matches it (L = 0.35 um, tt, from `design/results.md`):
+
+| Va (V) | Rectifier alone (%) | Rectifier Q | R_match (ohm) | Width that matches (um) | Network (%) | Chain (%) |
+|---|---|---|---|---|---|---|
+| 0.75 | 34.0 | 15.9 | 401 | 1372 | 70.1 | 23.8 |
+| 0.80 | 32.9 | 6.5 | 404 | 550 | 79.2 | 26.1 |
+| 0.85 | 31.5 | 3.2 | 431 | 250 | 83.9 | 26.4 |
+| 0.90 | 30.1 | 1.9 | 436 | 141 | 92.8 | 27.9 |
+| 0.95 | 28.8 | 1.3 | 491 | 82 | 92.0 | 26.5 |
+| 1.00 | 27.7 | 1.0 | 548 | 52 | 91.3 | 25.3 |
+
+The chain peaks near 28% at tt whatever the width, where the rectifier's Q falls below the L-section's own Q (about 2.8) and a series inductor and small shunt capacitor match it. At a lower Va the rectifier converts better but its Q rises steeply, and a shunt inductor with Q 35 must resonate the excess away. 33% would need a rectifier above 35.5% at a Q under about 2.5, which this device does not reach, so eff_0dbm_typ is out of reach (`doc/failures.md`). Only a lower threshold or less capacitance per unit of conductance would move the ceiling, and the specification fixes the device.
 
 | Figure | Value |
 |---|---|
-| Length, width | 0.35 um, 144 um |
-| Va_opt | 0.871 V |
-| R_req (first-harmonic input resistance at Va_opt) | 414 ohm |
-| C_in at Va_opt, with wells and wire load | 0.652 pF |
-| Rectifier efficiency at Va_opt | 30.3% |
-| L-section (closed form) | series 22.71 nH, shunt 0.291 pF, network efficiency 92.8% |
-| Estimate, rectifier times network | 28.1% |
+| Length, width, pump tile | 0.35 um, 144 um, 38 um (four tiles, about 11.6 pF a pump capacitor) |
+| Va_opt | 0.897 V |
+| R_req (first-harmonic input resistance at Va_opt) | 441 ohm |
+| C_in at Va_opt, with wells, bottom plates and wire load | 0.834 pF |
+| Rectifier efficiency at Va_opt | 30.2% |
+| L-section (closed form) | series 23.39 nH, shunt 0.072 pF, network efficiency 92.8% |
+| Estimate, rectifier times network | 28.0% |
 | Threshold (constant current, 100 nA x W/L, bulk on gate) | 0.397 V |
 | Closed form, moderate-inversion maximum at that threshold | 38.7% |
-| Closed form, strong inversion at Va_opt | 29.8% |
-| -10 dBm through the fixed network, tt | Va 0.528 V, 0.082 uA |
-| -10 dBm through the fixed network, ss_cold | 0.017 uA |
+| Closed form, strong inversion at Va_opt | 29.0% |
 
-The closed-form maximum of the reference paper's Section IV assumes no input capacitance, so it lies well above what a network with inductor Q 35 can deliver. The shunt capacitor of the bench network is 0.15 pF, not the closed form's 0.29 pF, because the pad carries the rectifier's harmonics and the whole harvester peaks there (`doc/failures.md`).
+The network in the benches, 21.5 nH and 0.015 pF, was then chosen on the harvest bench at ss_cold with a 0.9 V battery, where eff_0dbm is tightest, from a grid of 20 to 22 nH, 0.005 to 0.08 pF, widths of 132 to 156 um and tiles of 34 to 46 um around the closed form. The grid spans under 0.6 pp, so the design sits on a plateau (`doc/failures.md`, MIM bottom plates). The closed-form maximum of the reference paper's Section IV assumes no input capacitance, so it lies well above what a network with inductor Q 35 can deliver.
 
 ![Rectifier efficiency and input resistance against Va](doc/design_sweep.png)
 
 *Rectifier alone, tt, 1.0 V battery, schematic (`make design`). The dotted line is the chosen Va_opt.*
+
+## Sensitivity
+
+The network matched at 0 dBm gives the rectifier only about 0.55 V at -10 dBm, below conduction, so the charging current there is a reverse leakage of tens of nA. `make sensitivity` runs `design/sensitivity.py`, which sizes the width and the network for higher transformations and runs the whole harvester at 0 dBm (ss_cold, 0.9 V) and at -10 dBm (every corner, 1.0 V) from the same sizes. It writes `design/sensitivity.md`:
+
+| R_t (ohm) | W (um) | series (nH) | shunt (pF) | Va at 0 dBm (V) | eff_0dbm ss_cold 0.9 V (%) | -10 dBm tt (uA) | -10 dBm ss_cold (uA) | -10 dBm ff_hot (uA) | still to settle at -10 dBm, worst (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| today's design, near 450 | 144 | 21.50 | 0.015 | as designed | 25.0 | -0.0108 | -0.00562 | -0.153 | 2.47 |
+| 600 | 36 | 28.18 | 0.331 | 1.045 | 19.8 | 0.241 | no value | 1.14 | 7.02 |
+| 900 | 12 | 35.17 | 0.252 | 1.267 | no value | 0.492 | 0.0209 | 3.34 | 4.16 |
+
+Two runs stopped in ngspice with a time step too small at rf (`design/sensitivity.md`), so those cells have no value. The -10 dBm runs last 3 us, and up to 7% of their charging current was still to settle, so their figures may still move by about that share.
+
+A higher transformation raises the -10 dBm amplitude but drives the rectifier deep into its low-efficiency range at 0 dBm, and at 900 ohm the pump nodes swing far enough below ground that their substrate junctions conduct forward. No single fixed network meets both binding rows with two stages, so the design keeps the 0 dBm match and icharge_m10dbm stays open. A stage-count option is the route to lower power and is later work.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once on the schematic at the crossings of the specification's ranges (ss at 0 C with a 0.9 V battery, ff at 70 C with a 0.9 V battery, ss transistors with low R and C, ff transistors with high R and C) and writes `doc/crossings.md`. Every block works at every crossing, and eff_0dbm holds at 25.0% at both slow crossings. The only rows missed there, ref_startup at ss (5.6 ms) and the reference's kick above its final value (63 to 99 mV), miss at the specification's corners too and stand in `signoff/pending`.
 
 ## Files
 
 | What | Where |
 |---|---|
 | Leaf blocks, one subcircuit a file | `blocks/rectifier.spice`, `blocks/limiter.spice`, `blocks/reference.spice`, `blocks/divider.spice`, `blocks/comparator.spice`, `blocks/loadswitch.spice` |
-| Top level with well diodes and estimated wire loads, and the monitor level | `blocks/meeva.spice`, `blocks/monitor.spice` |
+| Top level with well diodes, bottom plates and estimated wire loads, and the monitor level | `blocks/meeva.spice`, `blocks/monitor.spice` |
+| Well junctions for nanoampere nodes (the kit's diodes less their picoohm series resistance) | `blocks/wells.spice` |
 | Antenna, L-section and pad model | `benches/rfsource.spice` |
 | Testbenches | `benches/*.sp` |
 | Measurement library and harvest post-processing | `meeva/` |
-| Design sweep | `design/sweep.py`, results in `design/results.md` |
+| Design sweep, sensitivity attempts and crossings (outside CI) | `design/sweep.py`, `design/sensitivity.py`, `design/crossings.py` and `design/crossings.toml`; results in `design/results.md`, `design/sensitivity.md` and `doc/crossings.md` |
 | Sign-off configuration and open items | `signoff/meeva.toml`, `signoff/pending` |
 | Design review and failures | `doc/design_review.rst`, `doc/failures.md` |
 | Tests | `tests/` |
 
 ## Running it
 
-You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, which must be installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command, which must be installed on the machine. The Makefile installs the Python packages that it needs (pytest, NumPy, Matplotlib) before it runs anything. The sign-off's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Run the harvester at 0 dBm, tt, with a 1.0 V battery. It prints the efficiency, the charging current and the return loss:
 
@@ -135,4 +176,4 @@ Run the tests, the whole sign-off and the list of open items, as CI does:
 make check
 ```
 
-`make design` reruns the design sweep (about 30 minutes on 4 cores, outside CI) and rewrites `design/results.md` and `doc/design_sweep.png`.
+Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes).

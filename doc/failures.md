@@ -12,19 +12,34 @@ The row eff_0dbm_typ asks for 33% at tt with a 1.0 V battery. It stays open. The
 2. Pump capacitors raised to 29 pF and the network sized from the rectifier run with the core's well diodes and wire load, at the delivered power. At W = 288 um the load is too capacitive for a shunt capacitor, and the shunt-inductor network of the plan gives 24.9% at tt with a return loss of 15.5 dB (25.7% once device 2's deep n-well was tied to its p-well, which loads the pump node with the deep n-well to substrate junction, 0.077 fF/um2, instead of the p-well to deep n-well junction, 0.38 fF/um2). A grid of the inductor and capacitor at plus and minus 10% found nothing better than the closed-form values.
 3. The width swept at 96, 144 and 288 um, each at the Va where a network matched to it delivers what the rectifier takes (`make design`). W = 144 um matches at Va 0.87 V with an input Q low enough for a shunt capacitor, so the series-inductor network replaces the plan's shunt inductor. With the closed-form network (22.7 nH, 0.29 pF) the harvest bench gives 27.9% at tt and 24.3% at ss_cold with a 0.9 V battery (signoff sim); with the shunt capacitor at 0.15 pF (next entry), 28.3% at tt and 25.1% at ss_cold, 0.9 V (sign-off run).
 
-The best figure is 28.3% at tt in the sign-off run, against 33%, with the network's capacitor at 0.15 pF (see the next entry).
+The best figure without the MIM bottom plates was 28.3% at tt in the sign-off run, against 33%, with the network's capacitor at 0.15 pF (see the next entry). With the bottom plates in the schematic and the tiles and network re-derived (MIM bottom plates, below) it is 27.99% at tt in the sign-off run.
 
 ### Closed-form shunt capacitor too large
 
 The closed form gives 0.29 pF for the shunt capacitor from the rectifier's first-harmonic admittance under a sine. In the harvester the pad voltage carries the rectifier's harmonics, and the whole chain peaks near 0.15 pF: 28.4% against 27.9% at tt, and 25.1% against 24.3% at ss_cold with a 0.9 V battery. The network uses 0.15 pF, and the inductor keeps its closed-form value.
 
+### MIM bottom plates
+
+The kit's MIM model is a plain capacitor, and its second terminal is the met3 bottom plate, which has about 12.4 aF/um2 and 41 aF/um of edge to the substrate. With the first build's eight 60 um pump tiles that is about 0.22 pF on each of n1 and n3, which the first build did not simulate. With it, the first build's network gave 22.9% at tt and 19.0% at ss_cold with a 0.9 V battery, below eff_0dbm (harvest bench, schematic). The plates now sit in `blocks/meeva.spice` at the tiles' sizes. Smaller pump capacitors carry smaller plates: 14 pF pumps (42 um tiles) with the network re-tuned to 21 nH and 0.05 pF gave 27.8% and 24.8%, and a grid of tile size, width and network on the harvest bench at ss_cold with a 0.9 V battery settled on 38 um tiles (11.6 pF), W = 144 um, 21.5 nH and 0.015 pF: 25.0% at ss_cold, 0.9 V, and 28.0% at tt (signoff sim, schematic). Tiles of 46 um cost 0.4 pp, and widths of 132 and 156 um 0.1 to 0.2 pp.
+
+### Rectifier runs above Va 1.0 V
+
+A rectifier-alone run at Va 1.15 V stopped with a time step too small at rf, because the pump nodes' deep n-well junctions to the substrate conduct forward at their negative peaks. The design sweep reruns such a point with gear and keeps the method with its result.
+
 ### Charging current stopped growing with width
 
 With 7.3 pF pump capacitors, widening the devices from 96 to 340 um at Va 0.8 V raised the charging current only from 56 to 69 uA. The pump capacitors' own drop, about N/(f C) times the stage current, ate the overdrive of devices that conduct exponentially. The fix was 29 pF a pump capacitor.
 
-### Charging current at -10 dBm
+### Charging current at -10 dBm (three attempts)
 
-With the network matched at 0 dBm, the rectifier sees only about 0.45 V at -10 dBm. The devices do not conduct there, and the mean battery current is a few tens of nA of reverse leakage at every corner. This confirms the second finding of the design review. A rectifier that reaches 2 uA at -10 dBm would need a network matched at that power, at the cost of the 0 dBm efficiency that is served first. The row stays open.
+With the network matched at 0 dBm, the rectifier sees only about 0.55 V at -10 dBm. The devices do not conduct there, and the mean battery current is a few tens of nA of reverse leakage at every corner, which confirms the second finding of the design review. A lossless L-section matched to R_t at 0 dBm gives at most 2 sqrt(2 P_av R_t) at -10 dBm, so each attempt sized the width and the network for a higher transformation and read eff_0dbm at ss_cold with a 0.9 V battery and the -10 dBm current at every corner from the same sizes (`make sensitivity`, harvest bench, signoff sim, schematic; table in `design/sensitivity.md`):
+
+1. Today's design, R_t near 450 ohm, W = 144 um, 21.5 nH and 0.015 pF: 25.0% at 0 dBm, and -0.011, -0.006 and -0.153 uA at -10 dBm at tt, ss_cold and ff_hot.
+2. R_t = 600 ohm, W = 36 um, 28.2 nH and 0.331 pF: 19.8% at 0 dBm, below the 24% row, and 0.24 uA at tt and 1.14 uA at ff_hot at -10 dBm. The ss_cold run at -10 dBm stopped with a time step too small at rf.
+3. R_t = 900 ohm, W = 12 um, 35.2 nH and 0.252 pF: 0.49, 0.02 and 3.34 uA at -10 dBm at tt, ss_cold and ff_hot. The 0 dBm run at ss_cold stopped with a time step too small at rf, where Va near 1.27 V swings the pump nodes far enough below ground that their deep n-well junctions to the substrate conduct forward. The rectifier alone converts only about 23% at that amplitude.
+
+No attempt reaches 2 uA at tt and ss_cold, and each step towards it costs eff_0dbm, which is served first. The row stays open with today's design. A stage-count option is the route to -10 dBm.
+
 
 ### Slow transients with the well diodes
 
@@ -41,7 +56,13 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 ## Power-good monitor
 
 - The reference drifted 5 to 20 mV over 0 to 70 C with wider or longer lower devices, because the zero-Vgs lvt current rises faster with temperature than the nfet_01v8's at 0.15 V. Unit cells of W = 1 um, L = 0.25 um hold the drift near 1.7 mV at every process corner.
-- The reference takes 3.4 ms to settle at ss_cold, against 2 ms. Its time constant is its own current over its own capacitance, which width scaling does not change. A faster lower device reached 1.9 ms with no comparator load but added about 10 mV of drift. Not fixed.
+- The reference settles too slowly after the battery is connected (ref_startup, 2 ms at every corner). Its time constant is its own current over its own capacitance: a 1 x 0.25 um lower unit carries 0.065 pA on 1.58 fF at vref at ss and 0 C, so the lower array has a time constant near 0.85 ms whatever its width. Three attempts, none of which meets the row:
+  1. Width scaling (first build): 3.40 ms at ss_cold in the sign-off run, and 4.77 ms once the upper device's p-well junction was on vref (startup bench, signoff sim, schematic, ss_cold). The battery edge couples vref up to about 0.42 V through the p-well, the upper drain and the comparator gates, so vref settles from above.
+  2. Faster lower units: a faster lower device reached 1.9 ms with no comparator load but added about 10 mV of drift, and units of 1 x 0.5, 0.42 x 0.25 and 1 x 0.15 um, which carry more current per capacitance, add 12 to 35 mV of vref drift over 0 to 70 C, 70 to 200 mV at the trip (hand sweep of the three process corners). The trim budget allows about 1.3 mV at vref.
+  3. An active start-up released just below the final value: vref started 3, 5 and 10 mV below its final value with the storage node already up needs 1.4, 2.4 and 3.8 ms to enter the 1% band, and the reference alone without its off trim units 1.15, 2.0 and 3.2 ms (hand runs of the monitor, ss_cold). Under 1.5 ms the start-up would have to release within about 3 mV of the final value at every code, corner and sample, which is inside the mismatch of any replica that could sense it, so none was built.
+
+  With the comparator's input swap and the reference's deep n-well on vref the figure is 5.61 ms at ss_cold, 0.68 ms at tt and 0.035 ms at ff_hot, and the kick above the final value is 84 to 101 mV (startup bench, signoff sim, schematic). The row stays open.
+- The reference runs on 6.3 pA at ss_cold, 89 pA at tt and 1.8 nA at ff_hot. A leak of 0.33, 4.0 and 75 pA drawn from vref moves the rising trip by 10 mV, against 38 pA of kit junction leakage at vref at 70 C, mostly from the lower units' drains and the off segments' sources. The margins are 0.009, 0.11 and 2.0 (signoff sim, schematic, refleak bench), and 0.55 for ss at 70 C (hand run). The default gmin moves the trip by 610, 74 and 4.5 mV, so the monitor benches keep gmin at 1e-15 S. Lower units that carry more current per capacitance (narrower, longer or shorter than 1 x 0.25 um) add 12 to 35 mV of vref drift over 0 to 70 C in a hand sweep of the three process corners. Not fixed.
 - The power-good sweep stalled with a time step too small, because the comparator's ready node floated at picoamperes. A pfet now latches ready to vstore.
 - The load switch never turned on at ff_hot: its short-channel turn-off pfet leaked more than the pull-down current. That device is now 2 um long.
 - A single 2000 um pass device has no model, as the kit's models stop near 1 mm. The pass device is ten 200 um instances.
@@ -53,6 +74,20 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - With the monitor's p-well to deep n-well junctions added as the kit's pw2dn diode, the idle bench settled on false operating points (the divider at 1.5 uA with a tap at 0.15 V, vref at 7 uV) and its transient did not finish. The kit's model gives a series resistance of 900e-12 ohm per um2 of area, a few picoohms, whose 2e11 S beside a node held by nanoamperes leaves the matrix singular (one pw2dn on a 1 Gohm node fails its operating point in ngspice). The p-wells on nanoampere nodes now use well_pw2dn in `blocks/wells.spice`, the kit's diode with every parameter and corner parameter kept but the series resistance left out. Idle at tt moved from 21.07 to 21.11 nA (signoff sim, schematic).
 - The idle bench crawled at ff_hot with the trapezoidal rule, and at tt with gear and a 20 us step. Gear with a 10 us step runs in seconds at both.
 - The harvest run at ff_hot and -10 dBm stopped with a time step too small at the first pump node with a 25 ps step. A 20 ps step runs at every corner.
+- On a storage node rising from 0 V with the tag loaded, pg followed vstore up to 0.2 V at tt and 0.5 V at ss_cold before it fell (pgramp bench, signoff sim, schematic). With no tail current the mirror holds outa low, which read as above the threshold, and the NOR's short lvt pull-ups leak about 14 times more per square than its pull-downs conduct at Vgs = vstore. vref now drives the mirror's output side, so that outa low reads as below, the NOR's pull-downs have ten times the pull-ups' W/L, and an 80 fF MIM from vstore makes the second stage's output follow a ramp at ss_cold. pg now stays under 0.022, 0.069 and 0.037 V below the falling threshold at tt, ss_cold and ff_hot, on ramps of 50 and 500 V/s.
+- A pull-up keeper on the second stage's output (gate on outa, L = 20) moved the rising trip up by 8 to 25 mV and, at a slow ramp, held the second stage half-way, with pg stuck near 0.2 V, in tt sample 3 of the trim search. It was removed, because the MIM and the second stage's own pull-ups hold the node.
+- The pg bench counted 18 edges at ff_hot, because the trapezoidal rule rang between the rails at the faster pg edge. The power-good benches integrate with gear.
+- At ss_cold the reference's few pA lag any ramp. At 4.5 V/s the pg bench read the rising trip 33 mV high and the hysteresis about 60 mV high, against 0.15 V/s. The pg and trim benches ramp at 0.5 V/s (4 mV high), where the first build's hysteresis unit at L = 16 gave only 62 mV at ss_cold, so it is back at L = 12: 77 mV, 68.5 mV at 3 sigma (pg bench, 30 samples, ss_cold).
+- pg chattered with 4 and 6 edges in ss_cold samples 26 and 27, because the hysteresis unit's drain, dumped to vss while pg was low, took its charge from outa at every pg rise. It is now dumped into a quarter-size mirror device that holds it near the level of outa. Every sample gives 2 edges at every corner (pg bench, 30 samples).
+- The trim search lost the edge in 18 of 30 runs. Each run swept from 250 mV below to 50 mV above the last code's trip, and a failed measure kept the last value. Each run now sweeps from 0.32 V below to 0.05 V above the last trip, a run without an edge is repeated over 0.45 to 1.45 V, and a lost edge prints an error and no error_mv. With 10 samples no run needed the wide window, and the trimmed error is at most 11.8, 15.9 and 12.8 mV at tt, ss_cold and ff_hot (signoff sim, schematic).
+- The rising trip on a ramp from 0 V is 1.071 V at tt and 1.431 V at ss_cold at 500 V/s, and 1.075 V at ss_cold at 50 V/s, against 1.02 V (pgramp bench, signoff sim, schematic). The reference and the divider lag the ramp through their wells on the deep n-well at vstore. The reference and divider alone read vref 25 mV high at ss_cold at 50 V/s (0.170 against 0.145 V) and 83 mV high at 500 V/s, where vdiv also reads 34 mV high. With the reference's deep n-well tied to vref instead, vref reads 11.5 mV high at 50 V/s (hand runs, ss_cold). The comparator adds under 4 mV. The reference's deep n-well is now on vref, which gives 1.004 V at ss_cold at 50 V/s and 1.015 V at tt at 500 V/s, but 1.319 V at ss_cold at 500 V/s, where the start-up hold, which waits for the slow reference, still holds pg when vstore passes 1.02 V (pgramp bench, signoff sim, schematic). That case stays open with ref_startup. The deep n-well's junction to the substrate adds 13 pA at 70 C to the leakage at vref (refleak bench, 51 pA in all).
+- Moving vref to the mirror's output side lengthened the reference's settling at ss_cold from 4.77 to 5.34 ms and raised the idle current at ff_hot from 181 to 202 nA, because the second stage now conducts while pg is high (startup and idle benches, signoff sim, schematic). The cause of the slower settling was not isolated further.
+
+- With pump tiles of 42 um instead of 60 um, the idle bench at ff_hot did not finish in 10 minutes, and a rectifier-alone run at Va 0.55 V ran for over 15 minutes. With no RF, n2 is held by nanoamperes, and the kit's pw2dn on device 3's p-well has the same picoohm series resistance as in the monitor. It is now well_pw2dn too, and idle at ff_hot runs in seconds (202 nA, signoff sim, schematic).
+
+## Load switch
+
+- Ten 200 um pass sections at L = 2 dropped 66 mV at 1 mA at ss_cold, against 50 mV, and leaked 0.26 uA into the discharged tag at ff_hot (switch bench, signoff sim, schematic). The on-resistance at ss_cold times the off current at ff_hot is 15.6 uV for this device at L = 2, and both rows need under 15 uV, so no width meets both. A stack of two gives 14.1 uV because L = 2 has almost no DIBL, and L = 8 gives 12.0 uV at 20 times the gate area. The pass device's n-well is now released from vstore while pg is high and held 0.31 V below it at ss_cold by a 0.1 nA string, which gives 46.0 mV at ss_cold and 0.273 uA at ff_hot with 2100 um (switch bench, signoff sim, schematic).
 
 ## Measurements
 
