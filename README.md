@@ -176,4 +176,6 @@ Run the tests, the whole sign-off and the list of open items, as CI does:
 make check
 ```
 
+On a clean clone with 8 cores, `.ci/run` took 13 minutes, 774 s of it the sign-off's benches. The slowest single run was the harvest bench at tt, 0 dBm, with a 0.9 V battery, about 365 s of ngspice time.
+
 Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes).
