@@ -130,12 +130,11 @@ def simulate(corner, length, width, va, cside=CSIDE):
     inputs = {"rectifier.spice": rectifier_text(length, width), "stubs.spice": STUBS,
               "meeva.spice": core_text(width, cside),
               "monitor.spice": (ROOT / "blocks" / "monitor.spice").read_text(),
-              "wells.spice": (ROOT / "blocks" / "wells.spice").read_text(), "run.sp": deck(corner, length, width, va, settle)}
+              "wells.spice": (ROOT / "blocks" / "wells.spice").read_text()}
 
     # Rerun only what changed since the last sweep
     # Above about 1.0 V the pump nodes' substrate junctions conduct forward, and the trapezoidal rule can stop
     # with a time step too small; such a point is rerun with gear, and its method is kept with its result.
-    method = "trap"
     for method in ("trap", "gear"):
         inputs["run.sp"] = deck(corner, length, width, va, settle, method)
         same = all((folder / name).is_file() and (folder / name).read_text() == text for name, text in inputs.items())
@@ -375,7 +374,6 @@ def main():
 
 
 def write_results(candidates, chosen, curves, wire):
-    topology, shunt, series, share = chosen["network"]
     lines = [
         "# Rectifier sizing",
         "",
