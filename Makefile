@@ -1,10 +1,12 @@
 # meeva build and sign-off
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/meeva.toml
+BLOCKS := rectifier comparator reference divider limiter loadswitch
 JOBS ?= 8
 
-.PHONY: all packages harvest test signoff check design sensitivity crossings lock pending clean
+.PHONY: all packages harvest test layout layout-plot signoff check design sensitivity crossings lock pending clean
 
 all: check
 
@@ -13,16 +15,32 @@ packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check 'pytest>=8' numpy matplotlib
 
 # Run the harvester at 0 dBm, tt, 1.0 V battery
-harvest: packages
+harvest: packages layout
 	signoff sim $(CONFIG) harvest --corner tt --at pav_dbm=0 --at vdd=1.0
 
 # Run the project's own tests
 test: packages
 	$(PYTHON) -m pytest -v tests
 
-# Run the whole sign-off
-signoff:
-	signoff run $(CONFIG)
+# Draw the six blocks into build/gds with the klayout module of $$PYTHON_EXE
+layout:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "make layout: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	$(LAYOUT_PYTHON) layout/meeva_layout.py --out build/gds
+
+# Redraw the picture of the blocks in doc/
+layout-plot: layout packages
+	$(PYTHON) layout/plot_layout.py --gds build/gds --out doc/layout.png
+
+# Run the whole sign-off: each drawn block's own configuration, then the core on the extracted blocks
+signoff: layout
+	@status=0; \
+	for block in $(BLOCKS); do \
+		echo "make signoff: signoff/$$block.toml"; \
+		signoff run signoff/$$block.toml || status=1; \
+	done; \
+	echo "make signoff: $(CONFIG)"; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # Print what is still open
 pending:

@@ -4,11 +4,11 @@ meeva harvest testbench
 .param pav_dbm=0 vdd=1.0
 
 * Sizes, for the sensitivity attempts outside CI
-.param lmatch=21.5n cmatch=0.015p wpump=144 cside=38 tstop=1.2u
+.param lmatch=21.5n cmatch=0.015p tstop=1.2u
 
 * Antenna and harvester
 xsrc ant rf 0 rfsource lmatch={lmatch} cmatch={cmatch}
-xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva wpump={wpump} cside={cside}
+xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva
 
 * Battery behind 10 ohm
 rbat vstore bat 10

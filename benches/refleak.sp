@@ -17,12 +17,6 @@ ctag vout 0 1u
 ileak xmon.vref 0 dc 0
 
 .control
-let drawn = 0
-let injected = 0
-let unit = 0
-let segment = 0
-let found = 0
-
 * Operating point with the kit's junctions alone
 * gmin drops to 1e-15 S because the default 1 pS on each junction at vref is
 * itself a leak of the size being measured.
@@ -53,46 +47,18 @@ let gmin_shift_mv = 6000 * ($vref_v - v(xmon.vref))
 echo "gmin_shift_mv = $&gmin_shift_mv"
 
 * Junction leakage at vref at 70 C, kit junctions only
-* Drawn from vref: the 176 unit drains, and the off segments' unit sources and
-* switch drains, which vref feeds through the units, and the upper device's deep
-* n-well to the substrate. Injected from vstore: the upper drain into its p-well.
+* Drawn from vref: the unit drains, and the off segments' unit sources and switch
+* drains, which vref feeds through the units, and the upper device's deep n-well to
+* the substrate. Injected from vstore: the upper drain into its p-well. The device
+* table goes to the log, where meeva.post sums the reference's junctions by model,
+* because the extracted netlist renumbers the devices.
 option gmin=1e-15
 option temp=70
 op
-let found = 0
-let unit = 1
-repeat 176
-  set name = "$&unit"
-  unlet term
-  let term = @m.xmon.xref.xb{$name}.msky130_fd_pr__nfet_01v8[ibd] + @m.xmon.xref.xb{$name}.msky130_fd_pr__nfet_01v8[ibs]
-  let found = found + length(term)
-  let drawn = drawn - term
-  let unit = unit + 1
-end
-repeat 4
-  set name = "$&segment"
-  unlet term
-  let term = @m.xmon.xref.xsw{$name}.msky130_fd_pr__nfet_01v8[ibd]
-  let found = found + length(term)
-  let drawn = drawn - term
-  let segment = segment + 1
-end
-unlet term
-let term = - @m.xmon.xref.xtop.msky130_fd_pr__nfet_01v8_lvt[ibd]
-let injected = term
-unlet term
-let term = @d.xmon.xdnref.dj[id]
-let found = found + length(term)
-let dnwell = term
-
-* Report only when every junction was read, counting both directions
-if found = 181
-  let ijunction_70c_pa = (abs(drawn) + abs(dnwell) + abs(injected)) * 1e12
-  let leak_margin = $ileak_10mv_pa / ijunction_70c_pa
-  echo "ijunction_70c_pa = $&ijunction_70c_pa"
-  echo "leak_margin = $&leak_margin"
-else
-  echo "error: read $&found of 181 junction currents"
-end
+let dnwell_pa = @d.xmon.xrefwells.xdn.dj[id] * 1e12
+echo "dnwell_pa = $&dnwell_pa"
+echo "refleak junctions begin"
+show m : ibd ibs
+echo "refleak junctions end"
 .endc
 .end

@@ -1,5 +1,6 @@
 Load switch turn-on, drop, inrush and off leakage
 .include ../blocks/loadswitch.spice
+.include ../blocks/wells.spice
 
 * Battery behind 10 ohm
 vbat bat 0 {vdd}
@@ -12,12 +13,9 @@ cstore vstore 0 100f
 vpgsrc pgsrc 0 pulse 0 {vdd} 2m 10u 10u 1 2
 rpg pgsrc pg 27k
 
-* Switch with the core's wire loads
+* Switch with its n-well
 xsw vstore pg vout 0 loadswitch
-cpg pg 0 10f
-cout vout 0 20f
-cbottom vout 0 72f
-xwell 0 xsw.well sky130_fd_pr__model__parasitic__diode_ps2dn area=6700 perim=520
+xwells xsw.well 0 loadswitch_wells
 
 * Tag, 1 uF and about 1 mA
 vmeter vout tag 0

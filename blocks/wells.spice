@@ -40,3 +40,73 @@ dj a c ps2dn_nors area={area} pj={perim}
 + tcv=0 gap1=0.000473 gap2=1110 ttt1=0 ttt2=0 tm1=0 tm2=0
 + lm=0 lp=0 wm=0 wp=0 xm=0 xoi=10000 xom=10000 xp=0 xw=0
 .ends well_ps2dn
+
+* Rectifier wells at the drawn areas (make layout prints them)
+* Devices 2 and 4 each sit in a p-well inside a deep n-well tied to that p-well, so that only the
+* deep n-well to substrate junction, five times lower in capacitance per area, loads the pump node.
+* Its forward bias at the pump node's negative peak is in the rectifying direction, like device 1's source.
+* Device 3's p-well (n2) barely swings, so it shares a deep n-well on vstore. With no RF, n2 is held by
+* nanoamperes, so its junction is well_pw2dn.
+.subckt rectifier_wells n1 n2 n3 vstore vss
+xdn2 vss n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=244.1 perim=64.3
+xpw3 n2 vstore well_pw2dn area=182.0 perim=56.1
+xdn3 vss vstore sky130_fd_pr__model__parasitic__diode_ps2dn area=244.1 perim=64.3
+xdn4 vss n3 sky130_fd_pr__model__parasitic__diode_ps2dn area=244.1 perim=64.3
+
+* Take out Magic's linear well capacitance
+* Magic extracts each well as a linear 120 aF/um2 area capacitance and no junction. The kit's diodes
+* above model the same junctions with their bias and sidewalls, so the linear part is cancelled over
+* each deep n-well with its n-well ring (270.4 um2) and over device 3's p-well (182.0 um2).
+cx2 n1 vss {-120e-18 * 270.4}
+cx3 n2 vstore {-120e-18 * 182.0}
+cx3dn vstore vss {-120e-18 * 270.4}
+cx4 n3 vss {-120e-18 * 270.4}
+.ends rectifier_wells
+
+* Divider wells at the drawn areas (make layout prints them)
+* Six p-wells, each on its device's source, share one deep n-well on vstore. The p-wells on
+* nanoampere nodes use well_pw2dn, the bottom one on vss the kit's diode. The end p-wells also
+* hold the dummies.
+.subckt divider_wells vstore vdiv tap2 tap3 tap4 tap5 vss
+xpw6 tap5 vstore well_pw2dn area=264.7 perim=65.1
+xpw5 tap4 vstore well_pw2dn area=178.0 perim=54.3
+xpw4 tap3 vstore well_pw2dn area=178.0 perim=54.3
+xpw3 tap2 vstore well_pw2dn area=178.0 perim=54.3
+xpw2 vdiv vstore well_pw2dn area=178.0 perim=54.3
+xpw1 vss vstore sky130_fd_pr__model__parasitic__diode_pw2dn area=264.7 perim=65.1
+xdn vss vstore sky130_fd_pr__model__parasitic__diode_ps2dn area=1573.9 perim=209.6
+
+* Take out Magic's linear well capacitance, as in rectifier_wells
+cx6 tap5 vstore {-120e-18 * 264.7}
+cx5 tap4 vstore {-120e-18 * 178.0}
+cx4 tap3 vstore {-120e-18 * 178.0}
+cx3 tap2 vstore {-120e-18 * 178.0}
+cx2 vdiv vstore {-120e-18 * 178.0}
+cx1 vss vstore {-120e-18 * 264.7}
+cxdn vstore vss {-120e-18 * 1658.4}
+.ends divider_wells
+
+* Reference wells at the drawn areas (make layout prints them)
+* The upper device's p-well and deep n-well are both on vref, so only the deep n-well's junction
+* to the substrate loads vref.
+.subckt reference_wells vref vss
+xdn vss vref well_ps2dn area=222.9 perim=60.9
+cxdn vref vss {-120e-18 * 247.9}
+.ends reference_wells
+
+* Comparator wells at the drawn areas (make layout prints them)
+* The ready device's p-well on ready sits in a deep n-well on vstore.
+.subckt comparator_wells ready vstore vss
+xpw ready vstore well_pw2dn area=140.0 perim=47.9
+xdn vss vstore sky130_fd_pr__model__parasitic__diode_ps2dn area=193.5 perim=56.1
+cxpw ready vstore {-120e-18 * 140.0}
+cxdn vstore vss {-120e-18 * 216.6}
+.ends comparator_wells
+
+* Load switch n-well at the drawn area (make layout prints it)
+* The pass device's n-well is on well, so that it can be biased forward while the switch is on.
+* The kit's models have no n-well to substrate diode, so its deep n-well junction stands in.
+.subckt loadswitch_wells well vss
+xdn vss well sky130_fd_pr__model__parasitic__diode_ps2dn area=6047.1 perim=314.4
+cxdn well vss {-120e-18 * 6047.1}
+.ends loadswitch_wells

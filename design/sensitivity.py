@@ -6,8 +6,10 @@ import concurrent.futures
 import json
 import math
 import re
+import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +26,7 @@ VA_WIDE = [round(0.7 + 0.05 * k, 3) for k in range(15)]
 STOP_LOW = "3u"
 RUNS = [("ss_cold", 0, 0.9, "1.2u"), ("tt", -10, 1.0, STOP_LOW), ("ss_cold", -10, 1.0, STOP_LOW), ("ff_hot", -10, 1.0, STOP_LOW)]
 OUT = ROOT / "build" / "sensitivity"
+PROJECT_LOCK = threading.Lock()
 
 
 def interpolate(curve, va, key, log=False):
@@ -71,28 +74,55 @@ def number_or_nan(text):
         return math.nan
 
 
+def schematic_project(width):
+    """A copy of the project whose rectifier is the schematic at this width, with its estimated loads.
+
+    The other blocks stay drawn and extracted, so that the well cancellations in blocks/wells.spice
+    meet the capacitance that they cancel.
+    """
+    folder = OUT / f"project_W{width:g}"
+    for name in ("blocks", "benches", "signoff", "meeva"):
+        shutil.copytree(ROOT / name, folder / name, dirs_exist_ok=True, ignore=shutil.ignore_patterns("__pycache__"))
+    (folder / "blocks" / "rectifier.spice").write_text(sweep.rectifier_text(LENGTH, width))
+    (folder / "blocks" / "meeva.spice").write_text(sweep.core_text(sweep.CSIDE))
+    config = (folder / "signoff" / "meeva.toml").read_text()
+    drawn = 'name = "rectifier"\nlayout = "build/gds/{cell}.gds"\nparasitics = "c"\n'
+    if drawn not in config:
+        raise RuntimeError("signoff/meeva.toml has no layout key for the rectifier to take away")
+    (folder / "signoff" / "meeva.toml").write_text(config.replace(drawn, 'name = "rectifier"\n'))
+    gds = folder / "build" / "gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    if not gds.exists():
+        gds.symlink_to(ROOT / "build" / "gds")
+    return folder
+
+
 def harvest(attempt, width, network, corner, pav_dbm, vdd, stop):
     """One harvest run through signoff sim; returns its printed figures."""
     _, shunt, series, _ = network
     folder = OUT / f"r{attempt if isinstance(attempt, str) else format(attempt, 'g')}_{corner}_{pav_dbm:g}dbm"
+    with PROJECT_LOCK:
+        project = schematic_project(width)
     command = ["signoff", "sim", "signoff/meeva.toml", "harvest", "--corner", corner, "--out", str(folder), "-j", "1",
-               "--at", f"pav_dbm={pav_dbm:g}", "--at", f"vdd={vdd:g}", "--at", f"wpump={width:g}",
+               "--at", f"pav_dbm={pav_dbm:g}", "--at", f"vdd={vdd:g}",
                "--at", f"lmatch={series:.4g}", "--at", f"cmatch={shunt:.4g}", "--at", f"tstop={stop}"]
+    record_command = " ".join(command + [f"(rectifier {width:g} um, schematic)"])
+
     # Reuse a finished run of the same command
     record = folder.parent / f"{folder.name}.json"
-    if record.is_file() and (kept := json.loads(record.read_text())).get("command") == " ".join(command):
+    if record.is_file() and (kept := json.loads(record.read_text())).get("command") == record_command:
         return kept
     print(f"sensitivity: {' '.join(command)}", file=sys.stderr)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(command, cwd=project, capture_output=True, text=True)
     line = re.search(r"(?m)^harvest \S+ [^:]*: (.*)$", done.stdout)
     if not line or "eff_pct=" not in line[1]:
         reason = line[1] if line else f"signoff sim exit {done.returncode}"
         print(f"sensitivity: no figures from {folder.name}: {reason}", file=sys.stderr)
-        result = {"eff_pct": math.nan, "icharge_ua": math.nan, "unsettled_pct": math.nan, "command": " ".join(command),
+        result = {"eff_pct": math.nan, "icharge_ua": math.nan, "unsettled_pct": math.nan, "command": record_command,
                   "failure": reason}
     else:
         figures = dict(item.split("=", 1) for item in line[1].split(", ") if "=" in item)
-        result = {name: number_or_nan(value) for name, value in figures.items()} | {"command": " ".join(command)}
+        result = {name: number_or_nan(value) for name, value in figures.items()} | {"command": record_command}
     record.write_text(json.dumps(result))
     return result
 

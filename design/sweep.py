@@ -44,25 +44,20 @@ CORNERS = {"tt": ("tt", 27.0), "ss_cold": ("ss", 0.0)}
 
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 BUILD = ROOT / "design" / "build"
-STUBS = """* Monitor stand-ins, so that the sweep loads the pad exactly as the core does
+STUBS = """* Limiter and monitor stand-ins on the storage node, which a battery holds
+.include wells.spice
 .subckt limiter vstore vss
 .ends limiter
-.subckt reference vstore vref trim3 trim2 trim1 trim0 vss
-rref vref vss 1g
-.ends reference
-.subckt divider vstore vdiv vss
-rdiv vdiv vss 1g
-.ends divider
-.subckt comparator vstore vdiv vref pg vss
-rcmp pg vss 1g
-.ends comparator
-.subckt loadswitch vstore pg vout vss
-rsw vout vss 1g
-.ends loadswitch
+.subckt monitor vstore vout pg trim3 trim2 trim1 trim0 vss
+rmon vstore vss 1g
+.ends monitor
 """
 
 
-def rectifier_text(length, width):
+LOADS = ROOT / "design" / "schematic_loads.spice"
+
+
+def rectifier_text(length, width, cside=CSIDE):
     """blocks/rectifier.spice with these sizes as its defaults."""
     text = (ROOT / "blocks" / "rectifier.spice").read_text()
     fingers = max(1, round(width / FINGER_WIDTH))
@@ -70,22 +65,24 @@ def rectifier_text(length, width):
     new = re.sub(r"wpump=\S+", f"wpump={width:g}", head)
     new = re.sub(r"lpump=\S+", f"lpump={length:g}", new)
     new = re.sub(r"nf=\S+", f"nf={fingers}", new)
+    new = re.sub(r"cside=\S+", f"cside={cside:g}", new)
     return text.replace(head, new)
 
 
-def core_text(width, cside):
-    """blocks/meeva.spice with this pump width and tile side, which also sets the tiles' bottom-plate loads."""
+def core_text(cside):
+    """blocks/meeva.spice with the schematic loads of design/schematic_loads.spice for this tile side."""
     text = (ROOT / "blocks" / "meeva.spice").read_text()
-    head = re.search(r"(?m)^\.subckt meeva .*$", text)[0]
-    new = re.sub(r"wpump=\S+", f"wpump={width:g}", head)
-    return text.replace(head, re.sub(r"cside=\S+", f"cside={cside:g}", new))
+    if "\n.ends meeva" not in text:
+        raise RuntimeError("blocks/meeva.spice has no '.ends meeva' line")
+    loads = f"\n* Schematic loads\nxloads rf n1 n3 vss schematic_loads cside={cside:g}\n.ends meeva"
+    return text.replace("\n.ends meeva", loads, 1) + "\n" + LOADS.read_text()
 
 
 def wire_load():
-    """The estimated wire load on rf in blocks/meeva.spice, which the rectifier's own Q leaves out."""
-    found = re.search(r"(?m)^crf rf vss (\S+)f\s*$", (ROOT / "blocks" / "meeva.spice").read_text())
+    """The estimated wire load on rf in design/schematic_loads.spice, which the rectifier's own Q leaves out."""
+    found = re.search(r"(?m)^crf rf vss (\S+)f\s*$", LOADS.read_text())
     if not found:
-        raise RuntimeError("blocks/meeva.spice has no wire load 'crf rf vss <value>f'")
+        raise RuntimeError(f"{LOADS.name} has no wire load 'crf rf vss <value>f'")
     return float(found[1]) * 1e-15
 
 
@@ -127,9 +124,9 @@ def simulate(corner, length, width, va, cside=CSIDE):
     settle = 0.3e-6 if va >= 0.7 else 1e-6
     folder = BUILD / f"{corner}_L{length:g}_W{width:.4g}_C{cside:g}_Va{va:g}"
     folder.mkdir(parents=True, exist_ok=True)
-    inputs = {"rectifier.spice": rectifier_text(length, width), "stubs.spice": STUBS,
-              "meeva.spice": core_text(width, cside),
-              "monitor.spice": (ROOT / "blocks" / "monitor.spice").read_text(),
+    inputs = {"rectifier.spice": rectifier_text(length, width, cside), "stubs.spice": STUBS,
+              "meeva.spice": core_text(cside),
+              "monitor.spice": "* Monitor, in stubs.spice\n",
               "wells.spice": (ROOT / "blocks" / "wells.spice").read_text()}
 
     # Rerun only what changed since the last sweep

@@ -1,7 +1,8 @@
-"""Harvest post-processor."""
+"""Bench post-processors."""
 
 import math
 import os
+import re
 import sys
 import warnings
 from pathlib import Path
@@ -149,15 +150,110 @@ def harvest(environ):
         print(f"{name} = {value:.6g}")
 
 
+REFLEAK_BEGIN = "refleak junctions begin"
+REFLEAK_END = "refleak junctions end"
+REFERENCE_PATH = "xmon.xref."
+
+
+def _log_figure(text, name):
+    """The last 'name = number' line of an ngspice log."""
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
+    if not found:
+        raise InputError(f"the log has no line '{name} = ...'")
+    if not _is_number(found[-1]) or not math.isfinite(float(found[-1])):
+        raise InputError(f"the log's '{name}' is '{found[-1]}', not a finite number")
+    return float(found[-1])
+
+
+def reference_junctions(text):
+    """Junction currents of the reference from ngspice's 'show m : ibd ibs' table.
+
+    Returns the current drawn from vref by the thin-oxide nfets' junctions (units, dummies and
+    switches) and the current injected into vref by the lvt upper device's drains, in amperes.
+    """
+    if text.count(REFLEAK_BEGIN) != 1 or text.count(REFLEAK_END) != 1:
+        raise InputError(f"the log needs one '{REFLEAK_BEGIN}' and one '{REFLEAK_END}' line")
+    table = text.split(REFLEAK_BEGIN, 1)[1].split(REFLEAK_END, 1)[0]
+    lines = [line.split() for line in table.splitlines() if line.strip()]
+
+    # Read each block of device, model, ibd and ibs rows
+    drawn, injected, thin, lvt = 0.0, 0.0, 0, 0
+    index = 0
+    while index < len(lines):
+        fields = lines[index]
+        if fields[0] != "device":
+            if fields[0].endswith(":") or "Model" in fields:
+                index += 1
+                continue
+            raise InputError(f"unexpected line in the device table: {' '.join(fields)[:80]}")
+        block = lines[index:index + 4]
+        if len(block) < 4 or [row[0] for row in block] != ["device", "model", "ibd", "ibs"]:
+            raise InputError(f"device block at '{' '.join(fields)[:60]}' lacks its model, ibd and ibs rows")
+        width = len(fields) - 1
+        if any(len(row) - 1 != width for row in block):
+            raise InputError(f"device block at '{' '.join(fields)[:60]}' has rows of unequal length")
+        numbers = []
+        for row in block[2:]:
+            if not all(_is_number(value) and math.isfinite(float(value)) for value in row[1:]):
+                raise InputError(f"{row[0]} row is not finite numbers: {' '.join(row)[:80]}")
+            numbers.append([float(value) for value in row[1:]])
+        for model, ibd, ibs in zip(block[1][1:], *numbers):
+            instance, _, kind = model.partition(":")
+            if not instance.startswith(REFERENCE_PATH):
+                continue
+            if kind.startswith("ns"):
+                drawn -= ibd + ibs
+                thin += 1
+            elif kind.startswith("nl"):
+                injected -= ibd
+                lvt += 1
+            else:
+                raise InputError(f"reference device {instance} has model '{kind}', neither nfet_01v8 nor lvt")
+        index += 4
+    if thin == 0 or lvt == 0:
+        raise InputError(f"the table holds {thin} thin-oxide and {lvt} lvt reference devices; both are needed")
+    return drawn, injected, thin, lvt
+
+
+def refleak_figures(text):
+    """Junction leakage at vref at 70 C and the margin of the 10 mV leak over it."""
+    drawn, injected, thin, lvt = reference_junctions(text)
+    dnwell = 1e-12 * _log_figure(text, "dnwell_pa")
+    junction = abs(drawn) + abs(dnwell) + abs(injected)
+    if junction == 0:
+        raise InputError("the reference's junction currents are all zero")
+    ileak_10mv = 1e-12 * _log_figure(text, "ileak_10mv_pa")
+    return {"ijunction_70c_pa": 1e12 * junction, "leak_margin": ileak_10mv / junction,
+            "reference_devices": thin + lvt}
+
+
+def refleak(environ):
+    """Print the leakage margin of the run in $SIGNOFF_DIR."""
+    if not environ.get("SIGNOFF_DIR"):
+        raise InputError("environment variable SIGNOFF_DIR is not set")
+    path = Path(environ["SIGNOFF_DIR"]) / "run.log"
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path} can't be read: {error}") from None
+    figures = refleak_figures(text)
+    print(f"meeva.post: {path.name} holds {figures['reference_devices']} reference devices", file=sys.stderr)
+    for name in ("ijunction_70c_pa", "leak_margin"):
+        print(f"{name} = {figures[name]:.6g}")
+
+
+POSTS = {"harvest": harvest, "refleak": refleak}
+
+
 def main(argv=None, environ=None):
     """Run one post-processor by bench name; returns the exit status."""
     argv = sys.argv[1:] if argv is None else argv
     environ = os.environ if environ is None else environ
-    if argv != ["harvest"]:
-        print("usage: python3 -m meeva.post harvest", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in POSTS:
+        print(f"usage: python3 -m meeva.post {{{'|'.join(POSTS)}}}", file=sys.stderr)
         return 2
     try:
-        harvest(environ)
+        POSTS[argv[0]](environ)
     except ValueError as error:
         print(f"meeva.post: {error}", file=sys.stderr)
         return 1

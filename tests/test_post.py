@@ -280,3 +280,79 @@ def test_accepts_span_of_exactly_three_windows(tmp_path, capsys):
     write_harvest(tmp_path, synthetic_columns(span_periods=300))
     status, out, err = run_main(environment(tmp_path), capsys)
     assert status == 0, err
+
+
+# Reference leakage from the device table
+
+def device_table(rows):
+    """A 'show m : ibd ibs' table in ngspice's layout, three devices a block."""
+    lines = ["refleak junctions begin"]
+    for start in range(0, len(rows), 3):
+        block = rows[start:start + 3]
+        lines.append(" BSIM4v5: Berkeley Short Channel IGFET Model-4")
+        lines.append("     device " + " ".join(f"m.{name}.msky" for name, _, _, _ in block))
+        lines.append("      model " + " ".join(f"{name}:{model}" for name, model, _, _ in block))
+        lines.append("        ibd " + " ".join(f"{ibd:.6g}" for _, _, ibd, _ in block))
+        lines.append("        ibs " + " ".join(f"{ibs:.6g}" for _, _, _, ibs in block))
+        lines.append("")
+    lines.append("refleak junctions end")
+    return "\n".join(lines)
+
+
+REFERENCE_ROWS = [
+    ("xmon.xref.x0", "nshort_m", -3e-12, -1e-12),
+    ("xmon.xref.x1", "nshort", -2e-12, 0.0),
+    ("xmon.xref.x2", "nlowvt", -5e-12, 0.0),
+    ("xmon.xdiv.xd1", "nlowvt_", -7e-9, -7e-9),
+    ("xmon.xref.x3", "nshor", 0.0, -4e-12),
+]
+
+
+def refleak_log(rows=REFERENCE_ROWS, dnwell_pa=-6.0, ileak_pa=80.0):
+    return f"ileak_10mv_pa = {ileak_pa}\ndnwell_pa = {dnwell_pa}\n" + device_table(rows) + "\nngspice done\n"
+
+
+def test_refleak_known_answer():
+    # Thin devices draw 3+1+2+4 = 10 pA, the lvt device injects 5 pA, the deep n-well 6 pA
+    figures = post.refleak_figures(refleak_log())
+    assert figures["ijunction_70c_pa"] == pytest.approx(21.0)
+    assert figures["leak_margin"] == pytest.approx(80.0 / 21.0)
+    assert figures["reference_devices"] == 4
+
+
+def test_refleak_ignores_other_blocks_and_order():
+    shuffled = list(reversed(REFERENCE_ROWS))
+    assert post.refleak_figures(refleak_log(shuffled)) == post.refleak_figures(refleak_log())
+    louder = [row if not row[0].startswith("xmon.xdiv") else (row[0], row[1], -1e-3, -1e-3) for row in REFERENCE_ROWS]
+    assert post.refleak_figures(refleak_log(louder))["ijunction_70c_pa"] == pytest.approx(21.0)
+
+
+def test_refleak_counts_both_directions():
+    # A junction current of the other sign adds to the total instead of cancelling it
+    flipped = [(name, model, -ibd, -ibs) if model.startswith("nl") else (name, model, ibd, ibs)
+               for name, model, ibd, ibs in REFERENCE_ROWS]
+    assert post.refleak_figures(refleak_log(flipped))["ijunction_70c_pa"] == pytest.approx(21.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (refleak_log().replace("refleak junctions end", ""), "junctions end"),
+    (refleak_log().replace("dnwell_pa = -6.0\n", ""), "dnwell_pa"),
+    (refleak_log().replace("ileak_10mv_pa = 80.0", "ileak_10mv_pa = nan"), "not a finite number"),
+    (refleak_log().replace("        ibs", "        xyz", 1), "lacks its model"),
+    (refleak_log().replace("-3e-12", "-3e-12 -1e-12", 1), "unequal length"),
+    (refleak_log().replace("-3e-12", "garbled", 1), "not finite numbers"),
+    (refleak_log().replace(":nlowvt", ":pshort"), "neither"),
+    (refleak_log([row for row in REFERENCE_ROWS if not row[1].startswith("nl")]), "lvt"),
+])
+def test_refleak_refuses_bad_logs(text, message):
+    with pytest.raises(post.InputError, match=message):
+        post.refleak_figures(text)
+
+
+def test_refleak_main(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(refleak_log())
+    status, out, err = run_main({"SIGNOFF_DIR": str(tmp_path)}, capsys, ("refleak",))
+    assert status == 0
+    assert "leak_margin = 3.80952" in out and "ijunction_70c_pa = 21" in out
+    status, out, err = run_main({"SIGNOFF_DIR": str(tmp_path / "missing")}, capsys, ("refleak",))
+    assert status == 1 and out == "" and "can't be read" in err

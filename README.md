@@ -91,6 +91,42 @@ Schematic figures at the corners of the specification (tt: 1.0 V, 27 C; ss_cold:
 | Bond wire and pad | | 1 / 200 | | nH / fF |
 | Load switch (pfet_01v8_lvt), W / L | | 2100 / 2 | | um |
 
+## Layout
+
+The core is drawn by one script, `layout/meeva_layout.py`, which `make layout` runs with the klayout module of `$PYTHON_EXE` and which writes `build/gds/{cell}.gds` for each of the six leaf blocks. It draws every device from the kit's layers with a few helpers of its own (a fingered MOS with its contacts and gate bar, tap strips and rings, an isolated p-well with its deep n-well and n-well ring, a MIM tile and a poly resistor meander), and it places and wires each block by hand. The GDS is built by CI before the sign-off and never committed. `make layout-plot` redraws the picture below from the built GDS.
+
+| Block | Size (um) | Area (um2) | Matching and placement |
+|---|---|---|---|
+| rectifier | 166.6 x 191.6 | 31928 | four pump devices of 24 fingers of 6 um, one orientation, mirrored about the RF feed so that n1 and n3 see the same wiring; devices 2, 3 and 4 in their own p-wells and deep n-wells; pump tiles as two 2 x 2 blocks of 38 um, storage and output tiles on one shared bottom plate on vss; a p+ ring on vss and an n-well collector ring on vstore around the block |
+| comparator | 91.1 x 118.1 | 10759 | input pair and hysteresis unit in two flipped rows with dummies at both ends, in one n-well on tail; mirror BAAB; tail, bias and pull-up units interdigitated; pg and vref run between vss tracks |
+| reference | 49.2 x 40.7 | 2000 | the 176 units in an 8 x 22 array, each trim segment mirrored in x and y about the array centre, a ring of dummies; the upper device in its own p-well and deep n-well on vref, with its columns on li |
+| divider | 87.4 x 19.0 | 1658 | six devices in a row, each in its own p-well, in one deep n-well on vstore, dummies in the end wells |
+| limiter | 105.1 x 44.3 | 4658 | 30 shunt fingers in one row, the 2000 um xhigh_po resistor as 57 legs, the 40 um MIM beside the gate node, the sense device in its own n-well |
+| loadswitch | 95.1 x 92.2 | 8770 | the 2100 um pass device as five rows of 28 fingers of 15 um in one n-well on well, the 70 um Miller MIM over them |
+
+The six blocks take 59773 um2 together, 40% of the 0.15 mm2 budget, as `make layout` prints. The core has no drawn top level yet, so the area of its wiring between blocks is not counted.
+
+Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and Netgen, capacitance extraction, and one row on that block alone:
+
+| Block | Own row | Limit | Bench |
+|---|---|---|---|
+| rectifier | efficiency at the matched 0 dBm amplitude, 0.87 V | at least 26% | `benches/rectifier_va.sp` |
+| comparator | hysteresis at vdiv | at least 8.3 mV | `benches/comparator_trip.sp` |
+| reference | largest trim step, referred to vstore | at most 30 mV | `benches/reference_trim.sp` |
+| divider | ratio error against 6 | at most 1% | `benches/divider_ratio.sp` |
+| limiter | current at 1.0 V | at most 0.2 uA | `benches/limiter_leak.sp` |
+| loadswitch | drop at 1 mA | at most 50 mV | `benches/switch.sp` |
+
+`signoff/meeva.toml` gives every block its layout key with parasitics "c", so every row of the core is judged on the extracted netlists.
+
+Magic extracts the MOS devices with their drain and source areas, the MIMs with their met3 bottom plates, and the wiring. It extracts no junction diode, and it counts every well as a linear area capacitance of 120 aF/um2 (deep n-well to substrate, p-well over deep n-well, n-well). The top level therefore keeps the kit's well diodes at the drawn areas (`blocks/wells.spice`, one subcircuit a block, which `make layout` prints the areas for), and it cancels Magic's linear part over the same areas with a negative capacitor, so that each junction is counted once and with its bias. The small n-wells on vstore and the comparator's n-well on tail have no kit diode and keep Magic's linear capacitance alone. Because the cancellations meet Magic's capacitance only in the extracted view, a run with `--schematic` counts the wells wrongly and is not used for figures.
+
+At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward with peaks of 2.5 mA at tt in the clamp bench (iwell_fwd_max_ua), 1.97 to 4.19 mA over the corners on the schematic. They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks must be placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
+
+![The six blocks as drawn](doc/layout.png)
+
+*The six blocks as drawn (`make layout-plot` from `make layout`), each in its own frame; the core has no drawn top level.*
+
 ## Design sweep
 
 `make design` runs `design/sweep.py` on the rectifier alone (schematic, with the core's well diodes, the pump tiles' bottom plates and the pad wire load) and writes `design/results.md` and the plot below. Va is swept from 0.3 to 1.0 V in 50 mV steps for lengths of 0.15, 0.25, 0.35 and 0.5 um at W = 144 um. For the best length it then finds, for widths of 96, 144 and 288 um and pump tiles of 34, 38 and 46 um, the Va at which a network matched to the rectifier delivers what the rectifier takes.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and its fix. Figures are from schematic simulations at the corner named.
+Each entry gives what failed, its cause and its fix. Figures are from simulations of the view and at the corner named, schematic unless an entry says extracted.
 
 ## Rectifier and matching network
 
@@ -52,6 +52,7 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - With 5 um fingers the shunt leaked 133 nA at 1.0 V, ff and 70 C. Below about 7 um a finger, nfet_01v8 leaks about 7 times more per micron. 10 um fingers give 92 nA for the whole limiter.
 - With a 2 fF feed-forward capacitor, a 1.5 mA step from 1.6 V overshot to 1.80 V at ss_cold and dipped to 1.19 V at ff_hot. With 0.8 pF the clamp level still drifted by 3.5 mV over 2 us. 3.2 pF matches the high-frequency ratio of the gate divider to its DC ratio and removes the tail.
 - In a transient, a diode's [id] includes its capacitance current, which looked like milliamperes of well junction current. The clamp bench subtracts [capcur].
+- The first drawn limiter failed DRC (capm.11 and capm.2b, signoff run of the limiter configuration, drc) because the met3 pad of the gate via stack above the feed-forward MIM sat 0.67 um from its bottom plate and 1.2 um from its capm. The gate bus now runs 2 um above the capm, which clears the 1.34 um rule.
 
 ## Power-good monitor
 
@@ -84,10 +85,23 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - Moving vref to the mirror's output side lengthened the reference's settling at ss_cold from 4.77 to 5.34 ms and raised the idle current at ff_hot from 181 to 202 nA, because the second stage now conducts while pg is high (startup and idle benches, signoff sim, schematic). The cause of the slower settling was not isolated further.
 
 - With pump tiles of 42 um instead of 60 um, the idle bench at ff_hot did not finish in 10 minutes, and a rectifier-alone run at Va 0.55 V ran for over 15 minutes. With no RF, n2 is held by nanoamperes, and the kit's pw2dn on device 3's p-well has the same picoohm series resistance as in the monitor. It is now well_pw2dn too, and idle at ff_hot runs in seconds (202 nA, signoff sim, schematic).
+- The reference's largest trim step is 30.35 mV referred to vstore at ff_hot, against 30 mV, between codes 0 and 1, where seg0 adds 8 units to the base of 56. It is 26.81 mV at tt and 24.46 mV at ss_cold (reference_trim bench, signoff run of the reference configuration, extracted), and 30.34 mV at ff_hot on the schematic, so the layout does not cause it. The step is about 6 n kT/q ln(64/56), which grows with absolute temperature. Not fixed.
+- The first drawn reference failed DRC (li.3, and Magic's licon.9 with psdm.5a) because each row's substrate strip sat 0.205 um from the gate contacts of the row below (signoff run of the reference configuration, drc). The strips moved 40 nm away from that row and their li was narrowed to 0.18 um.
+- The first drawn comparator read a hysteresis of 19.2 mV at vdiv at tt against 14.7 mV on the schematic (comparator_trip bench at 1 V/s, signoff run of the comparator configuration, extracted). Its hysteresis unit was drawn as two 1 um fingers, one in each row of the input pair, and the narrow-width shift of the lvt pfet alone gives 18.9 mV (hand run, schematic, tt). The unit is one 2 um finger again, with a dummy of its size in the other row.
+- The drawn comparator chattered at its falling edge on slow ramps at ss_cold, with 8 edges at 0.25 V/s and 12 at 0.1 V/s against 4 (comparator_trip bench, hand runs, extracted). Long parallel met2 tracks in the order of first use coupled pgb to nbias by 7 fF and pg to below by 15 fF, so each pg edge kicked the bias of the second stage while its output sat at the first inverter's threshold. The rows are right-aligned to shorten the logic tracks, and rail tracks separate nbias, sense and vref from the logic nets, which leaves under 0.01 fF from pgb to nbias. The bench gives 4 edges at 0.02 V/s at every corner.
+- At ss_cold the comparator's picoampere bias lags a vdiv ramp, so 1, 0.25 and 0.1 V/s read a hysteresis of 17.7, 13.3 and 12.1 mV at vdiv (comparator_trip bench, hand runs, extracted). The bench ramps at 0.05 V/s, within 0.3 mV of 0.02 V/s.
+- On the extracted core at ss_cold, pg rose to 0.150 V below the falling threshold at 500 V/s and the rising trip at 50 V/s read 1.0295 V, against 0.1 and 1.02 V (pgramp bench, hand runs on the ss_cold deck, extracted). The drawn comparator coupled pg by 12.2 fF to below and 11.7 fF to pgb, which follow the storage node while pg is held low, and vref by 11.5 fF to tail. Its 41 fF of wiring on outa also delayed the trip. pg and vref now run between vss tracks and vss spines, and the lower input row is flipped onto the upper row's drain tracks, so that no gate track crosses the tail well, which encloses its diffusions by 0.2 um. The mirror, the second stage and the steering switches sit next to the spines in 8 um fingers. That leaves 0.35 and 0.72 fF from pg to below and pgb, 5.7 fF from vref to tail and 23.6 fF on outa, and the bench reads 0.056 V and 1.0151 V (same runs).
 
 ## Load switch
 
 - Ten 200 um pass sections at L = 2 dropped 66 mV at 1 mA at ss_cold, against 50 mV, and leaked 0.26 uA into the discharged tag at ff_hot (switch bench, signoff sim, schematic). The on-resistance at ss_cold times the off current at ff_hot is 15.6 uV for this device at L = 2, and both rows need under 15 uV, so no width meets both. A stack of two gives 14.1 uV because L = 2 has almost no DIBL, and L = 8 gives 12.0 uV at 20 times the gate area. The pass device's n-well is now released from vstore while pg is high and held 0.31 V below it at ss_cold by a 0.1 nA string, which gives 46.0 mV at ss_cold and 0.273 uA at ff_hot with 2100 um (switch bench, signoff sim, schematic).
+- The first drawn load switch failed LVS with four pass devices against three (signoff run of the loadswitch configuration, lvs) because the gate spine stopped at the MIM strap's via stack, below the top row's gate bar. It failed DRC as well (met1.2 and diff/tap.10): the via pad on the vstore island's tap left a 0.125 um notch beside xwup's source link, and the island's n-well enclosed its tap by 0.1 um. The spine now reaches the top row, the notch is filled, and the tap sits 0.3 um inside its n-well.
+
+## Layout
+
+- The first drawn rectifier failed LVS with one storage tile unconnected, because the met3 bus of n2 stopped short of the left column's strap, and failed DRC on met3 spacing and the 0.24 um2 met3 minimum area at its via stacks (signoff run of the rectifier configuration). The bus now reaches both n2 columns, and the via helper keeps the long side of a landing, so that every met3 and met4 pad clears the minimum area.
+- The first drawn divider failed the KLayout deck's lvtn.2 and nsdm.1 spacing between each end dummy and its neighbour, 0.6 um apart (signoff run of the divider configuration). The gap is now 0.8 um.
+- On the extracted core the 50 V/s ramp's rising trip read 1.0295 V at ss_cold against 1.02 V, and 1.004 V on the schematic, and the highest pg below the falling threshold read 0.150 V against 0.1 V, and 0.069 V on the schematic (pgramp bench, signoff sim, ss_cold, extracted). The reference's upper device coupled vstore to vref by 19.4 fF through its metal source and drain strips and a source bus beside its drain bus, which a rising store pushes into the reference's picoamperes. In the comparator, pg ran beside below and pgb (12.2 and 11.7 fF), which rise with vstore while weak pull-downs hold pg, and vref ran beside tail and vdiv. The upper device's columns now stay on li, its sources join the gate bar and only its drain bar runs below it (9.5 fF), and the comparator runs pg and vref between vss tracks (pg to below 0.35 fF). The trip is now 1.018 V and pg 0.056 V at ss_cold (pgramp bench, signoff sim, ss_cold, extracted), so the trip keeps only 2 mV of margin.
 
 ## Measurements
 
