@@ -31,12 +31,19 @@ layout:
 layout-plot: layout packages
 	$(PYTHON) layout/plot_layout.py --gds build/gds --out doc/layout.png
 
-# Run the whole sign-off: each drawn block's own configuration, then the core on the extracted blocks
+# Run the whole sign-off: the drawn blocks' own configurations side by side, then the core
 signoff: layout
-	@status=0; \
+	@mkdir -p build/blocks
+	@for block in $(BLOCKS); do \
+		( signoff run signoff/$$block.toml > build/blocks/$$block.log 2>&1; echo $$? > build/blocks/$$block.status ) & \
+	done; \
+	echo "make signoff: the blocks' configurations, side by side"; \
+	wait; \
+	status=0; \
 	for block in $(BLOCKS); do \
 		echo "make signoff: signoff/$$block.toml"; \
-		signoff run signoff/$$block.toml || status=1; \
+		cat build/blocks/$$block.log; \
+		test "$$(cat build/blocks/$$block.status)" = 0 || status=1; \
 	done; \
 	echo "make signoff: $(CONFIG)"; \
 	signoff run $(CONFIG) || status=1; \

@@ -85,8 +85,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S2
      - The met3 bottom plates of the pump tiles sit on n1 and n3, about 55 fF a 60 um tile, as large as the rectifier's own input capacitance, and were not simulated.
      - blocks eff_0dbm on the extracted core
-     - The plates are estimated loads in ``blocks/meeva.spice`` on n1 and n3 (pump tiles), vstore (limiter) and vout (switch), scaled with the MIM corner; the storage and output tiles' plates sit on vss. The width, the tile size and the network were re-derived with them: 38 um tiles, W = 144 um, 21.5 nH and 0.015 pF give 25.0% at ss_cold with a 0.9 V battery and 28.0% at tt (harvest bench, schematic).
-     - ``make design``; harvest at every corner
+     - The plates were estimated loads on the schematic, scaled with the MIM corner, and the width, the tile size and the network were re-derived with them: 38 um tiles, W = 144 um, 21.5 nH and 0.015 pF give 25.0% at ss_cold with a 0.9 V battery and 28.0% at tt (harvest bench, schematic). The drawn tiles' plates are now in Magic's extraction, and the estimates stay only in ``design/schematic_loads.spice`` for the design scripts. Magic counts each well as a linear 120 aF/um2, which the top level's kit diodes carry too, so ``blocks/wells.spice`` cancels that part over the drawn areas. The extracted core gives 25.13% at ss_cold with a 0.9 V battery and 28.08% at tt (sign-off run, extracted).
+     - ``make design``; harvest at every corner, extracted
    * - S3
      - A model tabulated against available power with 0 dBm left out misses the efficiency peak by about 3 pp.
      - blocks model_agreement

@@ -4,7 +4,7 @@ meeva is a 915 MHz RF energy-harvesting front end for a battery-less sensor tag,
 
 ## How it works
 
-The rectifier has four diode-connected nfet_01v8_lvt devices and MIM pump capacitors. Each device's bulk is tied to its gate and drain, so the source junction is forward biased while the device conducts and its threshold drops. Devices 2 to 4 sit in isolated p-wells inside deep n-wells. Devices 2 and 4 each have their own deep n-well tied to their p-well, so that only the low-capacitance deep n-well to substrate junction loads their pump node, and device 4's p-well, which peaks near 3/4 vstore + Va, never forward-biases a junction to vstore. Device 3's p-well barely swings and shares a deep n-well on vstore. Each pump capacitor is four 38 um MIM tiles. The kit's MIM has its met3 bottom plate on its second terminal, about 24 fF to the substrate a tile, so the pump tiles' plates load n1 and n3. The schematic carries them as estimated loads, and the tiles are as small as the pump's own drop allows.
+The rectifier has four diode-connected nfet_01v8_lvt devices and MIM pump capacitors. Each device's bulk is tied to its gate and drain, so the source junction is forward biased while the device conducts and its threshold drops. Devices 2 to 4 sit in isolated p-wells inside deep n-wells. Devices 2 and 4 each have their own deep n-well tied to their p-well, so that only the low-capacitance deep n-well to substrate junction loads their pump node, and device 4's p-well, which peaks near 3/4 vstore + Va, never forward-biases a junction to vstore. Device 3's p-well barely swings and shares a deep n-well on vstore. Each pump capacitor is four 38 um MIM tiles. The kit's MIM has its met3 bottom plate on its second terminal, about 24 fF to the substrate a tile, so the pump tiles' plates load n1 and n3. Magic extracts them from the drawn tiles, and the tiles are as small as the pump's own drop allows.
 
 The rectifier is sized by the non-iterative method of *A Non-Iterative Method for Design of Radio Frequency Energy Harvesters* (Izad et al., IEEE TCAS-I, 2024), Section II-B. The rectifier alone is swept against its input amplitude Va, and its first-harmonic input resistance and capacitance give the L-section in closed form (the same paper, Section III). The efficiency of a battery-loaded two-stage Dickson falls as 1.04 (Vo/2N)/Va, while its input capacitance, set mostly by overlap and junctions, rises with the width that a low Va needs. Va_opt is therefore taken where rectifier and network together are most efficient, at the amplitude where a network matched to the rectifier delivers exactly the power that the rectifier takes. At the chosen width the rectifier's own capacitance supplies most of the susceptance that the match needs, so the L-section is a series inductor and a small shunt capacitor. A shunt inductor would have to resonate that capacitance away at Q 35, which cost 3 percentage points at tt.
 
@@ -22,40 +22,46 @@ The power-good monitor divides vstore by 6 with a stack of diode-connected devic
 
 ## Results
 
-Every figure below comes from the schematic view: all six blocks as transistors, with estimated junction and well areas, MIM bottom plates and wire loads; nothing is drawn yet. They were made by the whole sign-off run of `make check` (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner, the trimmed row 10.
+Every figure below comes from the extracted view: all six blocks drawn, each simulated from Magic's capacitance extraction of its layout, with the kit's well diodes at the drawn areas. They were made by the whole sign-off run of `make check` on a clean clone (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`, and `signoff run signoff/BLOCK.toml` for the blocks' own rows). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner, the trimmed row 10.
 
 | Row | Limit | Worst | Where | View and run | Status |
 |---|---|---|---|---|---|
-| Efficiency at 0 dBm, 1.0 V battery, tt | at least 33% | 27.99% | tt | schematic, sign-off run | out of reach, open |
-| Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.02% | ss_cold, 0.9 V | schematic, sign-off run | met |
-| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.15 uA | ff_hot | schematic, sign-off run | missed, open |
-| Input return loss at 0 dBm, every corner | at least 6 dB | 14.8 dB | ff_hot, 1.1 V | schematic, sign-off run | met |
-| Storage node at +10 dBm, 1 nF and 1 Mohm, from 1.6 V, every corner | at most 1.95 V | 1.718 V | ss_cold | schematic, sign-off run | met |
-| Limiter loop phase margin, 0.1 to 5 mA, every corner | at least 45 deg | 90.0 deg | tt | schematic, sign-off run | met |
-| Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.822 to 0.955 V | low end at ss_cold | schematic, sign-off run | met |
-| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 65.4 mV | ss_cold | schematic, sign-off run | met |
-| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 23.6 mV | ss_cold, sample 1 | schematic, sign-off run | met |
-| Reference settling after battery connection, every corner | at most 2 ms | 5.61 ms | ss_cold | schematic, sign-off run | missed, open |
-| Battery current with no RF, 1.0 V, tt | at most 300 nA | 23.5 nA | tt | schematic, sign-off run | met |
+| Efficiency at 0 dBm, 1.0 V battery, tt | at least 33% | 28.08% | tt | extracted, sign-off run | out of reach, open |
+| Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.13% | ss_cold, 0.9 V | extracted, sign-off run | met |
+| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.14 uA | ff_hot | extracted, sign-off run | missed, open |
+| Input return loss at 0 dBm, every corner | at least 6 dB | 16.7 dB | ss_cold, 1.1 V | extracted, sign-off run | met |
+| Storage node at +10 dBm, 1 nF and 1 Mohm, from 1.6 V, every corner | at most 1.95 V | 1.720 V | ss_cold | extracted, sign-off run | met |
+| Limiter loop phase margin, 0.1 to 5 mA, every corner | at least 45 deg | 90.0 deg | tt | extracted, sign-off run | met |
+| Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.804 to 0.962 V | low end at ss_cold | extracted, sign-off run | met |
+| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 60.5 mV | ss_cold | extracted, sign-off run | met |
+| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 19.6 mV | ss_cold, sample 6 | extracted, sign-off run | met |
+| Reference settling after battery connection, every corner | at most 2 ms | 8.66 ms | ss_cold | extracted, sign-off run | missed, open |
+| Battery current with no RF, 1.0 V, tt | at most 300 nA | 23.9 nA | tt | extracted, sign-off run | met |
 | Model against transistors, efficiency at 0 dBm | within 3 pp | | | model not built | open |
-| Stretch: efficiency at 0 dBm, tt | at least 40% | 27.99% | tt | schematic, sign-off run | missed |
-| Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.026 uA | tt | schematic, sign-off run | missed |
-| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.0015% | ff_hot, 0.9 V | schematic, sign-off run | met |
-| Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 201 nA | ff_hot | schematic, sign-off run | met |
-| Own: power-good edges over one slow rise and fall | exactly 2 | 2 | every corner | schematic, sign-off run | met |
-| Own: power-good high after a 0.85 V battery is connected | at most 1 us | 0 us | every corner | schematic, sign-off run | met |
-| Own: highest pg below the falling threshold, store rising from 0 V | at most 0.1 V | 0.069 V | ss_cold | schematic, sign-off run | met |
-| Own: highest vout below the falling threshold, store rising from 0 V | at most 0.1 V | 0.001 V | ss_cold | schematic, sign-off run | met |
-| Own: rising trip on a 50 V/s ramp from 0 V | 0.78 to 1.02 V | 1.004 V | ss_cold | schematic, sign-off run | met |
-| Own: rising trip on a 500 V/s ramp from 0 V | 0.78 to 1.02 V | 1.319 V | ss_cold | schematic, sign-off run | missed, open |
-| Own: reference peak above its final value at battery connection | at most 1.5 mV | 101 mV | ff_hot | schematic, sign-off run | missed, open |
-| Own: reference leakage margin, leak for 10 mV over junction leakage at 70 C | at least 10 | 0.0065 | ss_cold | schematic, sign-off run | missed, open |
-| Own: load switch turn-on | at least 0.25 ms | 0.73 ms | ff_hot | schematic, sign-off run | met |
-| Own: load switch drop at 1 mA | at most 50 mV | 46.0 mV | ss_cold | schematic, sign-off run | met |
-| Own: load switch inrush into 1 uF | at most 4 mA | 3.09 mA | ff_hot | schematic, sign-off run | met |
-| Own: load switch off leakage, pg low | at most 0.3 uA | 0.273 uA | ff_hot | schematic, sign-off run | met |
+| Stretch: efficiency at 0 dBm, tt | at least 40% | 28.08% | tt | extracted, sign-off run | missed |
+| Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.058 uA | tt | extracted, sign-off run | missed |
+| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.0007% | ss_cold, 1.1 V | extracted, sign-off run | met |
+| Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 208 nA | ff_hot | extracted, sign-off run | met |
+| Own: power-good edges over one slow rise and fall | exactly 2 | 2 | every corner | extracted, sign-off run | met |
+| Own: power-good high after a 0.85 V battery is connected | at most 1 us | 0 us | every corner | extracted, sign-off run | met |
+| Own: highest pg below the falling threshold, store rising from 0 V | at most 0.1 V | 0.056 V | ss_cold | extracted, sign-off run | met |
+| Own: highest vout below the falling threshold, store rising from 0 V | at most 0.1 V | 0.001 V | ss_cold | extracted, sign-off run | met |
+| Own: rising trip on a 50 V/s ramp from 0 V | 0.78 to 1.02 V | 1.018 V | ss_cold | extracted, sign-off run | met |
+| Own: rising trip on a 500 V/s ramp from 0 V | 0.78 to 1.02 V | 1.372 V | ss_cold | extracted, sign-off run | missed, open |
+| Own: reference peak above its final value at battery connection | at most 1.5 mV | 58.4 mV | ff_hot | extracted, sign-off run | missed, open |
+| Own: reference leakage margin, leak for 10 mV over junction leakage at 70 C | at least 10 | 0.0069 | ss_cold | extracted, sign-off run | missed, open |
+| Own: load switch turn-on | at least 0.25 ms | 0.72 ms | ff_hot | extracted, sign-off run | met |
+| Own: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | extracted, sign-off run | met |
+| Own: load switch inrush into 1 uF | at most 4 mA | 3.04 mA | ff_hot | extracted, sign-off run | met |
+| Own: load switch off leakage, pg low | at most 0.3 uA | 0.271 uA | ff_hot | extracted, sign-off run | met |
+| Block: rectifier alone at the matched 0.87 V amplitude | at least 26% | 27.9% | ss_cold, 0.9 V | extracted, rectifier sign-off run | met |
+| Block: comparator hysteresis at vdiv | at least 8.3 mV | 11.7 mV | ss_cold | extracted, comparator sign-off run | met |
+| Block: largest trim step, referred to vstore | at most 30 mV | 30.35 mV | ff_hot | extracted, reference sign-off run | missed, open |
+| Block: divider ratio error against 6 | at most 1% | 0.37% | ss_cold, 0.9 V | extracted, divider sign-off run | met |
+| Block: limiter current at 1.0 V | at most 0.2 uA | 0.095 uA | ff_hot | extracted, limiter sign-off run | met |
+| Block: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | extracted, loadswitch sign-off run | met |
 
-The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. eff_0dbm_typ carries out_of_reach in the locked limits: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). Its three recorded attempts are in `doc/failures.md`. At -10 dBm the network matched at 0 dBm leaves the rectifier near 0.55 V, below conduction (Sensitivity, below). The reference runs on a few pA at ss and 0 C, which sets its settling time, its leakage margin and the 500 V/s ramp case; their attempts are in `doc/failures.md`. The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
+The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. eff_0dbm_typ carries out_of_reach in the locked limits: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). Its three recorded attempts are in `doc/failures.md`. At -10 dBm the network matched at 0 dBm leaves the rectifier near 0.55 V, below conduction (Sensitivity, below). The reference runs on a few pA at ss and 0 C, which sets its settling time, its leakage margin and the 500 V/s ramp case; their attempts are in `doc/failures.md`. The 50 V/s ramp's rising trip keeps only 2 mV of margin at ss_cold, because a rising store couples into vref through the upper device and the comparator's gates (`doc/failures.md`, Layout). The largest trim step is the one from code 0 to 1, and binary segments over a larger base would shrink the range that codes 0 and 15 must span, so it waits for the geometric segments that the trimmed reference will bring. The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
 
 ## Signals
 
@@ -70,7 +76,7 @@ The open rows, with their reasons, are listed in `signoff/pending`, which CI pri
 
 ## Key parameters
 
-Schematic figures at the corners of the specification (tt: 1.0 V, 27 C; ss_cold: ss, 0.9 V, 0 C, high R and C; ff_hot: ff, 1.1 V, 70 C, low R and C). The result table above names the run.
+Figures at the corners of the specification (tt: 1.0 V, 27 C; ss_cold: ss, 0.9 V, 0 C, high R and C; ff_hot: ff, 1.1 V, 70 C, low R and C). The result table above names the view and the run.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -121,7 +127,7 @@ Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with 
 
 Magic extracts the MOS devices with their drain and source areas, the MIMs with their met3 bottom plates, and the wiring. It extracts no junction diode, and it counts every well as a linear area capacitance of 120 aF/um2 (deep n-well to substrate, p-well over deep n-well, n-well). The top level therefore keeps the kit's well diodes at the drawn areas (`blocks/wells.spice`, one subcircuit a block, which `make layout` prints the areas for), and it cancels Magic's linear part over the same areas with a negative capacitor, so that each junction is counted once and with its bias. The small n-wells on vstore and the comparator's n-well on tail have no kit diode and keep Magic's linear capacitance alone. Because the cancellations meet Magic's capacitance only in the extracted view, a run with `--schematic` counts the wells wrongly and is not used for figures.
 
-At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward with peaks of 2.5 mA at tt in the clamp bench (iwell_fwd_max_ua), 1.97 to 4.19 mA over the corners on the schematic. They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks must be placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
+At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 1.80 mA at ss_cold, 2.48 mA at tt and 4.05 mA at ff_hot in the sign-off run on the extracted core, and 1.97 to 4.19 mA on the schematic before the layout. They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks must be placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
 
 ![The six blocks as drawn](doc/layout.png)
 
@@ -129,7 +135,7 @@ At +10 dBm the pump nodes swing below the substrate at their negative peaks, and
 
 ## Design sweep
 
-`make design` runs `design/sweep.py` on the rectifier alone (schematic, with the core's well diodes, the pump tiles' bottom plates and the pad wire load) and writes `design/results.md` and the plot below. Va is swept from 0.3 to 1.0 V in 50 mV steps for lengths of 0.15, 0.25, 0.35 and 0.5 um at W = 144 um. For the best length it then finds, for widths of 96, 144 and 288 um and pump tiles of 34, 38 and 46 um, the Va at which a network matched to the rectifier delivers what the rectifier takes.
+`make design` runs `design/sweep.py` on the rectifier alone (schematic, with the core's well diodes, and the pump tiles' bottom plates and the pad wire load estimated in `design/schematic_loads.spice`) and writes `design/results.md` and the plot below. Va is swept from 0.3 to 1.0 V in 50 mV steps for lengths of 0.15, 0.25, 0.35 and 0.5 um at W = 144 um. For the best length it then finds, for widths of 96, 144 and 288 um and pump tiles of 34, 38 and 46 um, the Va at which a network matched to the rectifier delivers what the rectifier takes.
 
 The rectifier's own input Q, omega C_in R_in with the pad and wire load left out, does not depend on the width: the devices' conductance and capacitance both scale with it, and so do the pump tiles, which carry the stage current. The width therefore only sets R_in, and the chain's efficiency at each Va is fixed once a network is matched to it. The sweep prints, for each Va, the rectifier's Q and the chain at the width that matches it (L = 0.35 um, tt, from `design/results.md`):
 
@@ -165,7 +171,7 @@ The network in the benches, 21.5 nH and 0.015 pF, was then chosen on the harvest
 
 ## Sensitivity
 
-The network matched at 0 dBm gives the rectifier only about 0.55 V at -10 dBm, below conduction, so the charging current there is a reverse leakage of tens of nA. `make sensitivity` runs `design/sensitivity.py`, which sizes the width and the network for higher transformations and runs the whole harvester at 0 dBm (ss_cold, 0.9 V) and at -10 dBm (every corner, 1.0 V) from the same sizes. It writes `design/sensitivity.md`:
+The network matched at 0 dBm gives the rectifier only about 0.55 V at -10 dBm, below conduction, so the charging current there is a reverse leakage of tens of nA. `make sensitivity` runs `design/sensitivity.py`, which sizes the width and the network for higher transformations and runs the whole harvester at 0 dBm (ss_cold, 0.9 V) and at -10 dBm (every corner, 1.0 V) from the same sizes. Its rectifier is the schematic at the sized width with the estimated loads, in a copy of the project whose other blocks stay extracted. It writes `design/sensitivity.md`, whose figures below were made on the schematic core before the layout:
 
 | R_t (ohm) | W (um) | series (nH) | shunt (pF) | Va at 0 dBm (V) | eff_0dbm ss_cold 0.9 V (%) | -10 dBm tt (uA) | -10 dBm ss_cold (uA) | -10 dBm ff_hot (uA) | still to settle at -10 dBm, worst (%) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -179,26 +185,29 @@ A higher transformation raises the -10 dBm amplitude but drives the rectifier de
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once on the schematic at the crossings of the specification's ranges (ss at 0 C with a 0.9 V battery, ff at 70 C with a 0.9 V battery, ss transistors with low R and C, ff transistors with high R and C) and writes `doc/crossings.md`. Every block works at every crossing, and eff_0dbm holds at 25.0% at both slow crossings. The only rows missed there, ref_startup at ss (5.6 ms) and the reference's kick above its final value (63 to 99 mV), miss at the specification's corners too and stand in `signoff/pending`.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges (ss at 0 C with a 0.9 V battery, ff at 70 C with a 0.9 V battery, ss transistors with low R and C, ff transistors with high R and C) and writes `doc/crossings.md`. Its recorded run was made on the schematic before the layout, and a new run uses the extracted blocks. Every block works at every crossing, and eff_0dbm holds at 25.0% at both slow crossings. The only rows missed there, ref_startup at ss (5.6 ms) and the reference's kick above its final value (63 to 99 mV), miss at the specification's corners too and stand in `signoff/pending`.
 
 ## Files
 
 | What | Where |
 |---|---|
-| Leaf blocks, one subcircuit a file | `blocks/rectifier.spice`, `blocks/limiter.spice`, `blocks/reference.spice`, `blocks/divider.spice`, `blocks/comparator.spice`, `blocks/loadswitch.spice` |
-| Top level with well diodes, bottom plates and estimated wire loads, and the monitor level | `blocks/meeva.spice`, `blocks/monitor.spice` |
-| Well junctions for nanoampere nodes (the kit's diodes less their picoohm series resistance) | `blocks/wells.spice` |
+| Leaf blocks, one subcircuit a file, the LVS schematics | `blocks/rectifier.spice`, `blocks/limiter.spice`, `blocks/reference.spice`, `blocks/divider.spice`, `blocks/comparator.spice`, `blocks/loadswitch.spice` |
+| Top level and the monitor level | `blocks/meeva.spice`, `blocks/monitor.spice` |
+| Well junctions at the drawn areas, one subcircuit a block, and the kit's diodes less their picoohm series resistance for nanoampere nodes | `blocks/wells.spice` |
+| Layout script and the picture of the blocks | `layout/meeva_layout.py`, `layout/plot_layout.py`, `doc/layout.png` |
+| Each drawn block's configuration | `signoff/rectifier.toml`, `signoff/comparator.toml`, `signoff/reference.toml`, `signoff/divider.toml`, `signoff/limiter.toml`, `signoff/loadswitch.toml` |
+| Planted faults | `tests/faults/` |
 | Antenna, L-section and pad model | `benches/rfsource.spice` |
 | Testbenches | `benches/*.sp` |
-| Measurement library and harvest post-processing | `meeva/` |
-| Design sweep, sensitivity attempts and crossings (outside CI) | `design/sweep.py`, `design/sensitivity.py`, `design/crossings.py` and `design/crossings.toml`; results in `design/results.md`, `design/sensitivity.md` and `doc/crossings.md` |
+| Measurement library and the harvest and leakage post-processing | `meeva/` |
+| Design sweep, sensitivity attempts and crossings (outside CI) | `design/sweep.py`, `design/sensitivity.py`, `design/crossings.py`, `design/crossings.toml` and the schematic loads that stand in for the rectifier's extraction, `design/schematic_loads.spice`; results in `design/results.md`, `design/sensitivity.md` and `doc/crossings.md` |
 | Sign-off configuration and open items | `signoff/meeva.toml`, `signoff/pending` |
 | Design review and failures | `doc/design_review.rst`, `doc/failures.md` |
 | Tests | `tests/` |
 
 ## Running it
 
-You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command, which must be installed on the machine. The Makefile installs the Python packages that it needs (pytest, NumPy, Matplotlib) before it runs anything. The sign-off's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+You need ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pip, a Python with the klayout module in `$PYTHON_EXE` for the layout script, and `signoff`, the project's sign-off command, which must be installed on the machine. The Makefile installs the Python packages that it needs (pytest, NumPy, Matplotlib) before it runs anything, and it draws the blocks into `build/gds` (`make layout`) before any simulation, which runs on their extracted netlists. The sign-off's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Run the harvester at 0 dBm, tt, with a 1.0 V battery. It prints the efficiency, the charging current and the return loss:
 
@@ -206,7 +215,7 @@ Run the harvester at 0 dBm, tt, with a 1.0 V battery. It prints the efficiency, 
 make harvest
 ```
 
-Run the tests, the whole sign-off and the list of open items, as CI does:
+Run the tests, the whole sign-off (each block's own configuration, then the core) and the list of open items, as CI does:
 
 ```
 make check
