@@ -123,9 +123,9 @@ Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with 
 | limiter | current at 1.0 V | at most 0.2 uA | `benches/limiter_leak.sp` |
 | loadswitch | drop at 1 mA | at most 50 mV | `benches/switch.sp` |
 
-`signoff/meeva.toml` gives every block its layout key with parasitics "c", so every row of the core is judged on the extracted netlists.
+`signoff/meeva.toml` gives every block its layout key with parasitics "c", so every row of the core is judged on the extracted netlists. Two planted faults guard the drawing: the divider's configuration applies `tests/faults/divider_merged_wells.patch`, which leaves out the n-well strips between the divider's p-wells, and the limiter's applies `tests/faults/limiter_sense_bulk.patch`, a bulk slip in the schematic. LVS catches both.
 
-Magic extracts the MOS devices with their drain and source areas, the MIMs with their met3 bottom plates, and the wiring. It extracts no junction diode, and it counts every well as a linear area capacitance of 120 aF/um2 (deep n-well to substrate, p-well over deep n-well, n-well). The top level therefore keeps the kit's well diodes at the drawn areas (`blocks/wells.spice`, one subcircuit a block, which `make layout` prints the areas for), and it cancels Magic's linear part over the same areas with a negative capacitor, so that each junction is counted once and with its bias. The small n-wells on vstore and the comparator's n-well on tail have no kit diode and keep Magic's linear capacitance alone. Because the cancellations meet Magic's capacitance only in the extracted view, a run with `--schematic` counts the wells wrongly and is not used for figures.
+Magic extracts the MOS devices with their drain and source areas, the MIMs with their met3 bottom plates, and the wiring. It extracts no junction diode, and it counts every well as a linear area capacitance of 120 aF/um2 (deep n-well to substrate, p-well over deep n-well, n-well). The top level therefore keeps the kit's well diodes at the drawn areas (`blocks/wells.spice`, one subcircuit a block, which `make layout` prints the areas for), and it cancels Magic's linear part over the same areas with a negative capacitor, so that each junction is counted once and with its bias. `tests/test_wells.py` checks every diode and cancelled area against the figures that the layout script prints. The small n-wells on vstore and the comparator's n-well on tail have no kit diode and keep Magic's linear capacitance alone. Because the cancellations meet Magic's capacitance only in the extracted view, a run with `--schematic` counts the wells wrongly and is not used for figures.
 
 At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 1.80 mA at ss_cold, 2.48 mA at tt and 4.05 mA at ff_hot in the sign-off run on the extracted core, and 1.97 to 4.19 mA on the schematic before the layout. They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks must be placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
 
@@ -221,6 +221,6 @@ Run the tests, the whole sign-off (each block's own configuration, then the core
 make check
 ```
 
-On a clean clone with 8 cores, `.ci/run` took 13 minutes, 774 s of it the sign-off's benches. The slowest single run was the harvest bench at tt, 0 dBm, with a 0.9 V battery, about 365 s of ngspice time.
+On a clean clone with 8 cores and an empty HOME, `.ci/run` took 27 minutes (1637 s), drawing and extraction included, and ended in SIGNOFF OPEN. The blocks' six configurations ran side by side in about 4 minutes, and the core's sign-off took the rest. The slowest single run was the harvest bench at tt, 0 dBm, with a 1.0 V battery, 758 s of ngspice time on the extracted blocks, against about 365 s on the schematic.
 
 Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes).
