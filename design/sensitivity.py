@@ -9,7 +9,6 @@ import re
 import shutil
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,7 +25,6 @@ VA_WIDE = [round(0.7 + 0.05 * k, 3) for k in range(15)]
 STOP_LOW = "3u"
 RUNS = [("ss_cold", 0, 0.9, "1.2u"), ("tt", -10, 1.0, STOP_LOW), ("ss_cold", -10, 1.0, STOP_LOW), ("ff_hot", -10, 1.0, STOP_LOW)]
 OUT = ROOT / "build" / "sensitivity"
-PROJECT_LOCK = threading.Lock()
 
 
 def interpolate(curve, va, key, log=False):
@@ -97,12 +95,10 @@ def schematic_project(width):
     return folder
 
 
-def harvest(attempt, width, network, corner, pav_dbm, vdd, stop):
-    """One harvest run through signoff sim; returns its printed figures."""
+def harvest(attempt, width, project, network, corner, pav_dbm, vdd, stop):
+    """One harvest run through signoff sim in the project copy of this width; returns its printed figures."""
     _, shunt, series, _ = network
     folder = OUT / f"r{attempt if isinstance(attempt, str) else format(attempt, 'g')}_{corner}_{pav_dbm:g}dbm"
-    with PROJECT_LOCK:
-        project = schematic_project(width)
     command = ["signoff", "sim", "signoff/meeva.toml", "harvest", "--corner", corner, "--out", str(folder), "-j", "1",
                "--at", f"pav_dbm={pav_dbm:g}", "--at", f"vdd={vdd:g}",
                "--at", f"lmatch={series:.4g}", "--at", f"cmatch={shunt:.4g}", "--at", f"tstop={stop}"]
@@ -148,9 +144,11 @@ def main():
         attempts.append({"target": target, "width": width, "va": va, "network": network})
 
     # Run the harvester for every attempt, corner and power
+    projects = {attempt["width"]: schematic_project(attempt["width"]) for attempt in attempts}
     jobs = [(a, run) for a in attempts for run in RUNS]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: harvest(job[0]["target"], job[0]["width"], job[0]["network"], *job[1]), jobs))
+        results = list(pool.map(lambda job: harvest(job[0]["target"], job[0]["width"], projects[job[0]["width"]],
+                                                    job[0]["network"], *job[1]), jobs))
     for (attempt, run), figures in zip(jobs, results):
         attempt[run[:2]] = figures
     write(attempts)

@@ -68,9 +68,6 @@ class Box:
         dy = dx if dy is None else dy
         return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
 
-    def moved(self, dx, dy):
-        return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
-
     def union(self, other):
         return Box(min(self.x1, other.x1), min(self.y1, other.y1),
                    max(self.x2, other.x2), max(self.y2, other.y2))
@@ -90,7 +87,6 @@ class Drawing:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
-        self.name = name
         self.indices = {key: layout.layer(*value) for key, value in LAYERS.items()}
         self.label_indices = {key: layout.layer(*value) for key, value in LABELS.items()}
         self.pin_indices = {key: layout.layer(*value) for key, value in PINS.items()}
@@ -163,8 +159,6 @@ class Mos:
     def __init__(self, drawing, x, y, kind, w, l, nf=1, lvt=False, flip=False,
                  gate_metal=True, sd=290, column_metal=True):
         self.drawing = drawing
-        self.kind = kind
-        self.flip = flip
         wf, length = um(w), um(l)
         pitch = length + sd
         width = nf * pitch + sd
@@ -176,7 +170,6 @@ class Mos:
             draw("lvtn", self.diff.grow(180))
 
         # Gates and bar
-        self.gates = []
         bar_gap = 200
         bar_height = 330
         if flip:
@@ -187,7 +180,6 @@ class Mos:
             gx = x + sd + finger * pitch
             gate = Box(gx, min(bar.y1, y - 130), gx + length, max(bar.y2, y + wf + 130))
             draw("poly", gate)
-            self.gates.append(Box(gx, y, gx + length, y + wf))
         if bar.width < 170 + 160:
             bar = Box(bar.cx - 165, bar.y1, bar.cx + 165, bar.y2)
         draw("poly", bar)
@@ -272,7 +264,7 @@ def isolated_pwell(drawing, hole, tie_width=290):
     for side in [Box(outer.x1, outer.y1, outer.x2, hole.y1), Box(outer.x1, hole.y2, outer.x2, outer.y2),
                  Box(outer.x1, hole.y1, hole.x1, hole.y2), Box(hole.x2, hole.y1, outer.x2, hole.y2)]:
         drawing.rect("nwell", side)
-    tie = tap_ring(drawing, hole.grow(snap((1430 - tie_width) / 2) - 0), "n", tie_width)
+    tie = tap_ring(drawing, hole.grow(snap((1430 - tie_width) / 2)), "n", tie_width)
     return deep, tie
 
 
@@ -655,10 +647,6 @@ def well_box(shapes, margin=500):
     return box.grow(margin)
 
 
-def area_perimeter(box):
-    return box.width * box.height / 1e6, 2 * (box.width + box.height) / 1e3
-
-
 def rows_of_comparator():
     """Rows top to bottom: name, well net, items, gate track order, column track order.
 
@@ -843,16 +831,12 @@ def draw_comparator(d):
     # Draw tracks, spines and ports
     wiring.finish(right + 2000, SPINE_ORDER, COMPARATOR_PORTS, 2500)
 
-    # Report the wells
+    # Well areas for the top level's junction diodes
     for net, box in well_boxes.items():
-        area, perimeter = area_perimeter(box)
-        print(f"  n-well on {net}: {area:.1f} um2, {perimeter:.1f} um")
-    area, perimeter = area_perimeter(hole)
-    print(f"  p-well on ready: {area:.1f} um2, {perimeter:.1f} um")
-    area, perimeter = area_perimeter(deep)
-    print(f"  deep n-well on vstore: {area:.1f} um2, {perimeter:.1f} um")
-    area, perimeter = area_perimeter(deep.grow(400))
-    print(f"  deep n-well with its n-well ring: {area:.1f} um2, {perimeter:.1f} um")
+        well_figures(f"n-well on {net}", box)
+    well_figures("p-well on ready", hole)
+    well_figures("deep n-well on vstore", deep)
+    well_figures("deep n-well with its n-well ring", deep.grow(400))
 
 
 # Reference
@@ -1416,11 +1400,12 @@ def write(names, folder):
         drawing = Drawing(layout, name)
         print(f"drawing {name}")
         BLOCKS[name](drawing)
-        area = drawing.bbox().width * drawing.bbox().height / 1e6
+        box = drawing.bbox()
+        area = box.width * box.height / 1e6
         total += area
         path = os.path.join(folder, f"{name}.gds")
         layout.write(path)
-        print(f"  {path}: {drawing.bbox().width / 1000:.2f} x {drawing.bbox().height / 1000:.2f} um, {area:.0f} um2")
+        print(f"  {path}: {box.width / 1000:.2f} x {box.height / 1000:.2f} um, {area:.0f} um2")
     if set(names) == set(BLOCKS):
         print(f"core: {total:.0f} um2 of drawn blocks against the {CORE_BUDGET_UM2} um2 budget "
               f"({100 * total / CORE_BUDGET_UM2:.0f}%)")

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import sys
 
 import klayout.db as db
 import matplotlib
@@ -11,6 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PatchCollection  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from meeva_layout import CORE_BUDGET_UM2  # noqa: E402
 
 ORDER = ["rectifier", "comparator", "reference", "divider", "limiter", "loadswitch"]
 
@@ -73,7 +77,7 @@ def main():
         ax.set_aspect("equal")
         ax.set_title(f"{name}, {box.width() / 1000:.0f} x {box.height() / 1000:.0f} um", fontsize=9)
         ax.tick_params(labelsize=7)
-    figure.suptitle(f"meeva blocks as drawn (make layout), {total:.0f} um2 against the 150000 um2 budget",
+    figure.suptitle(f"meeva blocks as drawn (make layout), {total:.0f} um2 against the {CORE_BUDGET_UM2} um2 budget",
                     fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out, dpi=110)

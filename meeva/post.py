@@ -133,13 +133,19 @@ def _environment_number(environ, name):
     return value
 
 
-def harvest(environ):
-    """Print the harvest figures of the run in $SIGNOFF_DIR."""
+def run_folder(environ):
+    """The run's folder, $SIGNOFF_DIR."""
     if not environ.get("SIGNOFF_DIR"):
         raise InputError("environment variable SIGNOFF_DIR is not set")
+    return Path(environ["SIGNOFF_DIR"])
+
+
+def harvest(environ):
+    """Print the harvest figures of the run in $SIGNOFF_DIR."""
+    folder = run_folder(environ)
     vdd = _environment_number(environ, "SIGNOFF_VDD")
     pav_dbm = _environment_number(environ, "SIGNOFF_PAV_DBM")
-    path = Path(environ["SIGNOFF_DIR"]) / "harvest.txt"
+    path = folder / "harvest.txt"
 
     # Progress goes to stderr, because every 'name = value' line of stdout is taken as a figure
     data = read_wrdata(path)
@@ -229,9 +235,7 @@ def refleak_figures(text):
 
 def refleak(environ):
     """Print the leakage margin of the run in $SIGNOFF_DIR."""
-    if not environ.get("SIGNOFF_DIR"):
-        raise InputError("environment variable SIGNOFF_DIR is not set")
-    path = Path(environ["SIGNOFF_DIR"]) / "run.log"
+    path = run_folder(environ) / "run.log"
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s+(.+?): (?:area )?([\d.]+) um2, (?:perimeter )?([\d.]+) um$")
+FIGURE = re.compile(r"^\s+(.+?): area ([\d.]+) um2, perimeter ([\d.]+) um$")
 
 # (well subcircuit, instance or cancelling capacitor) and the drawn well it stands for
 DIODES = {

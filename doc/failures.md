@@ -102,6 +102,7 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - The first drawn rectifier failed LVS with one storage tile unconnected, because the met3 bus of n2 stopped short of the left column's strap, and failed DRC on met3 spacing and the 0.24 um2 met3 minimum area at its via stacks (signoff run of the rectifier configuration). The bus now reaches both n2 columns, and the via helper keeps the long side of a landing, so that every met3 and met4 pad clears the minimum area.
 - The first drawn divider failed the KLayout deck's lvtn.2 and nsdm.1 spacing between each end dummy and its neighbour, 0.6 um apart (signoff run of the divider configuration). The gap is now 0.8 um.
 - On the extracted core the 50 V/s ramp's rising trip read 1.0295 V at ss_cold against 1.02 V, and 1.004 V on the schematic, and the highest pg below the falling threshold read 0.150 V against 0.1 V, and 0.069 V on the schematic (pgramp bench, signoff sim, ss_cold, extracted). The reference's upper device coupled vstore to vref by 19.4 fF through its metal source and drain strips and a source bus beside its drain bus, which a rising store pushes into the reference's picoamperes. In the comparator, pg ran beside below and pgb (12.2 and 11.7 fF), which rise with vstore while weak pull-downs hold pg, and vref ran beside tail and vdiv. The upper device's columns now stay on li, its sources join the gate bar and only its drain bar runs below it (9.5 fF), and the comparator runs pg and vref between vss tracks (pg to below 0.35 fF). The trip is now 1.018 V and pg 0.056 V at ss_cold (pgramp bench, signoff sim, ss_cold, extracted), so the trip keeps only 2 mV of margin.
+- Once the limiter was simulated from its layout, its planted bulk fault (the sense device's n-well on the gate in the schematic) no longer raised the battery current with no RF, and the whole sign-off failed its faults check (signoff run of the core, extracted). The slip now changes only the LVS schematic, so the fault moved to the limiter's own configuration, where LVS catches it.
 
 ## Measurements
 
