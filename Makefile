@@ -6,7 +6,7 @@ CONFIG := signoff/meeva.toml
 BLOCKS := rectifier comparator reference divider limiter loadswitch
 JOBS ?= 8
 
-.PHONY: all packages harvest test layout layout-plot signoff check design sensitivity crossings lock pending clean
+.PHONY: all packages harvest test model model-tables layout layout-plot signoff check design sensitivity crossings pg-temperature datasheet lock pending clean
 
 all: check
 
@@ -21,6 +21,20 @@ harvest: packages layout
 # Run the project's own tests
 test: packages
 	$(PYTHON) -m pytest -v tests
+
+# Run the model's self-checking testbench in Icarus on the committed tables of tt
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/meeva_tb.vvp model/meeva.sv model/meeva_tb.sv
+	vvp -n build/model/meeva_tb.vvp +meeva_tables=model/tables/tt | tee build/model/meeva_tb.log
+	@grep -q '^meeva_tb: PASS' build/model/meeva_tb.log
+
+# Remake the committed tables of tt with the model bench on the extracted blocks (about 7 minutes)
+model-tables: layout
+	rm -rf build/model-tables
+	signoff sim $(CONFIG) model --corner tt --out build/model-tables
+	@mkdir -p model/tables/tt
+	cp build/model-tables/spec/model/tt_*/tables/*.tab model/tables/tt/
 
 # Draw the six blocks into build/gds with the klayout module of $$PYTHON_EXE
 layout:
@@ -54,8 +68,8 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
-# Run the tests, then the sign-off, then print the open items
-check: test
+# Run the tests and the model's testbench, then the sign-off, then print the open items
+check: test model
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # Size the rectifier and the L-section (outside CI)
@@ -69,6 +83,17 @@ sensitivity: packages
 # Run each block's shortest bench at the crossings of the ranges (outside CI)
 crossings:
 	$(PYTHON) design/crossings.py --jobs $(JOBS)
+
+# Power-good trips against temperature at each process corner, for the datasheet (outside CI)
+pg-temperature: layout
+	rm -rf build/pg-temperature
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim $(CONFIG) pg --corner $$corner --samples 0 --at temp=0,14,27,41,55,70 --out build/pg-temperature/$$corner || exit 1; \
+	done
+
+# Curves and the rows' table of doc/datasheet.md from the last sign-off and pg-temperature
+datasheet: packages
+	$(PYTHON) -m meeva.datasheet --signoff build/signoff --pg build/pg-temperature --doc doc
 
 # Copy the locked limits from ../shared
 lock:

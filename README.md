@@ -37,7 +37,7 @@ Every figure below comes from the extracted view: all six blocks drawn, each sim
 | Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 19.6 mV | ss_cold, sample 6 | extracted, sign-off run | met |
 | Reference settling after battery connection, every corner | at most 2 ms | 8.66 ms | ss_cold | extracted, sign-off run | missed, open |
 | Battery current with no RF, 1.0 V, tt | at most 300 nA | 23.9 nA | tt | extracted, sign-off run | met |
-| Model against transistors, efficiency at 0 dBm | within 3 pp | | | model not built | open |
+| Model against transistors, efficiency at 0 dBm, 1.0 V battery, every corner | within 3 pp | 0.86 pp | ff_hot | model against extracted, signoff sim of the model bench | met |
 | Stretch: efficiency at 0 dBm, tt | at least 40% | 28.08% | tt | extracted, sign-off run | missed |
 | Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.058 uA | tt | extracted, sign-off run | missed |
 | Own: share of the 0 dBm charging current still to settle | at most 2% | 0.0007% | ss_cold, 1.1 V | extracted, sign-off run | met |
@@ -62,6 +62,12 @@ Every figure below comes from the extracted view: all six blocks drawn, each sim
 | Block: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | extracted, loadswitch sign-off run | met |
 
 The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. eff_0dbm_typ carries out_of_reach in the locked limits: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). Its three recorded attempts are in `doc/failures.md`. At -10 dBm the network matched at 0 dBm leaves the rectifier near 0.55 V, below conduction (Sensitivity, below). The reference runs on a few pA at ss and 0 C, which sets its settling time, its leakage margin and the 500 V/s ramp case; their attempts are in `doc/failures.md`. The 50 V/s ramp's rising trip keeps only 2 mV of margin at ss_cold, because a rising store couples into vref through the upper device and the comparator's gates (`doc/failures.md`, Layout). The largest trim step is the one from code 0 to 1, and binary segments over a larger base would shrink the range that codes 0 and 15 must span, so it waits for the geometric segments that the trimmed reference will bring. The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
+
+## Model and datasheet
+
+`model/meeva.sv` is a real-number SystemVerilog model for the tag's top-level simulations, and [the datasheet](doc/datasheet.md) gives its ports, its tables, every row with its worst figure, and the main curves. The model tabulates the rectifier alone against its input amplitude and the storage voltage, and solves the L-section, bond wire and pad for the amplitude that each available power gives, because a table against available power would interpolate across the efficiency peak at 0 dBm. The model bench (`model` in `signoff/meeva.toml`) makes the tables at each corner on the extracted blocks, runs the whole core once at 0 dBm and 1.0 V, and prints the model's error in efficiency. It takes about 9 minutes a corner with two ngspice runs at a time. `make model` runs the model's self-checking testbench in Icarus on the tables of tt kept in `model/tables/tt`.
+
+The planted fault for the model, `tests/faults/core_limiter_on_rf.patch`, ties the limiter to rf in the core's netlist. The rectifier-alone tables cannot see it, so the whole core falls about 20 points below the model (7.7% at tt) and model_agreement fails.
 
 ## Signals
 
@@ -203,11 +209,14 @@ A higher transformation raises the -10 dBm amplitude but drives the rectifier de
 | Design sweep, sensitivity attempts and crossings (outside CI) | `design/sweep.py`, `design/sensitivity.py`, `design/crossings.py`, `design/crossings.toml` and the schematic loads that stand in for the rectifier's extraction, `design/schematic_loads.spice`; results in `design/results.md`, `design/sensitivity.md` and `doc/crossings.md` |
 | Sign-off configuration and open items | `signoff/meeva.toml`, `signoff/pending` |
 | Design review and failures | `doc/design_review.rst`, `doc/failures.md` |
+| Real-number model, its testbench and the tables of tt | `model/meeva.sv`, `model/meeva_tb.sv`, `model/meeva_eval.sv`, `model/tables/tt/` |
+| Model bench and its block decks | `meeva/modelbench.py`, `benches/model/` |
+| Datasheet, its curves and their script | `doc/datasheet.md`, `doc/datasheet/`, `meeva/datasheet.py` |
 | Tests | `tests/` |
 
 ## Running it
 
-You need ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pip, a Python with the klayout module in `$PYTHON_EXE` for the layout script, and `signoff`, the project's sign-off command, which must be installed on the machine. The Makefile installs the Python packages that it needs (pytest, NumPy, Matplotlib) before it runs anything, and it draws the blocks into `build/gds` (`make layout`) before any simulation, which runs on their extracted netlists. The sign-off's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+You need ngspice, Magic, Netgen, KLayout and Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3 with pip, a Python with the klayout module in `$PYTHON_EXE` for the layout script, and `signoff`, the project's sign-off command, which must be installed on the machine. The Makefile installs the Python packages that it needs (pytest, NumPy, Matplotlib) before it runs anything, and it draws the blocks into `build/gds` (`make layout`) before any simulation, which runs on their extracted netlists. The sign-off's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Run the harvester at 0 dBm, tt, with a 1.0 V battery. It prints the efficiency, the charging current and the return loss:
 
@@ -215,7 +224,7 @@ Run the harvester at 0 dBm, tt, with a 1.0 V battery. It prints the efficiency, 
 make harvest
 ```
 
-Run the tests, the whole sign-off (each block's own configuration, then the core) and the list of open items, as CI does:
+Run the tests, the model's testbench, the whole sign-off (each block's own configuration, then the core) and the list of open items, as CI does:
 
 ```
 make check
@@ -223,4 +232,4 @@ make check
 
 On a clean clone with 8 cores and an empty HOME, `.ci/run` took 27 minutes (1637 s), drawing and extraction included, and ended in SIGNOFF OPEN. The blocks' six configurations ran side by side in about 4 minutes, and the core's sign-off took the rest. The slowest single run was the harvest bench at tt, 0 dBm, with a 1.0 V battery, 758 s of ngspice time on the extracted blocks, against about 365 s on the schematic.
 
-Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes).
+Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes). `make model-tables` remakes the model's tables of tt (about 9 minutes), `make pg-temperature` runs the power-good sweep from 0 to 70 C at each process corner (about 2 minutes), and `make datasheet` redraws the datasheet's curves and rows from the last sign-off and pg-temperature runs.

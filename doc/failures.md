@@ -104,6 +104,11 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - On the extracted core the 50 V/s ramp's rising trip read 1.0295 V at ss_cold against 1.02 V, and 1.004 V on the schematic, and the highest pg below the falling threshold read 0.150 V against 0.1 V, and 0.069 V on the schematic (pgramp bench, signoff sim, ss_cold, extracted). The reference's upper device coupled vstore to vref by 19.4 fF through its metal source and drain strips and a source bus beside its drain bus, which a rising store pushes into the reference's picoamperes. In the comparator, pg ran beside below and pgb (12.2 and 11.7 fF), which rise with vstore while weak pull-downs hold pg, and vref ran beside tail and vdiv. The upper device's columns now stay on li, its sources join the gate bar and only its drain bar runs below it (9.5 fF), and the comparator runs pg and vref between vss tracks (pg to below 0.35 fF). The trip is now 1.018 V and pg 0.056 V at ss_cold (pgramp bench, signoff sim, ss_cold, extracted), so the trip keeps only 2 mV of margin.
 - Once the limiter was simulated from its layout, its planted bulk fault (the sense device's n-well on the gate in the schematic) no longer raised the battery current with no RF, and the whole sign-off failed its faults check (signoff run of the core, extracted). The slip now changes only the LVS schematic, so the fault moved to the limiter's own configuration, where LVS catches it.
 
+## Model
+
+- The first model bench failed its own testbench at ss_cold, because the charging current fell by 0.08 nA as Va rose from 0 to 0.45 V (model bench, signoff sim, ss_cold, extracted). Below conduction a 0.5 us run from the 0 dBm pump levels gives a transient current, and the pump nodes reach their rest levels only over milliseconds, through leakage. A run started from the operating point read -0.45 nA at 0.45 V, further from the rest value of -0.013 nA. The table now takes the operating point with no RF as its Va = 0 point and starts the transient runs at 0.5 V, where the rectifier conducts (4 nA at ss_cold). The testbench passes at every corner (model bench, signoff sim, tt, ss_cold and ff_hot, extracted).
+- The model's table reader first used `continue` and SystemVerilog strings for `$fgets`, which the Debian package of Icarus (12.0) rejects, while the 13.0 build on this machine takes them. It now reads lines into a packed vector and skips blank lines without `continue`, and compiles with both.
+
 ## Measurements
 
 - The moderate-inversion efficiency of the reference paper's equation (28), as printed, grows without limit as Va rises. The code uses the ratio of the output power (26) to the input power (27), which reaches (32) at the conduction edge.
