@@ -466,6 +466,7 @@ module meeva_monitor #(parameter real V_POR = 0.5, parameter int UNTRIMMED = 5) 
 
     // Power-on: above V_POR the monitor is powered, and pg may rise once the hold has run out
     always @(vstore) powered = (vstore >= V_POR);
+    initial #0 powered = (vstore >= V_POR);
 
     always @(negedge powered) begin
         disable start_up;
@@ -535,22 +536,16 @@ module meeva #(
     meeva_limiter limiter (.vstore(vstore), .current(ilimiter));
     meeva_monitor monitor (.vstore(vstore), .trim(trim), .pg(pg), .vout(vout), .current(imonitor));
 
-    initial begin
-        icharge = 0.0;
-        va = 0.0;
-        rin = 0.0;
-        cin = 0.0;
-        zin_re = 0.0;
-        zin_im = 0.0;
-        in_range = 1'b0;
-    end
-
     // Mismatch between the network's rf amplitude and the trial Va
     function automatic real excess(input real pav, input real vs, input real trial);
         return network.rf_amplitude(pav, rectifier.conductance(trial, vs), rectifier.capacitance(trial, vs)) - trial;
     endfunction
 
-    always @(pav_dbm or vstore or ilimiter or imonitor) begin : operating_point
+    // Solve again on every input change, and once at time 0 for inputs set at their declaration
+    always @(pav_dbm or vstore or ilimiter or imonitor) operating_point();
+    initial #0 operating_point();
+
+    function automatic void operating_point();
         real low, high, middle, g, c;
         bit covered;
         low = rectifier.va_low();
@@ -579,6 +574,6 @@ module meeva #(
         cin = c;
         icharge = rectifier.ibat(middle, vstore) - ilimiter - imonitor;
         in_range = covered;
-    end
+    endfunction
 
 endmodule

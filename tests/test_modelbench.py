@@ -2,6 +2,7 @@
 independent one, and tables that are missing, garbled or out of order."""
 
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -300,6 +301,21 @@ def test_model_rejects_monitor_table(tmp_path, case, message):
     done = run_eval(tmp_path, tables)
     assert done.returncode != 0
     assert message in done.stdout + done.stderr
+
+
+@needs_icarus
+def test_model_with_inputs_fixed_at_declaration(tmp_path):
+    # Inputs that never change still give an operating point and pg after the hold
+    tables = linear_tables(tmp_path / "tables")
+    binary = tmp_path / "constant.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(CASES / "constant_inputs_tb.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+meeva_tables={tables}"], capture_output=True, text=True)
+    reference = mb.model_point(run_eval(tmp_path, tables).stdout)
+    found = re.search(r"constant_inputs: pg (\S+) in_range (\S+) icharge (\S+) va (\S+)", done.stdout)
+    assert found, done.stdout + done.stderr
+    assert found[1] == "1" and found[2] == "1"
+    assert float(found[3]) == pytest.approx(reference["icharge"], rel=1e-6)
+    assert float(found[4]) == pytest.approx(reference["va"], rel=1e-6)
 
 
 @needs_icarus

@@ -107,6 +107,7 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 ## Model
 
 - The first model bench failed its own testbench at ss_cold, because the charging current fell by 0.08 nA as Va rose from 0 to 0.45 V (model bench, signoff sim, ss_cold, extracted). Below conduction a 0.5 us run from the 0 dBm pump levels gives a transient current, and the pump nodes reach their rest levels only over milliseconds, through leakage. A run started from the operating point read -0.45 nA at 0.45 V, further from the rest value of -0.013 nA. The table now takes the operating point with no RF as its Va = 0 point and starts the transient runs at 0.5 V, where the rectifier conducts (4 nA at ss_cold). The testbench passes at every corner (model bench, signoff sim, tt, ss_cold and ff_hot, extracted).
+- With vstore set at its declaration and never changed, the first model kept pg low forever, because its power-on detector woke only on a change of vstore (a testbench with fixed inputs, Icarus). The detector and the operating point are now also evaluated once at time 0, and `tests/cases/model/constant_inputs_tb.sv` holds the case.
 - The model's table reader first used `continue` and SystemVerilog strings for `$fgets`, which the Debian package of Icarus (12.0) rejects, while the 13.0 build on this machine takes them. It now reads lines into a packed vector and skips blank lines without `continue`, and compiles with both.
 
 ## Measurements
