@@ -56,7 +56,7 @@ def row_entry(config, item, figures):
     return {"config": config, "name": name, "limit": limit, "value": value, "where": where, "verdict": verdict}
 
 
-def shorten(text, words=40):
+def shorten(text, words=24):
     parts = text.split()
     return " ".join(parts[:words]) + (" ..." if len(parts) > words else "")
 
@@ -65,6 +65,29 @@ def view_of(config, name):
     if name == "model_agreement":
         return "model against the extracted core"
     return "extracted blocks" if config == "meeva" else "extracted block"
+
+
+def spec_limits(root, config):
+    """Each [[spec]] row's limit and corners from a configuration and the files it includes."""
+    import tomllib
+    rows, files = {}, [Path(root) / "signoff" / f"{config}.toml"]
+    while files:
+        path = files.pop()
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path} can't be read: {error}") from None
+        if "include" in data:
+            files.append(Path(root) / data["include"])
+        for row in data.get("spec", []):
+            bounds = [f"at least {row['min']:g}"] if "min" in row else []
+            bounds += [f"at most {row['max']:g}"] if "max" in row else []
+            rows[row["name"]] = {"limit": ", ".join(bounds), "where": " ".join(row.get("corners", [])) or "every corner",
+                                 "stretch": row.get("stretch", False)}
+    return rows
+
+
+STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<verdict>missed|met): (?P<text>.*)$")
 
 
 def rows_table(signoff_dir):
@@ -77,10 +100,17 @@ def rows_table(signoff_dir):
         stamp = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         runs.append(f"`signoff run signoff/{config}.toml`, verdict {report.get('verdict', '?')}, report written {stamp}")
         figures = report["checks"]["spec"].get("figures", {})
-        for item in report["checks"]["spec"]["items"]:
-            if item["name"] == "corners":
-                continue
+        limits = spec_limits(Path(signoff_dir).resolve().parent.parent, config)
+        items = [item for item in report["checks"]["spec"]["items"] if item["name"] != "corners"]
+        for note in report["checks"]["spec"].get("notes", []):
+            found = STRETCH.match(note)
+            if found:
+                items.append({"name": found["name"], "status": "stretch " + found["verdict"], "text": found["text"]})
+        for item in items:
             entry = row_entry(config, item, figures)
+            known = limits.get(entry["name"], {})
+            if entry["limit"] == "see the report" and known:
+                entry["limit"], entry["where"] = known["limit"], known["where"]
             lines.append(f"| {config} | {entry['name']} | {entry['limit']} | {entry['value']} | {entry['where']} | "
                          f"{view_of(config, entry['name'])} | {entry['verdict'].replace('|', '/')} |")
     return lines, runs
@@ -227,8 +257,9 @@ def main(argv=None):
         points = transistor_points(args.signoff)
         trips = pg_temperatures(args.pg)
         plots(curves, points, trips, Path(args.doc) / "datasheet")
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-        block = [BEGIN, "", f"From these runs (tables of commit {commit or 'unknown'}):", ""]
+        commit = subprocess.run(["git", "-C", args.signoff, "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True).stdout.strip()
+        block = [BEGIN, "", f"From these runs, in the checkout of commit {commit or 'unknown'}:", ""]
         block += [f"- {run}" for run in runs] + [""] + lines + ["", END]
         sheet = Path(args.doc) / "datasheet.md"
         text = sheet.read_text()

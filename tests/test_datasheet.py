@@ -58,3 +58,24 @@ def test_pg_temperatures(tmp_path):
 def test_pg_temperatures_missing_corner(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="make pg-temperature"):
         datasheet.pg_temperatures(tmp_path)
+
+
+def test_spec_limits_follow_the_include(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "core.toml").write_text('include = "signoff/core.limits.toml"\n')
+    (tmp_path / "signoff" / "core.limits.toml").write_text(
+        '[[spec]]\nname = "eff"\nfigure = "h.eff"\nmin = 33\ncorners = ["tt"]\n\n'
+        '[[spec]]\nname = "rise"\nfigure = "p.v"\nmin = 0.78\nmax = 1.02\n')
+    limits = datasheet.spec_limits(tmp_path, "core")
+    assert limits["eff"] == {"limit": "at least 33", "where": "tt", "stretch": False}
+    assert limits["rise"]["limit"] == "at least 0.78, at most 1.02"
+    assert limits["rise"]["where"] == "every corner"
+    with pytest.raises(datasheet.DatasheetError, match="can't be read"):
+        datasheet.spec_limits(tmp_path, "missing")
+
+
+def test_stretch_note():
+    found = datasheet.STRETCH.match("stretch row icharge_m15dbm_stretch, missed: -0.058 uA (at least 0.5) at tt pav_dbm=-15")
+    assert found["name"] == "icharge_m15dbm_stretch" and found["verdict"] == "missed"
+    entry = datasheet.row_entry("meeva", {"name": found["name"], "status": "stretch missed", "text": found["text"]}, {})
+    assert entry["value"] == "-0.058 uA" and entry["where"] == "tt pav_dbm=-15"

@@ -123,6 +123,17 @@ def test_model_point_line():
         mb.model_point(line.replace("27.557", "x"))
 
 
+def test_rectifier_table_sorts_its_points():
+    points = {(vstore, va): {"ibat": 1e-4 * va, "g": 1e-3 * va, "c": 8e-13}
+              for vstore in (1.1, 0.9, 1.0) for va in (0.86, 0.0, 0.5)}
+    forward = mb.rectifier_table(points, "tt")
+    backward = mb.rectifier_table(dict(reversed(list(points.items()))), "tt")
+    assert forward == backward
+    records = [line.split() for line in forward.splitlines() if line.startswith("point")]
+    assert [(float(r[1]), float(r[2])) for r in records] == sorted((v, a) for v, a in points)
+    assert float(records[1][3]) == pytest.approx(5e-5)
+
+
 def test_spice_numbers_and_network_values():
     assert mb.spice_number("21.5n") == pytest.approx(21.5e-9)
     assert mb.spice_number("0.015p") == pytest.approx(0.015e-12)

@@ -37,7 +37,7 @@ Every figure below comes from the extracted view: all six blocks drawn, each sim
 | Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 19.6 mV | ss_cold, sample 6 | extracted, sign-off run | met |
 | Reference settling after battery connection, every corner | at most 2 ms | 8.66 ms | ss_cold | extracted, sign-off run | missed, open |
 | Battery current with no RF, 1.0 V, tt | at most 300 nA | 23.9 nA | tt | extracted, sign-off run | met |
-| Model against transistors, efficiency at 0 dBm, 1.0 V battery, every corner | within 3 pp | 0.86 pp | ff_hot | model against extracted, signoff sim of the model bench | met |
+| Model against transistors, efficiency at 0 dBm, 1.0 V battery, every corner | within 3 pp | 0.86 pp | ff_hot | model against extracted, sign-off run | met |
 | Stretch: efficiency at 0 dBm, tt | at least 40% | 28.08% | tt | extracted, sign-off run | missed |
 | Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.058 uA | tt | extracted, sign-off run | missed |
 | Own: share of the 0 dBm charging current still to settle | at most 2% | 0.0007% | ss_cold, 1.1 V | extracted, sign-off run | met |
@@ -230,6 +230,6 @@ Run the tests, the model's testbench, the whole sign-off (each block's own confi
 make check
 ```
 
-On a clean clone with 8 cores and an empty HOME, `.ci/run` took 27 minutes (1637 s), drawing and extraction included, and ended in SIGNOFF OPEN. The blocks' six configurations ran side by side in about 4 minutes, and the core's sign-off took the rest. The slowest single run was the harvest bench at tt, 0 dBm, with a 1.0 V battery, 758 s of ngspice time on the extracted blocks, against about 365 s on the schematic.
+On a clean clone with 8 cores and an empty HOME, `.ci/run` took 58 minutes (3451 s) on the commit that added the model, drawing and extraction included, and ended in SIGNOFF OPEN. The blocks' six configurations ran side by side in about 4 minutes. The core's rows took 47 minutes, because the model bench was queued behind every other bench and started only after 33 minutes, and the model's fault took 8 minutes more. The model bench now comes right after the harvest bench in `signoff/meeva.toml`, so that both start together. The slowest single run was the harvest bench at tt, 0 dBm, with a 1.0 V battery, 1139 s of ngspice time on the extracted blocks under full load. A model bench run took about 11 minutes a corner under full load, and about 9 minutes on a quiet machine.
 
 Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes). `make model-tables` remakes the model's tables of tt (about 9 minutes), `make pg-temperature` runs the power-good sweep from 0 to 70 C at each process corner (about 2 minutes), and `make datasheet` redraws the datasheet's curves and rows from the last sign-off and pg-temperature runs.
