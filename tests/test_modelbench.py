@@ -282,33 +282,22 @@ def test_model_testbench_fails_on_a_falling_current(tmp_path):
 # with its own message
 
 @needs_icarus
-@pytest.mark.parametrize("case, message", [
-    ("rectifier_garbled.tab", "rectifier.tab line 4 is not 'point vstore va ibat g c'"),
-    ("rectifier_va_swapped.tab", "Va 0.3 V follows 0.6 V; Va must rise"),
-    ("rectifier_rows_swapped.tab", "vstore 0.9 V follows 1 V; rows must rise"),
-    ("rectifier_nan.tab", "not finite"),
-    ("rectifier_short_row.tab", "has 2 points; it needs 3 or more"),
-    ("rectifier_empty.tab", "rectifier.tab holds no points"),
+@pytest.mark.parametrize("table, case, message", [
+    ("rectifier.tab", "rectifier_garbled.tab", "rectifier.tab line 4 is not 'point vstore va ibat g c'"),
+    ("rectifier.tab", "rectifier_va_swapped.tab", "Va 0.3 V follows 0.6 V; Va must rise"),
+    ("rectifier.tab", "rectifier_rows_swapped.tab", "vstore 0.9 V follows 1 V; rows must rise"),
+    ("rectifier.tab", "rectifier_nan.tab", "not finite"),
+    ("rectifier.tab", "rectifier_short_row.tab", "has 2 points; it needs 3 or more"),
+    ("rectifier.tab", "rectifier_empty.tab", "rectifier.tab holds no points"),
+    ("monitor.tab", "monitor_trips_swapped.tab", "the rising trip 0.8 V must lie above the falling trip 0.9 V"),
+    ("monitor.tab", "monitor_code_missing.tab", "no vref record for trim code 9"),
+    ("monitor.tab", "monitor_two_trips.tab", "holds 2 trip records"),
+    ("monitor.tab", "monitor_unknown.tab", "is not a trip, vref, hold or current record"),
+    ("monitor.tab", "monitor_current_garbled.tab", "monitor.tab line 21 is not 'current vstore amps' with finite numbers"),
 ])
-def test_model_rejects_rectifier_table(tmp_path, case, message):
+def test_model_rejects_table(tmp_path, table, case, message):
     tables = linear_tables(tmp_path / "tables")
-    shutil.copy(CASES / case, tables / "rectifier.tab")
-    done = run_eval(tmp_path, tables)
-    assert done.returncode != 0
-    assert message in done.stdout + done.stderr
-
-
-@needs_icarus
-@pytest.mark.parametrize("case, message", [
-    ("monitor_trips_swapped.tab", "the rising trip 0.8 V must lie above the falling trip 0.9 V"),
-    ("monitor_code_missing.tab", "no vref record for trim code 9"),
-    ("monitor_two_trips.tab", "holds 2 trip records"),
-    ("monitor_unknown.tab", "is not a trip, vref, hold or current record"),
-    ("monitor_current_garbled.tab", "monitor.tab line 21 is not 'current vstore amps' with finite numbers"),
-])
-def test_model_rejects_monitor_table(tmp_path, case, message):
-    tables = linear_tables(tmp_path / "tables")
-    shutil.copy(CASES / case, tables / "monitor.tab")
+    shutil.copy(CASES / case, tables / table)
     done = run_eval(tmp_path, tables)
     assert done.returncode != 0
     assert message in done.stdout + done.stderr
