@@ -230,6 +230,6 @@ Run the tests, the model's testbench, the whole sign-off (each block's own confi
 make check
 ```
 
-On a clean clone with 8 cores and an empty HOME, `.ci/run` took 58 minutes (3451 s) on the commit that added the model, drawing and extraction included, and ended in SIGNOFF OPEN. The blocks' six configurations ran side by side in about 4 minutes. The core's rows took 47 minutes, because the model bench was queued behind every other bench and started only after 33 minutes, and the model's fault took 8 minutes more. The model bench now comes right after the harvest bench in `signoff/meeva.toml`, so that both start together. The slowest single run was the harvest bench at tt, 0 dBm, with a 1.0 V battery, 1139 s of ngspice time on the extracted blocks under full load. A model bench run took about 11 minutes a corner under full load, and about 9 minutes on a quiet machine.
+On a clean clone with 8 cores and an empty HOME, `.ci/run` on commit f1f3e7d took 41 minutes (2469 s), drawing and extraction included, and ended in SIGNOFF OPEN. The blocks' six configurations ran side by side in about 4 minutes. The core's rows took 31 minutes. signoff started the model bench 24 minutes into them, once the harvest and clamp runs had freed its workers, and each corner's model run then took about 7 minutes. The model's fault took 9 minutes more. The slowest single run was the harvest bench at tt, 0 dBm, with a 1.0 V battery, 692 s of ngspice time on the extracted blocks under full load. A model bench run takes about 9 minutes a corner on a quiet machine, where it runs two ngspice runs at a time.
 
 Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes). `make model-tables` remakes the model's tables of tt (about 9 minutes), `make pg-temperature` runs the power-good sweep from 0 to 70 C at each process corner (about 2 minutes), and `make datasheet` redraws the datasheet's curves and rows from the last sign-off and pg-temperature runs.
