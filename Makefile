@@ -29,7 +29,7 @@ model:
 	vvp -n build/model/meeva_tb.vvp +meeva_tables=model/tables/tt | tee build/model/meeva_tb.log
 	@grep -q '^meeva_tb: PASS' build/model/meeva_tb.log
 
-# Remake the committed tables of tt with the model bench on the extracted blocks (about 7 minutes)
+# Remake the committed tables of tt with the model bench on the extracted blocks (about 9 minutes)
 model-tables: layout
 	rm -rf build/model-tables
 	signoff sim $(CONFIG) model --corner tt --out build/model-tables

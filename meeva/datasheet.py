@@ -117,7 +117,7 @@ def rows_table(signoff_dir):
 
 
 def model_curves(signoff_dir):
-    """The model bench's curves at vstore 1.0 V and its figures, per corner."""
+    """The model bench's curve lines, per corner."""
     curves = {}
     for corner in CORNERS:
         folders = sorted((Path(signoff_dir) / "meeva" / "spec" / "model").glob(f"{corner}_*"))
@@ -135,13 +135,7 @@ def model_curves(signoff_dir):
             if fields[0] != "curve" or len(fields) != 10:
                 raise DatasheetError(f"{curve}: '{line[:60]}' is not a curve line")
             rows.append([float(x) for x in fields[1:]])
-        figures = {}
-        for log in (folders[0] / "command.log",):
-            if not log.is_file():
-                raise DatasheetError(f"{log} is missing")
-            for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()):
-                figures[name] = float(value)
-        curves[corner] = {"rows": rows, "figures": figures}
+        curves[corner] = rows
     return curves
 
 
@@ -196,7 +190,7 @@ def plots(curves, points, trips, out):
     # Efficiency and charging current against available power
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6.5), sharex=True)
     for corner in CORNERS:
-        rows = [row for row in curves[corner]["rows"] if abs(row[1] - 1.0) < 1e-6]
+        rows = [row for row in curves[corner] if abs(row[1] - 1.0) < 1e-6]
         pav = [row[0] for row in rows]
         top.plot(pav, [row[3] for row in rows], color=COLOURS[corner], label=f"model, {corner}")
         bottom.semilogy(pav, [max(1e6 * row[2], 1e-3) for row in rows], color=COLOURS[corner])
@@ -218,7 +212,7 @@ def plots(curves, points, trips, out):
     # Return loss
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
-        rows = [row for row in curves[corner]["rows"] if abs(row[1] - 1.0) < 1e-6]
+        rows = [row for row in curves[corner] if abs(row[1] - 1.0) < 1e-6]
         axis.plot([row[0] for row in rows], [row[7] for row in rows], color=COLOURS[corner], label=f"model, {corner}")
         for p, _, _, rl in points.get(corner, []):
             axis.plot(p, rl, "o", color=COLOURS[corner])

@@ -11,10 +11,10 @@ from pathlib import Path
 from meeva import measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
-FREQUENCY = 915e6
+FREQUENCY = post.FREQUENCY
 PERIOD = 1 / FREQUENCY
 OMEGA = 2 * math.pi * FREQUENCY
-WINDOW_PERIODS = 100
+WINDOW_PERIODS = post.WINDOW_PERIODS
 
 # Storage voltages of the tables: the battery's range
 VSTORES = (0.9, 1.0, 1.1)

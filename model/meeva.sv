@@ -58,7 +58,8 @@ module meeva_rectifier #(parameter int MAX_POINTS = 96, parameter int MAX_ROWS =
     integer points;
     bit loaded = 0;
 
-    initial load();
+    // Read once, here or at the first look-up, whichever comes first at time 0
+    initial if (!loaded) load();
 
     function automatic void load();
         integer fd, got, number;
