@@ -26,10 +26,10 @@ cload vout 0 10p
 
 * Save the pump nodes and each well diode with its capacitance current
 .save v(vstore) v(xdut.n1) v(xdut.n2) v(xdut.n3)
-.save @d.xdut.xrwells.xdn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xdut.xrwells.xdn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
+.save @d.xdut.xrwells.xdn2.dj[id] @d.xdut.xrwells.xdn2.dj[capcur]
 .save @d.xdut.xrwells.xpw3.dj[id] @d.xdut.xrwells.xpw3.dj[capcur]
 .save @d.xdut.xrwells.xdn3.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xdut.xrwells.xdn3.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
-.save @d.xdut.xrwells.xdn4.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xdut.xrwells.xdn4.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
+.save @d.xdut.xrwells.xdn4.dj[id] @d.xdut.xrwells.xdn4.dj[capcur]
 
 .tran 20p 2u 0 20p
 
@@ -46,10 +46,10 @@ let vd34 = (vd3+vd4+abs(vd3-vd4))/2
 let vdev = (vd12+vd34+abs(vd12-vd34))/2
 
 * Subtract the capacitance current, which [id] includes in a transient
-let idn2 = @d.xdut.xrwells.xdn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]-@d.xdut.xrwells.xdn2.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
+let idn2 = @d.xdut.xrwells.xdn2.dj[id]-@d.xdut.xrwells.xdn2.dj[capcur]
 let ipw3 = @d.xdut.xrwells.xpw3.dj[id]-@d.xdut.xrwells.xpw3.dj[capcur]
 let idn3 = @d.xdut.xrwells.xdn3.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]-@d.xdut.xrwells.xdn3.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
-let idn4 = @d.xdut.xrwells.xdn4.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]-@d.xdut.xrwells.xdn4.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
+let idn4 = @d.xdut.xrwells.xdn4.dj[id]-@d.xdut.xrwells.xdn4.dj[capcur]
 
 * Take the largest reverse and forward junction currents in uA
 * A reverse current of a few pA is the simulator's gmin across the junction, not the junction itself.

@@ -22,16 +22,21 @@ dj a c pw2dn_nors area={area} pj={perim}
 + lm=0 lp=0 wm=0 wp=0 xm=0 xoi=10000 xom=10000 xp=0 xw=0
 .ends well_pw2dn
 
-* Deep n-well to substrate junction, for a deep n-well on a high-impedance node
+* Deep n-well to substrate junction, for a deep n-well on a high-impedance or swinging node
 * The kit's sky130_fd_pr__model__parasitic__diode_ps2dn with its series resistance left
 * out, for the same reason, and with its corner parameters sw_dnw_sub_cj and
-* sw_func_dnw_sub_cj.
+* sw_func_dnw_sub_cj. ngspice 45 takes the sidewall's depletion charge above fcs*php from
+* the area junction's grading, so the charge steps by about 1.4 fC as a pump node passes
+* -0.27 V and a transient can stop with a time step too small. fcs is set where the kit's
+* own sidewall charge meets that value, with ngspice's tlevc=1 potentials referred to 27 C,
+* so the charge is continuous. Below that bias the junction is the kit's.
 .subckt well_ps2dn a c area=1 perim=1
 dj a c ps2dn_nors area={area} pj={perim}
 .model ps2dn_nors d
 + level=3 tlevc=1 area=1e12
 + cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348
 + cjsw={8.1664e-010*1e-6*sw_func_dnw_sub_cj} mjsw=0.20024 php=0.5348
++ fcs={1-pwr(1-(0.5348-0.0025003*(temper-27))*(1-pwr(0.5,0.51))/0.51*(1-0.20024)/(0.5348-0.001675*(temper-27)),1/(1-0.20024))}
 + cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
 + js=6.1049e-017 jsw=8.1115e-016 n=1.0791 rs=0
 + ik={2.08e-009/1e-12} ikr=0
@@ -44,14 +49,15 @@ dj a c ps2dn_nors area={area} pj={perim}
 * Rectifier wells at the drawn areas (make layout prints them)
 * Devices 2 and 4 each sit in a p-well inside a deep n-well tied to that p-well, so that only the
 * deep n-well to substrate junction, five times lower in capacitance per area, loads the pump node.
-* Its forward bias at the pump node's negative peak is in the rectifying direction, like device 1's source.
+* Its forward bias at the pump node's negative peak is in the rectifying direction, like device 1's source,
+* and takes well_ps2dn, whose charge stays continuous there.
 * Device 3's p-well (n2) barely swings, so it shares a deep n-well on vstore. With no RF, n2 is held by
 * nanoamperes, so its junction is well_pw2dn.
 .subckt rectifier_wells n1 n2 n3 vstore vss
-xdn2 vss n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=244.1 perim=64.3
+xdn2 vss n1 well_ps2dn area=244.1 perim=64.3
 xpw3 n2 vstore well_pw2dn area=182.0 perim=56.1
 xdn3 vss vstore sky130_fd_pr__model__parasitic__diode_ps2dn area=244.1 perim=64.3
-xdn4 vss n3 sky130_fd_pr__model__parasitic__diode_ps2dn area=244.1 perim=64.3
+xdn4 vss n3 well_ps2dn area=244.1 perim=64.3
 
 * Take out Magic's linear well capacitance
 * Magic extracts each well as a linear 120 aF/um2 area capacitance and no junction. The kit's diodes
