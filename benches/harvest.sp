@@ -4,7 +4,7 @@ meeva harvest testbench
 .param pav_dbm=0 vdd=1.0
 
 * Sizes, for the sensitivity attempts outside CI
-.param lmatch=21.5n cmatch=0.015p tstop=1.2u
+.param lmatch=21.5n cmatch=0.015p
 
 * Antenna and harvester
 xsrc ant rf 0 rfsource lmatch={lmatch} cmatch={cmatch}
@@ -23,20 +23,44 @@ rtrim0 trim0 vstore 1k
 * Tag load on the switched output
 cload vout 0 10p
 
-* Pump nodes at the settled values of a rectifier-alone run, tt, 0 dBm
-.ic v(xdut.n1)={0.26*vdd} v(xdut.n2)={0.51*vdd} v(xdut.n3)={0.755*vdd}
+* Pump nodes start at the levels of the zero-drift search
+.param v1_ic={0.25*vdd} v2_ic={0.5*vdd} v3_ic={0.75*vdd}
+.ic v(xdut.n1)={v1_ic} v(xdut.n2)={v2_ic} v(xdut.n3)={v3_ic}
+.save v(ant) v(xsrc.src) i(vbat) v(vstore) v(xdut.n1) v(xdut.n2) v(xdut.n3)
 
-.save v(ant) v(xsrc.src) i(vbat) v(xdut.n1) v(xdut.n2) v(xdut.n3)
-.tran 20p {tstop} 0.5u 20p
+* Tighten reltol for the low-power runs
+* At the default 1e-3 the integration error alone drifted the pump nodes by up to 2 kV/s at -15 dBm,
+* which is 25 nA on their 11.6 pF, against a true drift near zero.
+.option reltol=1e-4
 
-* Pump node levels over the last 100 periods
-.meas tran n1_v avg v(xdut.n1) from={tstop-109.3n} to={tstop}
-.meas tran n2_v avg v(xdut.n2) from={tstop-109.3n} to={tstop}
-.meas tran n3_v avg v(xdut.n3) from={tstop-109.3n} to={tstop}
-
+* Search with the measurement's own step
+* Below conduction the pump nodes settle over tens of microseconds, which no transient can wait for.
 .control
-run
-set numdgt=12
+set pump1 = xdut.n1
+set pump2 = xdut.n2
+set pump3 = xdut.n3
+set pump_capacitance = 11.6e-12
+set search_runs = 12
+set search_step = 40p
+set search_tolerance_a = 2e-9
+set search_tolerance_rel = 1e-4
+.endc
+.include pump_search.spice
+
+* Run from the levels found: 8 periods of start-up, then 301 periods for three windows of 100
+* The 40 ps step moves the efficiency by under 0.01 pp against 20 ps.
+.control
+let q = 1e6*$battery_no_rf_a
+echo "ibat_no_rf_ua = $&q"
+let q = 1e9*$search_current_a
+echo "search_unsettled_na = $&q"
+echo "search_settled = $settled"
+echo "search_runs = $runs_done"
+alterparam v1_ic = $x1
+alterparam v2_ic = $x2
+alterparam v3_ic = $x3
+reset
+tran 40p 337.704918n 8.74316940n 40p
 set wr_singlescale
 set wr_vecnames
 let vant = v(ant)

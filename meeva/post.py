@@ -19,6 +19,11 @@ HARVEST_COLUMNS = ("time", "vant", "iant", "ibat")
 # (0.02 to 0.03% in the harvest runs at tt, ss_cold and ff_hot)
 WINDOW_SCATTER = 5e-4
 
+# Scatter of a 100-period mean of the battery current at low power, in amperes
+# (up to 0.55 nA between the windows of a settled -10 dBm run at ff_hot, and 0.5 nA between two
+# decks of the same circuit at -15 dBm, tt)
+ABSOLUTE_SCATTER = 2e-9
+
 
 class InputError(ValueError):
     pass
@@ -93,8 +98,12 @@ def harvest_windows(t):
     return [(start, start + width), (middle - 0.5 * width, middle + 0.5 * width), (end - width, end)]
 
 
-def harvest_figures(data, vdd, pav_dbm):
-    """Figures of one harvest run, by name, in print order."""
+def harvest_figures(data, vdd, pav_dbm, search):
+    """Figures of one harvest run, by name, in print order.
+
+    search holds the deck's battery current with no RF (ibat_no_rf_ua) and what its pump search left
+    the battery current still to move (search_unsettled_na).
+    """
     t, vant, iant, ibat = (data[name] for name in HARVEST_COLUMNS)
     early, middle, late = harvest_windows(t)
 
@@ -106,6 +115,10 @@ def harvest_figures(data, vdd, pav_dbm):
     else:
         unsettled = 0.0 if residual == 0 else math.inf
 
+    # Still to settle in amperes, by the windows against the low-power scatter and by the search
+    floor = measure.settle_residual(*charge, noise=max(WINDOW_SCATTER * abs(charge[2]), ABSOLUTE_SCATTER))
+    unsettled_a = max(floor, 1e-9 * abs(search["search_unsettled_na"]))
+
     # Antenna port in the last window
     z_in = measure.input_impedance(t, vant, iant, FREQUENCY, *late)
     return {
@@ -115,6 +128,8 @@ def harvest_figures(data, vdd, pav_dbm):
         "eff_pct_w2": measure.efficiency_pct(vdd, charge[1], pav_dbm),
         "icharge_ua_w2": 1e6 * charge[1],
         "unsettled_pct": unsettled,
+        "unsettled_na": 1e9 * unsettled_a,
+        "icharge_above_no_rf_ua": 1e6 * charge[2] - search["ibat_no_rf_ua"],
         "zin_re_ohm": z_in.real,
         "zin_im_ohm": z_in.imag,
         "pin_uw": 1e6 * measure.window_mean(t, vant * iant, *late),
@@ -149,11 +164,24 @@ def harvest(environ):
 
     # Progress goes to stderr, because every 'name = value' line of stdout is taken as a figure
     data = read_wrdata(path)
+    search = search_figures(_read_log(folder / "run.log"))
     span = data["time"][-1] - data["time"][0]
     print(f"meeva.post: {path.name} holds {data['time'].size} samples over {span * FREQUENCY:.1f} periods, "
           f"battery {vdd:g} V, available power {pav_dbm:g} dBm", file=sys.stderr)
-    for name, value in harvest_figures(data, vdd, pav_dbm).items():
+    for name, value in harvest_figures(data, vdd, pav_dbm, search).items():
         print(f"{name} = {value:.6g}")
+
+
+def search_figures(text):
+    """The pump search's figures from a harvest deck's log: ibat_no_rf_ua and search_unsettled_na."""
+    return {name: _log_figure(text, name) for name in ("ibat_no_rf_ua", "search_unsettled_na")}
+
+
+def _read_log(path):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path} can't be read: {error}") from None
 
 
 REFLEAK_BEGIN = "refleak junctions begin"
@@ -236,11 +264,7 @@ def refleak_figures(text):
 def refleak(environ):
     """Print the leakage margin of the run in $SIGNOFF_DIR."""
     path = run_folder(environ) / "run.log"
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{path} can't be read: {error}") from None
-    figures = refleak_figures(text)
+    figures = refleak_figures(_read_log(path))
     print(f"meeva.post: {path.name} holds {figures['reference_devices']} reference devices", file=sys.stderr)
     for name in ("ijunction_70c_pa", "leak_margin"):
         print(f"{name} = {figures[name]:.6g}")

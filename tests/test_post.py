@@ -27,7 +27,11 @@ TAU = 60e-9
 SPAN_PERIODS = 360.5
 
 FIGURES = ["eff_pct", "icharge_ua", "return_loss_db", "eff_pct_w2", "icharge_ua_w2", "unsettled_pct",
-           "zin_re_ohm", "zin_im_ohm", "pin_uw"]
+           "unsettled_na", "icharge_above_no_rf_ua", "zin_re_ohm", "zin_im_ohm", "pin_uw"]
+
+# The deck's battery current with no RF and its pump search's last net pump current
+NO_RF_UA = -0.024
+SEARCH_NA = 0.8
 
 
 def synthetic_columns(span_periods=SPAN_PERIODS, seed=7):
@@ -45,8 +49,16 @@ def synthetic_columns(span_periods=SPAN_PERIODS, seed=7):
     }
 
 
+def write_log(folder, no_rf_ua=NO_RF_UA, search_na=SEARCH_NA):
+    lines = ["pump search: settled 1 after 6 runs at 0.25 0.5 0.75 V", f"ibat_no_rf_ua = {no_rf_ua}",
+             f"search_unsettled_na = {search_na}", "search_settled = 1", "search_runs = 6"]
+    (Path(folder) / "run.log").write_text("\n".join(lines) + "\n")
+
+
 def write_harvest(folder, columns=None, header=" time            vant            iant            ibat"):
     columns = synthetic_columns() if columns is None else columns
+    if not (Path(folder) / "run.log").exists():
+        write_log(folder)
     table = np.column_stack([columns[name] for name in post.HARVEST_COLUMNS])
     with open(Path(folder) / "harvest.txt", "w") as stream:
         if header is not None:
@@ -115,6 +127,8 @@ def test_every_figure_of_known_run(harvest_file, capsys, vdd, pav_dbm):
 
     # Aitken is exact on an exponential: the residual is the distance left to I_FINAL
     assert figures["unsettled_pct"] == pytest.approx(100 * (I_FINAL - late) / late, rel=1e-4)
+    assert figures["unsettled_na"] == pytest.approx(1e9 * (I_FINAL - late), rel=1e-4)
+    assert figures["icharge_above_no_rf_ua"] == pytest.approx(1e6 * late - NO_RF_UA, rel=1e-5)
 
     assert figures["zin_re_ohm"] == pytest.approx(Z_PORT.real, rel=1e-4)
     assert figures["zin_im_ohm"] == pytest.approx(Z_PORT.imag, rel=1e-4)
@@ -185,6 +199,68 @@ def test_recorded_rc_load():
         exact = 25e-6 - 75e-6 * 10e-9 / (t1 - t0) * (math.exp(-t0 / 10e-9) - math.exp(-t1 / 10e-9))
         assert mean == pytest.approx(exact, rel=1e-4)
     assert measure.settle_residual(*means) == pytest.approx(25e-6 - means[2], rel=1e-3)
+
+
+# Low power
+
+def low_power_columns(levels):
+    """A run whose battery current holds each of three levels over one window of 100 periods."""
+    columns = synthetic_columns(span_periods=300)
+    t = columns["time"]
+    third = np.minimum(((t - START) / (100 * PERIOD)).astype(int), 2)
+    columns["ibat"] = np.asarray(levels)[third]
+    return columns
+
+
+@pytest.mark.parametrize("levels, search_na, expected_na", [
+    # Steps inside the 2 nA scatter bound what is left; the search's 0.1 nA is smaller
+    ((-13.7e-9, -13.9e-9, -14.1e-9), 0.1, 0.2),
+    ((-14.1e-9, -13.9e-9, -13.7e-9), 0.1, 0.2),
+    # The search's pump current is larger than the windows' steps
+    ((-13.7e-9, -13.9e-9, -14.1e-9), 5.0, 5.0),
+    # Steps beyond the scatter that halve: Aitken extrapolates 8 nA more
+    ((-40e-9, -24e-9, -16e-9), 0.8, 8.0),
+    # A step that grows has no limit in sight
+    ((-10e-9, -13e-9, -19e-9), 0.8, math.inf),
+])
+def test_low_power_settling_in_nanoamperes(tmp_path, capsys, levels, search_na, expected_na):
+    write_log(tmp_path, search_na=search_na)
+    write_harvest(tmp_path, low_power_columns(levels))
+    status, out, err = run_main(environment(tmp_path, "1.0", "-10"), capsys)
+    assert status == 0, err
+    figures = figures_of(out)
+    assert figures["icharge_ua"] == pytest.approx(1e6 * levels[2], rel=1e-4)
+    if math.isinf(expected_na):
+        assert math.isinf(figures["unsettled_na"])
+    else:
+        assert figures["unsettled_na"] == pytest.approx(expected_na, rel=1e-3)
+
+
+@pytest.mark.parametrize("no_rf_ua, expected_ua", [(-0.024, 0.010), (-0.010, -0.004), (0.002, -0.016)])
+def test_charging_current_against_no_rf(tmp_path, capsys, no_rf_ua, expected_ua):
+    write_log(tmp_path, no_rf_ua=no_rf_ua)
+    write_harvest(tmp_path, low_power_columns((-14e-9, -14e-9, -14e-9)))
+    status, out, err = run_main(environment(tmp_path, "1.0", "-10"), capsys)
+    assert status == 0, err
+    assert figures_of(out)["icharge_above_no_rf_ua"] == pytest.approx(expected_ua, abs=1e-9)
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "can't be read"),
+    ("search_unsettled_na = 0.8\n", "ibat_no_rf_ua"),
+    ("ibat_no_rf_ua = -0.024\n", "search_unsettled_na"),
+    ("ibat_no_rf_ua = -0.024\nsearch_unsettled_na = $search_current_a\n", "not a finite number"),
+    ("ibat_no_rf_ua = nan\nsearch_unsettled_na = 0.8\n", "not a finite number"),
+])
+def test_refuses_missing_or_garbled_search(tmp_path, capsys, log, message):
+    write_harvest(tmp_path)
+    if log is None:
+        (tmp_path / "run.log").unlink()
+    else:
+        (tmp_path / "run.log").write_text(log)
+    status, out, err = run_main(environment(tmp_path), capsys)
+    assert status == 1 and out == ""
+    assert message in err
 
 
 # Refused input

@@ -1,6 +1,6 @@
 Rectifier alone at one input amplitude, for the model's table
 .include ../../blocks/wells.spice
-.param va=0.87 vdd=1.0 tstop=0.5u
+.param va=0.87 vdd=1.0
 
 * Sine of amplitude va through 1 ohm into rf
 * The 1 ohm source holds rf to a sine, so the first harmonic of the input current gives the
@@ -14,16 +14,35 @@ xwells n1 n2 n3 vstore 0 rectifier_wells
 rbat vstore bat 10
 vbat bat 0 {vdd}
 
-* Pump nodes near their settled values at 0 dBm
-.ic v(n1)={0.26*vdd} v(n2)={0.51*vdd} v(n3)={0.755*vdd}
+* Tighten reltol as the harvest bench does, for the nanoampere points
+.option reltol=1e-4
 
-* Three windows of 100 periods at the end, for the settling check and the last window's figures
-.save v(rf) i(vs) i(vbat)
-.tran 20p {tstop} {tstop-327.9n} 20p
-
+* Pump nodes start at the levels of the zero-drift search
+.param v1_ic={0.25*vdd} v2_ic={0.5*vdd} v3_ic={0.75*vdd}
+.ic v(n1)={v1_ic} v(n2)={v2_ic} v(n3)={v3_ic}
+.save v(rf) i(vs) i(vbat) v(vstore) v(n1) v(n2) v(n3)
 .control
-run
-set numdgt=12
+set pump1 = n1
+set pump2 = n2
+set pump3 = n3
+set pump_capacitance = 11.6e-12
+set search_runs = 12
+set search_step = 40p
+set search_tolerance_a = 2e-9
+set search_tolerance_rel = 1e-4
+.endc
+.include ../pump_search.spice
+
+* Run from the levels found: 8 periods of start-up, then 301 periods for three windows of 100
+.control
+let q = 1e9*$search_current_a
+echo "search_unsettled_na = $&q"
+echo "search_settled = $settled"
+alterparam v1_ic = $x1
+alterparam v2_ic = $x2
+alterparam v3_ic = $x3
+reset
+tran 40p 337.704918n 8.74316940n 40p
 set wr_singlescale
 set wr_vecnames
 let vrf = v(rf)
