@@ -4,9 +4,10 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/meeva.toml
 BLOCKS := rectifier comparator reference divider limiter loadswitch
+BESIDE := $(BLOCKS) limiter_temperature
 JOBS ?= 8
 
-.PHONY: all packages harvest test model model-tables layout layout-plot signoff check design sensitivity crossings pg-temperature datasheet lock pending clean
+.PHONY: all packages harvest test model model-tables layout layout-plot limiter-temperature signoff check design sensitivity crossings pg-temperature datasheet lock pending clean
 
 all: check
 
@@ -45,16 +46,20 @@ layout:
 layout-plot: layout packages
 	$(PYTHON) layout/plot_layout.py --gds build/gds --out doc/layout.png
 
-# Run the whole sign-off: the drawn blocks' own configurations side by side, then the core
-signoff: layout
+# Write the limiter's netlists with the pull-down's temperature coefficient, one a corner
+limiter-temperature:
+	$(PYTHON) -m meeva.resistor_tc --out build/limiter_temperature
+
+# Run the whole sign-off: the drawn blocks' configurations and the limiter's temperature rows side by side, then the core
+signoff: layout limiter-temperature
 	@mkdir -p build/blocks
-	@for block in $(BLOCKS); do \
+	@for block in $(BESIDE); do \
 		( signoff run signoff/$$block.toml > build/blocks/$$block.log 2>&1; echo $$? > build/blocks/$$block.status ) & \
 	done; \
 	echo "make signoff: the blocks' configurations, side by side"; \
 	wait; \
 	status=0; \
-	for block in $(BLOCKS); do \
+	for block in $(BESIDE); do \
 		echo "make signoff: signoff/$$block.toml"; \
 		cat build/blocks/$$block.log; \
 		test "$$(cat build/blocks/$$block.status)" = 0 || status=1; \

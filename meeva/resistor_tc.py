@@ -1,0 +1,136 @@
+"""Limiter netlists with the pull-down's temperature coefficient put back."""
+
+import argparse
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITER = ROOT / "blocks" / "limiter.spice"
+LIMITS = ROOT / "signoff" / "meeva.limits.toml"
+DEVICE = "sky130_fd_pr__res_xhigh_po"
+
+# The kit's body length offset: leff = l - 0.0592 in its res_xhigh_po subcircuit
+LENGTH_OFFSET = 0.0592
+
+# Sheet resistance files by the corner's res setting
+SHEET_FILES = {None: "parameters_res_nom.spice", "high": "parameters_res_high.spice", "low": "parameters_res_low.spice"}
+
+
+# A plain decimal number, as the kit writes its coefficients
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+
+class KitError(ValueError):
+    pass
+
+
+def _float(text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"{what} is '{text}', not a number") from None
+
+
+def body_coefficients(models_text):
+    """(a, b, tc2, tnom) of the kit's resbody model, whose tc1 is a - b * sheet resistance."""
+    found = re.findall(rf"(?im)^\.model\s+resbody\s+r\s+tc1\s*=\s*\{{\s*({NUMBER})\s*-\s*({NUMBER})\s*\*\s*"
+                       rf"sw_sky130_fd_pr__res_xhigh_po_rs\s*\}}\s+tc2\s*=\s*({NUMBER})\s+tnom\s*=\s*({NUMBER})\s*$",
+                       models_text)
+    if len(found) != 1:
+        raise KitError(f"the kit's models hold {len(found)} resbody models of the expected form, not one")
+    return tuple(_float(value, name) for value, name in zip(found[0], ("tc1 offset", "tc1 slope", "tc2", "tnom")))
+
+
+def sheet_resistance(parameters_text, corner_factor=1.0):
+    """The kit's sw_sky130_fd_pr__res_xhigh_po_rs at a corner, from 'base + corner_factor*step'."""
+    found = re.findall(rf"(?im)^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{{\s*({NUMBER})\s*\+\s*"
+                       rf"corner_factor\s*\*\s*({NUMBER})\s*\}}", parameters_text)
+    if len(found) != 1:
+        raise KitError(f"the kit's parameters hold {len(found)} xhigh_po sheet resistances of the expected form, not one")
+    base, step = (_float(value, "sheet resistance") for value in found[0])
+    return base + corner_factor * step
+
+
+def body_factor(temp, sheet, coefficients):
+    """R(temp) / R(tnom) of the resistor body by the kit's tc1 and tc2."""
+    offset, slope, tc2, tnom = coefficients
+    tc1 = offset - slope * sheet
+    delta = temp - tnom
+    return 1 + tc1 * delta + tc2 * delta ** 2
+
+
+def scaled_length(length, factor):
+    """Drawn length whose body resistance is factor times that of length."""
+    if length <= LENGTH_OFFSET:
+        raise ValueError(f"length {length} um is not above the kit's {LENGTH_OFFSET} um offset")
+    if factor <= 0:
+        raise ValueError(f"resistance factor {factor} is not positive")
+    return LENGTH_OFFSET + factor * (length - LENGTH_OFFSET)
+
+
+def scale_netlist(text, factor):
+    """The limiter's netlist with every res_xhigh_po length scaled to factor times its body resistance."""
+    count = 0
+
+    def scale(match):
+        nonlocal count
+        count += 1
+        length = _float(match[2], "the resistor's length")
+        return f"{match[1]}{scaled_length(length, factor):.4f}"
+
+    lines = []
+    for line in text.splitlines():
+        if re.match(rf"(?i)^x\S*\s.*\b{DEVICE}\b", line):
+            line, found = re.subn(rf"(\bl\s*=\s*)({NUMBER})", scale, line)
+            if found != 1:
+                raise KitError(f"resistor line has {found} lengths: {line}")
+        lines.append(line)
+    if count == 0:
+        raise KitError(f"the netlist has no {DEVICE}")
+    return "\n".join(lines) + "\n"
+
+
+def corners(limits_path=LIMITS):
+    """Name, temperature and res setting of each corner of the locked limits."""
+    with open(limits_path, "rb") as stream:
+        table = tomllib.load(stream)
+    found = [(corner["name"], float(corner["temp"]), corner.get("res")) for corner in table.get("corner", [])]
+    if not found:
+        raise KitError(f"{limits_path} has no corners")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, required=True, help="folder for CORNER/limiter.spice")
+    parser.add_argument("--pdk-root", type=Path, default=os.environ.get("PDK_ROOT"), help="the kit's root")
+    args = parser.parse_args(argv)
+    try:
+        if args.pdk_root is None:
+            raise KitError("PDK_ROOT is not set")
+        continuous = args.pdk_root / "sky130A" / "libs.tech" / "combined" / "continuous"
+        coefficients = body_coefficients((continuous / "models_resistors.spice").read_text())
+        source = LIMITER.read_text()
+        for name, temp, res in corners():
+            if res not in SHEET_FILES:
+                raise KitError(f"corner {name} has res '{res}', not high or low")
+            sheet = sheet_resistance((continuous / SHEET_FILES[res]).read_text())
+            factor = body_factor(temp, sheet, coefficients)
+            header = (f"* Generated by meeva.resistor_tc from blocks/limiter.spice for corner {name}: the pull-down's length\n"
+                      f"* scaled by {factor:.5f}, the kit's body coefficient at {temp:g} C and {sheet:g} ohm/sq. Do not edit.\n")
+            folder = args.out / name
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "limiter.spice").write_text(header + scale_netlist(source, factor))
+            print(f"meeva.resistor_tc: {name}, {temp:g} C, {sheet:g} ohm/sq: body resistance times {factor:.5f}",
+                  file=sys.stderr)
+    except (OSError, KitError, ValueError) as error:
+        print(f"meeva.resistor_tc: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
