@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. A second reading of the plan added three cases (C1 to C3), and a second round after the first build added S1 to S5. Each finding below names the failing case, its severity, what was done and the test or run that covers it. A finding whose row is still unmet is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. A second reading of the plan added three cases (C1 to C3), a second round after the first build added S1 to S5, and a third round after the drawn core added D1 to D7. Each finding below names the failing case, its severity, what was done and the test or run that covers it. A finding whose row is still unmet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R9
      - Pump nodes settle over tens of microseconds at low power, which sets the sign-off time.
      - process risk
-     - Pump nodes start from settled values, every harvest run prints the share still to settle from three equally spaced windows, and each bench sets its minutes.
+     - Pump nodes start from the levels of a zero-drift search in the deck, every harvest run prints what is still to settle from three equally spaced windows, and each bench sets its minutes.
      - harvest prints unsettled_pct; own row harvest_settled
    * - R10
      - Subthreshold bias grows about 17 times from tt to ff_hot, which could cancel the -10 dBm output.
@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - C2
      - Two successive 100-cycle windows cannot see a pump time constant of 20 us, so an unsettled run reads as settled.
      - wrong figure on a binding row
-     - Three equally spaced windows over the run, and an Aitken estimate of what is still to settle. A 0 dBm run that still has more than 2% to settle fails its own row. At -10 and -15 dBm the charging current is at the simulator's scatter, so settling there is listed as open.
+     - Three equally spaced windows over the run, and an Aitken estimate of what is still to settle. A 0 dBm run that still has more than 2% to settle fails its own row. At -10 and -15 dBm the charging current is near zero, so settling there is judged in nanoamperes after a zero-drift search of the pump levels (D2).
      - harvest prints unsettled_pct; own row harvest_settled
    * - C3
      - A part near the edge of the untrimmed range needs a large correction whose temperature growth and half step exceed 30 mV.
@@ -90,15 +90,50 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S3
      - A model tabulated against available power with 0 dBm left out misses the efficiency peak by about 3 pp.
      - blocks model_agreement
-     - Covered when the model is built: it will tabulate the rectifier alone against Va and storage voltage and solve the network itself. Not built yet (``signoff/pending``).
-     - model bench at every corner, when built
+     - The model tabulates the rectifier alone against Va and storage voltage (charging current, first-harmonic conductance and capacitance) and solves the L-section, bond wire and pad for Va itself.
+     - model bench at every corner (eff_error_pp, row model_agreement)
    * - S4
      - A model bench of whole-core runs, one per table point, takes about 2 hours a corner.
      - process risk
-     - Covered when the model is built: rectifier-alone runs for the tables and one whole-core run for the comparison, timed at ss_cold. Not built yet.
-     - recorded run times of the model bench, when built
+     - Rectifier-alone runs for the tables, each from its zero-drift pump levels, and one whole-core run for the comparison. The bench's time is in the README's table of CI time.
+     - recorded run times of the model bench; CI time
    * - S5
      - The monitor's well diodes were planned for the top level only, so the pg, trim and start-up benches would judge the monitor without them.
      - wrong figure on ref_startup and startup_pg_low
      - The wells of the reference's upper device, the divider and the comparator's ready device are in ``blocks/monitor.spice``. The kit's pw2dn has a series resistance of a few picoohms that leaves ngspice's matrix singular on nanoampere nodes, so those p-wells use the kit's model less that resistance (``blocks/wells.spice``).
      - pg, pgtrim, pgramp, startup and refleak at every corner
+   * - D1
+     - The thirteen harvest runs alone cost 152 CPU minutes, so with the model bench and its fault a clean-clone run took 331 CPU minutes, about 170 minutes on a 2-core machine against CI's 120.
+     - process risk
+     - Budget of 180 CPU minutes for the whole ``.ci/run``. Harvest runs start from zero-drift pump levels and last 0.34 us at a 40 ps step, the clamp run 0.8 us at 40 ps, and the model's rectifier points start from zero-drift levels too. Each lever was measured before and after (``doc/failures.md``, CI time). Fewer model table points were tried and not taken.
+     - ``time .ci/run`` on a clean clone: 29.7 minutes and 138.5 CPU minutes (README, Running it, with the table by bench)
+   * - D2
+     - Below conduction the pump nodes settle over tens of microseconds, so a relative settling rule either never passes or passes on noise, and the -10 dBm figures were transients.
+     - wrong figure on icharge_m10dbm and the -15 dBm stretch row
+     - A zero-drift search in the deck (``benches/pump_search.spice``) and the whole core run from its levels; settling judged in nanoamperes against 2% of the row's limit, and the charging current held against minus the no-RF current. The model's rectifier points use the same search. The search also exposed that the default reltol misplaced the low-power battery current by 9 to 21 nA, so the decks set 1e-4.
+     - harvest at -10 dBm at every corner and -15 dBm at tt; own rows harvest_settled_low_power, harvest_settled_low_power_m15dbm, harvest_above_no_rf, harvest_above_no_rf_m15dbm
+   * - D3
+     - The evenly spaced trim kept a 3.14 to 1 width range, which covers only plus and minus 114 mV at 27 C.
+     - degrades the trim range
+     - Not built yet: the geometric trim belongs to the power-good work that follows, and ``signoff/pending`` lists it (pg_rise_trimmed_3sigma, reference:spec:trim_step_max_mv).
+     - reference_trim at every corner and pg_rise_trimmed_3sigma, when built
+   * - D4
+     - The option's idle row would fail on the shared blocks alone if the tt figure grew 17 times at ff_hot.
+     - wrong as stated
+     - None needed: the idle bench reads 208 nA at ff_hot on the extracted core.
+     - own row ibat_idle_ff_hot; the option's idle row, when built
+   * - D5
+     - ngspice drops the temperature coefficient of the kit's res_xhigh_po, so the 15 Mohm pull-down is simulated about 10% high at 70 C and 7% low at 0 C, and a correction in the schematic never reaches the extracted limiter.
+     - a correction with no effect
+     - The configuration ``signoff/limiter_temperature.toml`` runs the clamp, loop and leakage rows on the schematic limiter with the resistor's length scaled by the kit's body coefficient at each corner, and the README states what the extracted view lacks.
+     - own rows clamp_10dbm_resistor_tc, clamp_phase_margin_resistor_tc and limiter_leak_resistor_tc at ss_cold and ff_hot; ``tests/test_resistor_tc.py``
+   * - D6
+     - Eight diodes into 1.0 V conduct near 0.53 V, not 0.45 V, so the option's conduction estimate was optimistic.
+     - degrades the option's margin
+     - Not built yet: the option is sized from its own Va sweep, and ``signoff/pending`` lists it (stage_option).
+     - ``make design`` for the option and its -10 dBm rows, when built
+   * - D7
+     - The two-stage well plan does not carry over to four stages, where device 6's p-well peaks about 0.4 V above vstore.
+     - process risk
+     - Not built yet: the option's clamp bench will print its forward well-junction current, and device 6 gets its own deep n-well if that figure needs it.
+     - the option's clamp bench at every corner, when built

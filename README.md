@@ -22,25 +22,29 @@ The power-good monitor divides vstore by 6 with a stack of diode-connected devic
 
 ## Results
 
-Every figure below comes from the extracted view: all six blocks drawn, each simulated from Magic's capacitance extraction of its layout, with the kit's well diodes at the drawn areas. They were made by the whole sign-off run of `make check` on a clean clone (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`, and `signoff run signoff/BLOCK.toml` for the blocks' own rows). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner, the trimmed row 10.
+Every figure below comes from the extracted view: all six blocks drawn, each simulated from Magic's capacitance extraction of its layout, with the kit's well diodes at the drawn areas. They were made by the whole sign-off run of `make check` on a clean clone of commit c432d27 (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`, and `signoff run signoff/BLOCK.toml` for the blocks' own rows). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner, the trimmed row 10.
 
 | Row | Limit | Worst | Where | View and run | Status |
 |---|---|---|---|---|---|
-| Efficiency at 0 dBm, 1.0 V battery, tt | at least 33% | 28.08% | tt | extracted, sign-off run | out of reach, open |
-| Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.13% | ss_cold, 0.9 V | extracted, sign-off run | met |
-| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.14 uA | ff_hot | extracted, sign-off run | missed, open |
-| Input return loss at 0 dBm, every corner | at least 6 dB | 16.7 dB | ss_cold, 1.1 V | extracted, sign-off run | met |
+| Efficiency at 0 dBm, 1.0 V battery, tt | at least 33% | 28.04% | tt | extracted, sign-off run | out of reach, open |
+| Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.08% | ss_cold, 0.9 V | extracted, sign-off run | met |
+| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.131 uA | ff_hot | extracted, sign-off run | out of reach, open |
+| Input return loss at 0 dBm, every corner | at least 6 dB | 16.9 dB | ss_cold, 1.1 V | extracted, sign-off run | met |
 | Storage node at +10 dBm, 1 nF and 1 Mohm, from 1.6 V, every corner | at most 1.95 V | 1.720 V | ss_cold | extracted, sign-off run | met |
 | Limiter loop phase margin, 0.1 to 5 mA, every corner | at least 45 deg | 90.0 deg | tt | extracted, sign-off run | met |
 | Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.804 to 0.962 V | low end at ss_cold | extracted, sign-off run | met |
-| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 60.5 mV | ss_cold | extracted, sign-off run | met |
-| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 19.6 mV | ss_cold, sample 6 | extracted, sign-off run | met |
-| Reference settling after battery connection, every corner | at most 2 ms | 8.66 ms | ss_cold | extracted, sign-off run | missed, open |
+| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 60.6 mV | ss_cold | extracted, sign-off run | met |
+| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 20.0 mV | ss_cold, sample 6 | extracted, sign-off run | met |
+| Reference settling after battery connection, every corner | at most 2 ms | 8.66 ms | ss_cold | extracted, sign-off run | out of reach, open |
 | Battery current with no RF, 1.0 V, tt | at most 300 nA | 23.9 nA | tt | extracted, sign-off run | met |
-| Model against transistors, efficiency at 0 dBm, 1.0 V battery, every corner | within 3 pp | 0.86 pp | ff_hot | model against extracted, sign-off run | met |
-| Stretch: efficiency at 0 dBm, tt | at least 40% | 28.08% | tt | extracted, sign-off run | missed |
-| Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.058 uA | tt | extracted, sign-off run | missed |
-| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.0007% | ss_cold, 1.1 V | extracted, sign-off run | met |
+| Model against transistors, efficiency at 0 dBm, 1.0 V battery, every corner | within 3 pp | 0.79 pp | ff_hot | model against extracted, sign-off run | met |
+| Stretch: efficiency at 0 dBm, tt | at least 40% | 28.04% | tt | extracted, sign-off run | missed |
+| Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.024 uA | tt | extracted, sign-off run | missed |
+| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.026% | ss_cold, 0.9 V | extracted, sign-off run | met |
+| Own: charging current still to settle at -10 dBm | at most 40 nA | 0.91 nA | ss_cold | extracted, sign-off run | met |
+| Own: charging current still to settle at -15 dBm, tt | at most 10 nA | 0.13 nA | tt | extracted, sign-off run | met |
+| Own: charging current at -10 dBm above minus the no-RF current | at least -2 nA | +0.8 nA | ss_cold | extracted, sign-off run | met |
+| Own: charging current at -15 dBm above minus the no-RF current, tt | at least -2 nA | -0.6 nA | tt | extracted, sign-off run | met |
 | Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 208 nA | ff_hot | extracted, sign-off run | met |
 | Own: power-good edges over one slow rise and fall | exactly 2 | 2 | every corner | extracted, sign-off run | met |
 | Own: power-good high after a 0.85 V battery is connected | at most 1 us | 0 us | every corner | extracted, sign-off run | met |
@@ -54,6 +58,9 @@ Every figure below comes from the extracted view: all six blocks drawn, each sim
 | Own: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | extracted, sign-off run | met |
 | Own: load switch inrush into 1 uF | at most 4 mA | 3.04 mA | ff_hot | extracted, sign-off run | met |
 | Own: load switch off leakage, pg low | at most 0.3 uA | 0.271 uA | ff_hot | extracted, sign-off run | met |
+| Own: storage node at +10 dBm, pull-down at its temperature | at most 1.95 V | 1.715 V | ss_cold | schematic limiter with the resistor's coefficient, other blocks extracted, limiter_temperature sign-off run | met |
+| Own: limiter loop phase margin, pull-down at its temperature | at least 45 deg | 90.0 deg | ss_cold | the same | met |
+| Own: limiter current at 1.0 V, pull-down at its temperature | at most 0.2 uA | 0.083 uA | ff_hot | the same | met |
 | Block: rectifier alone at the matched 0.87 V amplitude | at least 26% | 27.9% | ss_cold, 0.9 V | extracted, rectifier sign-off run | met |
 | Block: comparator hysteresis at vdiv | at least 8.3 mV | 11.7 mV | ss_cold | extracted, comparator sign-off run | met |
 | Block: largest trim step, referred to vstore | at most 30 mV | 30.35 mV | ff_hot | extracted, reference sign-off run | missed, open |
@@ -61,13 +68,23 @@ Every figure below comes from the extracted view: all six blocks drawn, each sim
 | Block: limiter current at 1.0 V | at most 0.2 uA | 0.095 uA | ff_hot | extracted, limiter sign-off run | met |
 | Block: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | extracted, loadswitch sign-off run | met |
 
-The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. eff_0dbm_typ carries out_of_reach in the locked limits: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). Its three recorded attempts are in `doc/failures.md`. At -10 dBm the network matched at 0 dBm leaves the rectifier near 0.55 V, below conduction (Sensitivity, below). The reference runs on a few pA at ss and 0 C, which sets its settling time, its leakage margin and the 500 V/s ramp case; their attempts are in `doc/failures.md`. The 50 V/s ramp's rising trip keeps only 2 mV of margin at ss_cold, because a rising store couples into vref through the upper device and the comparator's gates (`doc/failures.md`, Layout). The largest trim step is the one from code 0 to 1, and binary segments over a larger base would shrink the range that codes 0 and 15 must span, so it waits for the geometric segments that the trimmed reference will bring. The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
+The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. Three locked rows carry out_of_reach, each with three recorded attempts under `doc/attempts/`, and the sign-off prints them as unmet with their figures. eff_0dbm_typ: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). icharge_m10dbm: the network matched at 0 dBm leaves the rectifier near 0.49 V at -10 dBm, below conduction, and no L-section at this width gives it more than about 0.61 V (Sensitivity, below). ref_startup: the reference runs on a few pA at ss and 0 C, which also sets its leakage margin and the 500 V/s ramp case. The 50 V/s ramp's rising trip keeps only 2 mV of margin at ss_cold, because a rising store couples into vref through the upper device and the comparator's gates (`doc/failures.md`, Layout). The largest trim step is the one from code 0 to 1, and binary segments over a larger base would shrink the range that codes 0 and 15 must span, so it waits for the geometric segments that the trimmed reference will bring. The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
+
+### Low-power figures
+
+Below conduction the pump nodes are held by subthreshold currents on 11.6 pF, so they settle over tens of microseconds, far longer than any transient that CI can run. The harvest bench therefore finds their steady levels first, by a zero-drift search in the same deck (`benches/pump_search.spice`): runs of 64 RF periods from trial levels, each node's drift taken from its mean over two windows, and Newton steps with Broyden updates until the net current into every pump node is under 2 nA plus 0.01% of the battery current. The whole core then runs from those levels for 8 periods of start-up and three windows of 100 periods. Settling at -10 and -15 dBm is judged in nanoamperes against 2% of the row's limit, as the larger of the three windows' estimate and the search's last pump current, and the charging current must not lie below minus the same deck's battery current with no RF by more than the 2 nA resolution of a 100-period mean. The search stopped after 4 to 7 runs in every harvest run of the sign-off. The decks set reltol to 1e-4, because at the default 1e-3 the integration error alone moved the -10 dBm battery current at tt by 9 to 21 nA (`doc/failures.md`, Low-power charging current from a transient).
+
+The settled charging current at -10 dBm is -0.014, -0.008 and -0.131 uA at tt, ss_cold and ff_hot, against -0.024, -0.009 and -0.208 uA of battery current with no RF (sign-off run, extracted): the rectifier adds 10, 1 and 77 nA of rectified current to the reverse leakage. The model gives -0.0025, -0.0054 and -0.067 uA at the same points, from the tables of the same run, because it interpolates the rectifier's steep current between its operating point with no RF and its 0.5 V point, while the network gives only 0.48 to 0.50 V.
+
+### Limiter resistor over temperature
+
+The limiter's 15 Mohm pull-down is the kit's res_xhigh_po, whose body ngspice simulates as a behavioural resistor, so the model card's temperature coefficients are dropped: a hand run of the kit's device gives 14.75 Mohm at 0, 27 and 70 C alike. The extracted limiter that every core row uses lacks the coefficient too. The configuration `signoff/limiter_temperature.toml` bounds it: the limiter's clamp, loop and leakage rows run on the schematic limiter with the resistor's length scaled by the kit's body coefficient (tc1 = -1.47e-3 - 5e-7 times the sheet resistance, tc2 = 2.7e-6, about 25 C) at each corner, beside the other blocks' extractions. `make limiter-temperature` writes those netlists with `meeva/resistor_tc.py`, which reads the coefficients from the kit and is tested against hand-worked values. The pull-down is 6.7% higher at ss_cold (0 C, high sheet resistance) and 9.9% lower at ff_hot (70 C, low sheet resistance) than ngspice simulates. With it, the clamp reads 1.715 V at ss_cold and 1.468 V at ff_hot, against 1.718 and 1.462 V on the same schematic limiter without it (signoff sim) and 1.720 and 1.460 V on the extracted limiter (sign-off run). The loop's phase margin stays at 90.0 deg, and the leakage at 1.0 V is 0.083 uA at ff_hot against 0.092 uA without the coefficient (signoff sim of the limiter's configuration on its schematic). The binding ends move the safe way: the clamp at ss_cold and the leakage at ff_hot. The clamp at ff_hot rises by 7 mV and keeps 0.48 V of margin.
 
 ## Model and datasheet
 
-`model/meeva.sv` is a real-number SystemVerilog model for the tag's top-level simulations, and [the datasheet](doc/datasheet.md) gives its ports, its tables, every row with its worst figure, and the main curves. The model tabulates the rectifier alone against its input amplitude and the storage voltage, and solves the L-section, bond wire and pad for the amplitude that each available power gives, because a table against available power would interpolate across the efficiency peak at 0 dBm. The model bench (`model` in `signoff/meeva.toml`) makes the tables at each corner on the extracted blocks, runs the whole core once at 0 dBm and 1.0 V, and prints the model's error in efficiency. It takes about 9 minutes a corner with two ngspice runs at a time. `make model` runs the model's self-checking testbench in Icarus on the tables of tt kept in `model/tables/tt`.
+`model/meeva.sv` is a real-number SystemVerilog model for the tag's top-level simulations, and [the datasheet](doc/datasheet.md) gives its ports, its tables, every row with its worst figure, and the main curves. The model tabulates the rectifier alone against its input amplitude and the storage voltage, and solves the L-section, bond wire and pad for the amplitude that each available power gives, because a table against available power would interpolate across the efficiency peak at 0 dBm. The model bench (`model` in `signoff/meeva.toml`) makes the tables at each corner on the extracted blocks, runs the whole core once at 0 dBm and 1.0 V, and prints the model's error in efficiency. Each rectifier-alone point, like the harvest bench, starts from the zero-drift levels of its pump nodes. The bench takes 12.6 CPU minutes a corner, about 7 minutes with its two ngspice runs at a time (signoff sim at tt). `make model` runs the model's self-checking testbench in Icarus on the tables of tt kept in `model/tables/tt`.
 
-The planted fault for the model, `tests/faults/core_limiter_on_rf.patch`, ties the limiter to rf in the core's netlist. The rectifier-alone tables cannot see it, so the whole core falls about 20 points below the model (7.7% at tt) and model_agreement fails.
+The planted fault for the model, `tests/faults/core_limiter_on_rf.patch`, ties the limiter to rf in the core's netlist. The rectifier-alone tables cannot see it, so the whole core falls about 20 points below the model (8.0% at tt, 18.4 to 22.0 pp at the three corners in the sign-off run of c432d27) and model_agreement fails.
 
 ## Signals
 
@@ -133,7 +150,7 @@ Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with 
 
 Magic extracts the MOS devices with their drain and source areas, the MIMs with their met3 bottom plates, and the wiring. It extracts no junction diode, and it counts every well as a linear area capacitance of 120 aF/um2 (deep n-well to substrate, p-well over deep n-well, n-well). The top level therefore keeps the kit's well diodes at the drawn areas (`blocks/wells.spice`, one subcircuit a block, which `make layout` prints the areas for), and it cancels Magic's linear part over the same areas with a negative capacitor, so that each junction is counted once and with its bias. `tests/test_wells.py` checks every diode and cancelled area against the figures that the layout script prints. The small n-wells on vstore and the comparator's n-well on tail have no kit diode and keep Magic's linear capacitance alone. Because the cancellations meet Magic's capacitance only in the extracted view, a run with `--schematic` counts the wells wrongly and is not used for figures.
 
-At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 1.80 mA at ss_cold, 2.48 mA at tt and 4.05 mA at ff_hot in the sign-off run on the extracted core, and 1.97 to 4.19 mA on the schematic before the layout. They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks must be placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
+At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 2.08 mA at ss_cold, 2.82 mA at tt and 4.31 mA at ff_hot in the sign-off run of c432d27 on the extracted core (1.80 to 4.05 mA in the earlier runs of 2 us at a 20 ps step, whose windows began at 1 us) They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks must be placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
 
 ![The six blocks as drawn](doc/layout.png)
 
@@ -177,17 +194,15 @@ The network in the benches, 21.5 nH and 0.015 pF, was then chosen on the harvest
 
 ## Sensitivity
 
-The network matched at 0 dBm gives the rectifier only about 0.55 V at -10 dBm, below conduction, so the charging current there is a reverse leakage of tens of nA. `make sensitivity` runs `design/sensitivity.py`, which sizes the width and the network for higher transformations and runs the whole harvester at 0 dBm (ss_cold, 0.9 V) and at -10 dBm (every corner, 1.0 V) from the same sizes. Its rectifier is the schematic at the sized width with the estimated loads, in a copy of the project whose other blocks stay extracted. It writes `design/sensitivity.md`, whose figures below were made on the schematic core before the layout:
+The network matched at 0 dBm gives the rectifier only about 0.5 V at -10 dBm, below conduction, so the charging current there is the core's reverse leakage with a few nanoamperes of rectified current on top. `make sensitivity` runs `design/sensitivity.py`, which sizes the width and the network for higher transformations and runs the whole harvester at 0 dBm (ss_cold, 0.9 V) and at -10 dBm (every corner, 1.0 V) from the same sizes, each run from its zero-drift pump levels. Its rectifier is the schematic at the sized width with the estimated loads, in a copy of the project whose other blocks stay extracted. It writes `design/sensitivity.md`, whose figures below come from its last run:
 
-| R_t (ohm) | W (um) | series (nH) | shunt (pF) | Va at 0 dBm (V) | eff_0dbm ss_cold 0.9 V (%) | -10 dBm tt (uA) | -10 dBm ss_cold (uA) | -10 dBm ff_hot (uA) | still to settle at -10 dBm, worst (%) |
+| R_t (ohm) | W (um) | series (nH) | shunt (pF) | Va at 0 dBm (V) | eff_0dbm ss_cold 0.9 V (%) | -10 dBm tt (uA) | -10 dBm ss_cold (uA) | -10 dBm ff_hot (uA) | still to settle at -10 dBm, worst (nA) |
 |---|---|---|---|---|---|---|---|---|---|
-| today's design, near 450 | 144 | 21.50 | 0.015 | as designed | 25.0 | -0.0108 | -0.00562 | -0.153 | 2.47 |
-| 600 | 36 | 28.18 | 0.331 | 1.045 | 19.8 | 0.241 | no value | 1.14 | 7.02 |
-| 900 | 12 | 35.17 | 0.252 | 1.267 | no value | 0.492 | 0.0209 | 3.34 | 4.16 |
+| today's design, near 450 | 144 | 21.50 | 0.015 | as designed | 25.1 | -0.0209 | -0.00747 | -0.178 | 5.71 |
+| 600 | 36 | 28.19 | 0.343 | 1.045 | 20.5 | 0.323 | 0.0386 | 1.28 | 2.65 |
+| 900 | 12 | 35.17 | 0.256 | 1.267 | 17.2 | 1.26 | 0.115 | 4.41 | 1.92 |
 
-Two runs stopped in ngspice with a time step too small at rf (`design/sensitivity.md`), so those cells have no value. The -10 dBm runs last 3 us, and up to 7% of their charging current was still to settle, so their figures may still move by about that share.
-
-A higher transformation raises the -10 dBm amplitude but drives the rectifier deep into its low-efficiency range at 0 dBm, and at 900 ohm the pump nodes swing far enough below ground that their substrate junctions conduct forward. No single fixed network meets both binding rows with two stages, so the design keeps the 0 dBm match and icharge_m10dbm stays open. A stage-count option is the route to lower power and is later work.
+A higher transformation raises the -10 dBm amplitude but drives the rectifier deep into its low-efficiency range at 0 dBm, and at 900 ohm the pump nodes swing far enough below ground that their substrate junctions conduct forward. No single fixed network meets both binding rows with two stages: 600 ohm already costs eff_0dbm 4.6 pp and leaves ss_cold at 0.04 uA. The design keeps the 0 dBm match, and icharge_m10dbm carries out_of_reach with these three attempts (`doc/attempts/`). A stage-count option is the route to lower power and is later work.
 
 ## Crossings
 
@@ -199,15 +214,17 @@ A higher transformation raises the -10 dBm amplitude but drives the rectifier de
 |---|---|
 | Leaf blocks, one subcircuit a file, the LVS schematics | `blocks/rectifier.spice`, `blocks/limiter.spice`, `blocks/reference.spice`, `blocks/divider.spice`, `blocks/comparator.spice`, `blocks/loadswitch.spice` |
 | Top level and the monitor level | `blocks/meeva.spice`, `blocks/monitor.spice` |
-| Well junctions at the drawn areas, one subcircuit a block, and the kit's diodes less their picoohm series resistance for nanoampere nodes | `blocks/wells.spice` |
+| Well junctions at the drawn areas, one subcircuit a block, and the kit's diodes less their picoohm series resistance for nanoampere nodes, the deep n-well one with a continuous forward charge for the pump nodes | `blocks/wells.spice` |
 | Layout script and the picture of the blocks | `layout/meeva_layout.py`, `layout/plot_layout.py`, `doc/layout.png` |
 | Each drawn block's configuration | `signoff/rectifier.toml`, `signoff/comparator.toml`, `signoff/reference.toml`, `signoff/divider.toml`, `signoff/limiter.toml`, `signoff/loadswitch.toml` |
 | Planted faults | `tests/faults/` |
 | Antenna, L-section and pad model | `benches/rfsource.spice` |
-| Testbenches | `benches/*.sp` |
+| Testbenches, and the zero-drift search of the pump levels that the harvest and rectifier-alone decks include | `benches/*.sp`, `benches/pump_search.spice` |
 | Measurement library and the harvest and leakage post-processing | `meeva/` |
 | Design sweep, sensitivity attempts and crossings (outside CI) | `design/sweep.py`, `design/sensitivity.py`, `design/crossings.py`, `design/crossings.toml` and the schematic loads that stand in for the rectifier's extraction, `design/schematic_loads.spice`; results in `design/results.md`, `design/sensitivity.md` and `doc/crossings.md` |
 | Sign-off configuration and open items | `signoff/meeva.toml`, `signoff/pending` |
+| The limiter's rows with the pull-down's temperature coefficient, and the script that writes its netlists | `signoff/limiter_temperature.toml`, `meeva/resistor_tc.py` |
+| Records of the three attempts at each row out of reach | `doc/attempts/` |
 | Design review and failures | `doc/design_review.rst`, `doc/failures.md` |
 | Real-number model, its testbench and the tables of tt | `model/meeva.sv`, `model/meeva_tb.sv`, `model/meeva_eval.sv`, `model/tables/tt/` |
 | Model bench and its block decks | `meeva/modelbench.py`, `benches/model/` |
@@ -230,6 +247,21 @@ Run the tests, the model's testbench, the whole sign-off (each block's own confi
 make check
 ```
 
-On a clean clone with 8 cores and an empty HOME, `.ci/run` on commit f1f3e7d took 41 minutes (2469 s), drawing and extraction included, and ended in SIGNOFF OPEN. The blocks' six configurations ran side by side in about 4 minutes. The core's rows took 31 minutes. signoff started the model bench 24 minutes into them, once the harvest and clamp runs had freed its workers, and each corner's model run then took about 7 minutes. The model's fault took 9 minutes more. The slowest single run was the harvest bench at tt, 0 dBm, with a 1.0 V battery, 692 s of ngspice time on the extracted blocks under full load. A model bench run takes about 9 minutes a corner on a quiet machine, where it runs two ngspice runs at a time.
+On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit c432d27 took 29.7 minutes (1782 s) of wall time and 138.5 CPU minutes (136.7 user and 1.8 system), drawing and extraction included, and ended in SIGNOFF OPEN. On a machine with 2 cores that is about 70 minutes of simulation, inside CI's 120. The blocks' six configurations and the limiter's temperature rows ran side by side in under 4 minutes, the core's rows took 18 minutes (1088 s) and the model's fault 8 minutes (465 s). The slowest single run was the harvest bench at ss_cold, 0 dBm, with a 1.1 V battery, 276 s under full load. The table gives each bench's ngspice runs and their summed run time in that run, one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
 
-Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes). `make model-tables` remakes the model's tables of tt (about 9 minutes), `make pg-temperature` runs the power-good sweep from 0 to 70 C at each process corner (about 2 minutes), and `make datasheet` redraws the datasheet's curves and rows from the last sign-off and pg-temperature runs.
+| Bench | Configuration | Runs | Summed run time (min) |
+|---|---|---|---|
+| model (rectifier tables, monitor runs and one whole-core harvest a corner) | meeva | 129 | 44.1 |
+| model under the planted fault | meeva | 129 | 42.8 |
+| harvest | meeva | 13 | 40.7 |
+| pgtrim | meeva | 30 | 21.5 |
+| clamp | meeva | 3 | 10.8 |
+| pg | meeva | 93 | 9.5 |
+| rectifier_va | rectifier | 9 | 5.3 |
+| refleak | meeva | 3 | 5.2 |
+| clamp | limiter_temperature | 2 | 4.6 |
+| pgramp, startup, switch, idle, clamp_loop | meeva | 14 | 3.9 |
+| the other blocks' benches and the limiter's loop and leakage | comparator, reference, divider, limiter, loadswitch, limiter_temperature | 25 | 2.8 |
+| all | | 450 | 191.0 |
+
+Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes). `make model-tables` remakes the model's tables of tt (about 7 minutes), `make limiter-temperature` writes the limiter's netlists with the pull-down's temperature coefficient (seconds, and part of `make signoff`), `make pg-temperature` runs the power-good sweep from 0 to 70 C at each process corner (about 2 minutes), and `make datasheet` redraws the datasheet's curves and rows from the last sign-off and pg-temperature runs.

@@ -12,7 +12,7 @@ The row eff_0dbm_typ asks for 33% at tt with a 1.0 V battery. It stays open. The
 2. Pump capacitors raised to 29 pF and the network sized from the rectifier run with the core's well diodes and wire load, at the delivered power. At W = 288 um the load is too capacitive for a shunt capacitor, and the shunt-inductor network of the plan gives 24.9% at tt with a return loss of 15.5 dB (25.7% once device 2's deep n-well was tied to its p-well, which loads the pump node with the deep n-well to substrate junction, 0.077 fF/um2, instead of the p-well to deep n-well junction, 0.38 fF/um2). A grid of the inductor and capacitor at plus and minus 10% found nothing better than the closed-form values.
 3. The width swept at 96, 144 and 288 um, each at the Va where a network matched to it delivers what the rectifier takes (`make design`). W = 144 um matches at Va 0.87 V with an input Q low enough for a shunt capacitor, so the series-inductor network replaces the plan's shunt inductor. With the closed-form network (22.7 nH, 0.29 pF) the harvest bench gives 27.9% at tt and 24.3% at ss_cold with a 0.9 V battery (signoff sim); with the shunt capacitor at 0.15 pF (next entry), 28.3% at tt and 25.1% at ss_cold, 0.9 V (sign-off run).
 
-The best figure without the MIM bottom plates was 28.3% at tt in the sign-off run, against 33%, with the network's capacitor at 0.15 pF (see the next entry). With the bottom plates in the schematic and the tiles and network re-derived (MIM bottom plates, below) it is 27.99% at tt in the sign-off run.
+The best figure without the MIM bottom plates was 28.3% at tt in the sign-off run, against 33%, with the network's capacitor at 0.15 pF (see the next entry). With the bottom plates in the schematic and the tiles and network re-derived (MIM bottom plates, below) it is 27.99% at tt in the sign-off run. On the drawn core it is 28.04% at tt (sign-off run of c432d27, extracted). The row carries out_of_reach in the locked limits, with one record a file in `doc/attempts/`.
 
 ### Closed-form shunt capacitor too large
 
@@ -38,8 +38,22 @@ With the network matched at 0 dBm, the rectifier sees only about 0.55 V at -10 d
 2. R_t = 600 ohm, W = 36 um, 28.2 nH and 0.331 pF: 19.8% at 0 dBm, below the 24% row, and 0.24 uA at tt and 1.14 uA at ff_hot at -10 dBm. The ss_cold run at -10 dBm stopped with a time step too small at rf.
 3. R_t = 900 ohm, W = 12 um, 35.2 nH and 0.252 pF: 0.49, 0.02 and 3.34 uA at -10 dBm at tt, ss_cold and ff_hot. The 0 dBm run at ss_cold stopped with a time step too small at rf, where Va near 1.27 V swings the pump nodes far enough below ground that their deep n-well junctions to the substrate conduct forward. The rectifier alone converts only about 23% at that amplitude.
 
-No attempt reaches 2 uA at tt and ss_cold, and each step towards it costs eff_0dbm, which is served first. The row stays open with today's design. A stage-count option is the route to -10 dBm.
+No attempt reaches 2 uA at tt and ss_cold, and each step towards it costs eff_0dbm, which is served first. The row stays open with today's design, and carries out_of_reach in the locked limits, with one record a file in `doc/attempts/`. Those figures came from 3 us runs started at the 0 dBm pump levels, so they were transients (Low-power charging current from a transient, below). Settled, today's design gives -0.014, -0.008 and -0.131 uA at tt, ss_cold and ff_hot (sign-off run of c432d27, extracted). Rerun from zero-drift levels with the pump nodes' junctions mended, the attempts at 600 and 900 ohm give 0.32 and 1.26 uA at tt, 0.039 and 0.115 uA at ss_cold and 1.28 and 4.41 uA at ff_hot, with eff_0dbm at 20.5% and 17.2% (`make sensitivity`, schematic rectifier with the other blocks extracted). A stage-count option is the route to -10 dBm.
 
+
+### Time step too small at rf
+
+Trial runs of 64 periods at -10 dBm, tt, from pump levels stepped over 0.10 to 0.30 V, stopped with a time step too small at rf from 2 of 21 start levels at a 40 ps step, and from others at 10 and 30 ps (hand runs, extracted). Each stop came as n1 passed -0.2674 V, where the kit's ps2dn on the pump node is forward biased by fc times its junction potential. ngspice 45 takes a diode's sidewall depletion charge above that bias from the area junction's grading (mj 0.49) instead of the sidewall's (mjsw 0.20), so the charge steps by about 1.4 fC there, and no time step can cross it. Leaving out the diode's picoohm series resistance did not help. The pump nodes' junctions now use well_ps2dn, whose fcs is set where the kit's own sidewall charge meets ngspice's value at the corner's temperature, so the charge is continuous and below that bias the junction is the kit's. Every start level then ran at 30 and 40 ps, and a 1.2 us harvest run at tt, 0 dBm moved from 28.0783% to 28.0788% (hand runs, extracted). The stops of the sensitivity attempts at ss_cold and of the harvest run at ff_hot with a 25 ps step gave the same message at the same node. They were not rerun with the old diode to confirm the cause, and with the mended one both sensitivity runs now finish.
+
+### Low-power charging current from a transient
+
+The harvest bench started every power from the 0 dBm pump levels and ran 1.2 us, so at -10 and -15 dBm it printed a transient: -0.028, -0.006 and -0.14 uA at tt, ss_cold and ff_hot at -10 dBm, and at tt it read 1.3% still to settle. Below conduction the pump nodes settle over tens of microseconds. The deck now finds the levels at which every pump node's mean drift is zero (`benches/pump_search.spice`): runs of 64 periods, the drift from the node means over periods 8 to 31 and 40 to 63, a Jacobian from 20 mV steps, Newton steps with Broyden updates, and a stop once the net current into every pump node is under 2 nA plus 0.01% of the battery current. The whole core then runs for 8 periods of start-up and three windows of 100 periods. Three faults of the first search were mended on the way:
+
+- ngspice's meas avg read a node's mean 2 mV off over a ripple of 1 V, as large as the drift it was to find. The search takes its means from linearize, 32 samples a period over whole periods.
+- At the default reltol of 1e-3 the integration error alone drifted the pump nodes by 380 to 2000 V/s at -15 dBm, tt, against near zero at 1e-4, and the battery current at -10 dBm, tt, read -20.7 nA at a 40 ps step and -32.5 nA at 20 ps, against -11.7 and -11.9 nA at 1e-4 (hand runs, extracted). The harvest and rectifier-alone decks set reltol to 1e-4.
+- Broyden updates wandered on that scatter at the default reltol, and a fixed Jacobian made steps that overshot by about two. With reltol at 1e-4, Broyden's updates stop in 4 to 7 runs at every corner and power.
+
+RF only adds forward current to the rectifier, so the charging current should never lie below minus the battery current with no RF, which the deck takes from an operating point. At -15 and -25 dBm, tt, it lay 0.62 and 0.47 nA below, and at -60 dBm 0.05 nA (signoff sim, extracted). The same circuit with meters in the core's supply read 0.12 nA below at -15 dBm, so the difference is within the resolution of a 100-period mean of a battery current that carries about 0.1 mA of ripple at 915 MHz. The row harvest_above_no_rf takes that resolution as 2 nA.
 
 ### Slow transients with the well diodes
 
@@ -52,6 +66,7 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - With 5 um fingers the shunt leaked 133 nA at 1.0 V, ff and 70 C. Below about 7 um a finger, nfet_01v8 leaks about 7 times more per micron. 10 um fingers give 92 nA for the whole limiter.
 - With a 2 fF feed-forward capacitor, a 1.5 mA step from 1.6 V overshot to 1.80 V at ss_cold and dipped to 1.19 V at ff_hot. With 0.8 pF the clamp level still drifted by 3.5 mV over 2 us. 3.2 pF matches the high-frequency ratio of the gate divider to its DC ratio and removes the tail.
 - In a transient, a diode's [id] includes its capacitance current, which looked like milliamperes of well junction current. The clamp bench subtracts [capcur].
+- ngspice simulates the body of the kit's res_xhigh_po as a behavioural resistor and drops its temperature coefficients: the pull-down reads 14.75 Mohm at 0, 27 and 70 C alike (hand run of the kit's device). The extracted limiter cannot carry a correction, so the limiter's clamp, loop and leakage rows run once more in `signoff/limiter_temperature.toml` on the schematic limiter with the resistor's length scaled by the kit's body coefficient at each corner (README, Limiter resistor over temperature).
 - The first drawn limiter failed DRC (capm.11 and capm.2b, signoff run of the limiter configuration, drc) because the met3 pad of the gate via stack above the feed-forward MIM sat 0.67 um from its bottom plate and 1.2 um from its capm. The gate bus now runs 2 um above the capm, which clears the 1.34 um rule.
 
 ## Power-good monitor
@@ -91,6 +106,7 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - The drawn comparator chattered at its falling edge on slow ramps at ss_cold, with 8 edges at 0.25 V/s and 12 at 0.1 V/s against 4 (comparator_trip bench, hand runs, extracted). Long parallel met2 tracks in the order of first use coupled pgb to nbias by 7 fF and pg to below by 15 fF, so each pg edge kicked the bias of the second stage while its output sat at the first inverter's threshold. The rows are right-aligned to shorten the logic tracks, and rail tracks separate nbias, sense and vref from the logic nets, which leaves under 0.01 fF from pgb to nbias. The bench gives 4 edges at 0.02 V/s at every corner.
 - At ss_cold the comparator's picoampere bias lags a vdiv ramp, so 1, 0.25 and 0.1 V/s read a hysteresis of 17.7, 13.3 and 12.1 mV at vdiv (comparator_trip bench, hand runs, extracted). The bench ramps at 0.05 V/s, within 0.3 mV of 0.02 V/s.
 - On the extracted core at ss_cold, pg rose to 0.150 V below the falling threshold at 500 V/s and the rising trip at 50 V/s read 1.0295 V, against 0.1 and 1.02 V (pgramp bench, hand runs on the ss_cold deck, extracted). The drawn comparator coupled pg by 12.2 fF to below and 11.7 fF to pgb, which follow the storage node while pg is held low, and vref by 11.5 fF to tail. Its 41 fF of wiring on outa also delayed the trip. pg and vref now run between vss tracks and vss spines, and the lower input row is flipped onto the upper row's drain tracks, so that no gate track crosses the tail well, which encloses its diffusions by 0.2 um. The mirror, the second stage and the steering switches sit next to the spines in 8 um fingers. That leaves 0.35 and 0.72 fF from pg to below and pgb, 5.7 fF from vref to tail and 23.6 fF on outa, and the bench reads 0.056 V and 1.0151 V (same runs).
+- With fcs set on well_ps2dn (Rectifier and matching network, Time step too small at rf), which the reference's deep n-well also uses, pg_rise_trimmed moved from 19.55 to 19.99 mV at ss_cold sample 6, and other samples of the ten by up to 0.3 mV (pgtrim, signoff sim at ss_cold, extracted). A constant fcs gave the same 19.99 mV as the temperature expression, and a reverse-biased diode of that model gives the same current, capacitance and charge with or without it (hand operating points). The cause was not isolated further, and the row keeps 10 mV of margin.
 
 ## Load switch
 
@@ -109,6 +125,19 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - The first model bench failed its own testbench at ss_cold, because the charging current fell by 0.08 nA as Va rose from 0 to 0.45 V (model bench, signoff sim, ss_cold, extracted). Below conduction a 0.5 us run from the 0 dBm pump levels gives a transient current, and the pump nodes reach their rest levels only over milliseconds, through leakage. A run started from the operating point read -0.45 nA at 0.45 V, further from the rest value of -0.013 nA. The table now takes the operating point with no RF as its Va = 0 point and starts the transient runs at 0.5 V, where the rectifier conducts (4 nA at ss_cold). The testbench passes at every corner (model bench, signoff sim, tt, ss_cold and ff_hot, extracted).
 - With vstore set at its declaration and never changed, the first model kept pg low forever, because its power-on detector woke only on a change of vstore (a testbench with fixed inputs, Icarus). The detector and the operating point are now also evaluated once at time 0, and `tests/cases/model/constant_inputs_tb.sv` holds the case.
 - The model's table reader first used `continue` and SystemVerilog strings for `$fgets`, which the Debian package of Icarus (12.0) rejects, while the 13.0 build on this machine takes them. It now reads lines into a packed vector and skips blank lines without `continue`, and compiles with both.
+
+## CI time
+
+A clean-clone `.ci/run` of commit 4629665 took 49 minutes and 331 CPU minutes on 8 cores, which a 2-core machine would run in about 170 minutes against CI's 120. The thirteen harvest runs took about 700 s each, the three clamp runs about 600 s, and the model bench about 23 CPU minutes a corner, rerun at every corner by its planted fault. Each lever below was measured before and after, and none dropped a row, corner or sample.
+
+| Lever | Before | After | What it moved |
+|---|---|---|---|
+| Harvest from zero-drift pump levels, 8 periods of start-up and three windows of 100 periods (0.34 us) in place of 1.2 us from fixed levels | 1.2 us, 20 ps step, default reltol: 28.085% and 19.4 dB at tt, 0 dBm (hand run, extracted, 290 s beside seven others) | 0.34 us after 4 to 7 search runs, 40 ps step, reltol 1e-4: 28.036% and 19.7 dB at tt (sign-off run of c432d27), about 3 minutes a run beside seven others | The efficiency by 0.05 pp, all of it from the 40 ps step at reltol 1e-4 (28.032% against 28.085% at 20 ps on 1.2 us runs, hand runs); at the default reltol 40 ps moved it by 0.006 pp, but the default reltol misplaces the low-power currents (Rectifier and matching network, Low-power charging current from a transient). eff_0dbm at ss_cold, 0.9 V moved from 25.13% to 25.08%. |
+| Clamp run of 0.8 us at 40 ps in place of 2 us at 20 ps, windows from 0.4 us | 1.7202, 1.4603 V at ss_cold and ff_hot, 9.0 minutes a run (signoff sim, extracted) | 1.7200, 1.4598 V, 2.7 minutes a run | Under 1 mV; the storage node settles within 0.4 us at every corner and moves by under 0.1 mV a microsecond after. The peak forward well current, which no row judges, moved from 1.80 to 2.08 mA at ss_cold and from 4.05 to 4.31 mA at ff_hot; its cause was not isolated. |
+| Model bench: rectifier-alone points from zero-drift levels for 0.34 us at 40 ps and reltol 1e-4 in place of 0.5 us at 20 ps from the 0 dBm levels, and the whole-core run as the harvest bench's | about 23 CPU minutes a corner; model_agreement 0.53, 0.24, 0.86 pp | 12.6 CPU minutes at tt (signoff sim, two runs at a time); model_agreement 0.48, 0.20, 0.79 pp at tt, ss_cold, ff_hot | The 0.5 V points now settle: table_unsettled_max_na reads under 1 uA at every corner, in each case at a 1.15 V point that carries 1.2 to 2.1 mA. |
+| Fewer rectifier points in the model tables | 11 Va points a storage voltage | not taken | Dropping 0.55 and 0.65 V left model_agreement at tt unchanged but moved the model's charging current at -8 dBm by 5% (tables of tt, Icarus). |
+
+The clean-clone run of c432d27 took 29.7 minutes and 138.5 CPU minutes (README, Running it).
 
 ## Measurements
 
