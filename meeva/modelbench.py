@@ -114,10 +114,8 @@ def rectifier_point(data):
     charge = [measure.window_mean(t, data["ibat"], *window) for window in windows]
     z = measure.input_impedance(t, data["vrf"], data["irf"], FREQUENCY, *windows[2])
     admittance = 1 / z
-    noise = max(post.WINDOW_SCATTER * abs(charge[2]), post.ABSOLUTE_SCATTER)
-    residual = measure.settle_residual(*charge, noise=noise)
     return {"ibat": charge[2], "g": admittance.real, "c": admittance.imag / OMEGA,
-            "unsettled_a": residual}
+            "unsettled_a": post.still_to_settle(charge)}
 
 
 def trim_codes(text):

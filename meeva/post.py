@@ -98,11 +98,16 @@ def harvest_windows(t):
     return [(start, start + width), (middle - 0.5 * width, middle + 0.5 * width), (end - width, end)]
 
 
+def still_to_settle(charge):
+    """Still to settle after three equally spaced window means, in amperes, against the scatter of either."""
+    return measure.settle_residual(*charge, noise=max(WINDOW_SCATTER * abs(charge[2]), ABSOLUTE_SCATTER))
+
+
 def harvest_figures(data, vdd, pav_dbm, search):
     """Figures of one harvest run, by name, in print order.
 
-    search holds the deck's battery current with no RF (ibat_no_rf_ua) and what its pump search left
-    the battery current still to move (search_unsettled_na).
+    search holds the deck's battery current with no RF (ibat_no_rf_ua) and the largest net current
+    still flowing into a pump node where its search stopped (search_unsettled_na).
     """
     t, vant, iant, ibat = (data[name] for name in HARVEST_COLUMNS)
     early, middle, late = harvest_windows(t)
@@ -115,9 +120,8 @@ def harvest_figures(data, vdd, pav_dbm, search):
     else:
         unsettled = 0.0 if residual == 0 else math.inf
 
-    # Still to settle in amperes, by the windows against the low-power scatter and by the search
-    floor = measure.settle_residual(*charge, noise=max(WINDOW_SCATTER * abs(charge[2]), ABSOLUTE_SCATTER))
-    unsettled_a = max(floor, 1e-9 * abs(search["search_unsettled_na"]))
+    # Still to settle in amperes, by the windows and by the search
+    unsettled_a = max(still_to_settle(charge), 1e-9 * abs(search["search_unsettled_na"]))
 
     # Antenna port in the last window
     z_in = measure.input_impedance(t, vant, iant, FREQUENCY, *late)
