@@ -23,7 +23,6 @@ destroy all
 * Each run lasts 64 periods, sampled 32 times a period by linearize. Its drift is the change of each
 * node's mean from periods 8 to 31 to periods 40 to 63, because the first periods carry the network's
 * and the pump's own start-up.
-set period = 1.09289617486e-9
 set sample = 3.41530054645e-11
 set stop = 69.9453551913e-9
 set span = 34.9726775956e-9
