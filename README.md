@@ -72,7 +72,7 @@ The open rows, with their reasons, are listed in `signoff/pending`, which CI pri
 
 ### Low-power figures
 
-Below conduction the pump nodes are held by subthreshold currents on 11.6 pF, so they settle over tens of microseconds, far longer than any transient that CI can run. The harvest bench therefore finds their steady levels first, by a zero-drift search in the same deck (`benches/pump_search.spice`): runs of 64 RF periods from trial levels, each node's drift taken from its mean over two windows, and Newton steps with Broyden updates until the net current into every pump node is under 2 nA plus 0.01% of the battery current. The whole core then runs from those levels for 8 periods of start-up and three windows of 100 periods. Settling at -10 and -15 dBm is judged in nanoamperes against 2% of the row's limit, as the larger of the three windows' estimate and the search's last pump current, and the charging current must not lie below minus the same deck's battery current with no RF by more than the 2 nA resolution of a 100-period mean. The search stopped after 4 to 7 runs in every harvest run of the sign-off. The decks set reltol to 1e-4, because at the default 1e-3 the integration error alone moved the -10 dBm battery current at tt by 9 to 21 nA (`doc/failures.md`, Low-power charging current from a transient).
+Below conduction the pump nodes are held by subthreshold currents on 11.6 pF, so they settle over tens of microseconds, far longer than any transient that CI can run. The harvest bench therefore finds their steady levels first, by a zero-drift search in the same deck (`benches/pump_search.spice`): runs of 64 RF periods from trial levels, each node's drift taken from its mean over two windows, and Newton steps with Broyden updates until the net current into every pump node is under 2 nA plus 0.01% of the battery current. The whole core then runs from those levels for 8 periods of start-up and three windows of 100 periods. Settling at -10 and -15 dBm is judged in nanoamperes against 2% of the row's limit, as the larger of the three windows' estimate and the search's last pump current, and the charging current must not lie below minus the same deck's battery current with no RF by more than the 2 nA resolution of a 100-period mean. The search stopped after 4 to 7 runs in every harvest run of the sign-off. Of the model bench's 99 rectifier-alone points, one (ss_cold, 1.0 V, Va 0.86 V) used up its 12 runs and took its best point, with 20 nA of net pump current against 106 uA of charging current. The decks set reltol to 1e-4, because at the default 1e-3 the integration error alone moved the -10 dBm battery current at tt by 9 to 21 nA (`doc/failures.md`, Low-power charging current from a transient).
 
 The settled charging current at -10 dBm is -0.014, -0.008 and -0.131 uA at tt, ss_cold and ff_hot, against -0.024, -0.009 and -0.208 uA of battery current with no RF (sign-off run, extracted): the rectifier adds 10, 1 and 77 nA of rectified current to the reverse leakage. The model gives -0.0025, -0.0054 and -0.067 uA at the same points, from the tables of the same run, because it interpolates the rectifier's steep current between its operating point with no RF and its 0.5 V point, while the network gives only 0.48 to 0.50 V.
 
@@ -247,7 +247,7 @@ Run the tests, the model's testbench, the whole sign-off (each block's own confi
 make check
 ```
 
-On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit c432d27 took 29.7 minutes (1782 s) of wall time and 138.5 CPU minutes (136.7 user and 1.8 system), drawing and extraction included, and ended in SIGNOFF OPEN. On a machine with 2 cores that is about 70 minutes of simulation, inside CI's 120. The blocks' six configurations and the limiter's temperature rows ran side by side in under 4 minutes, the core's rows took 18 minutes (1088 s) and the model's fault 8 minutes (465 s). The slowest single run was the harvest bench at ss_cold, 0 dBm, with a 1.1 V battery, 276 s under full load. The table gives each bench's ngspice runs and their summed run time in that run, one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
+On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit c432d27 took 29.7 minutes (1782 s) of wall time and 138.5 CPU minutes (136.7 user and 1.8 system), drawing and extraction included, and ended in SIGNOFF OPEN. A second clean-clone run, of commit fa4f456, which changed only a shared helper of the post-processing, a comment and the documents, gave the same figures in 34.7 minutes and 159.8 CPU minutes (157.9 user and 1.9 system), each run taking about 15% longer on the same machine. On a machine with 2 cores that is 70 to 80 minutes of simulation, inside CI's 120. The blocks' six configurations and the limiter's temperature rows ran side by side in under 4 minutes, the core's rows took 18 minutes (1088 s) and the model's fault 8 minutes (465 s). The slowest single run was the harvest bench at ss_cold, 0 dBm, with a 1.1 V battery, 276 s under full load. The table gives each bench's ngspice runs and their summed run time in that run, one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
 
 | Bench | Configuration | Runs | Summed run time (min) |
 |---|---|---|---|
