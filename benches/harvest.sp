@@ -48,7 +48,7 @@ set search_tolerance_rel = 1e-4
 .include pump_search.spice
 
 * Run from the levels found: 8 periods of start-up, then 301 periods for three windows of 100
-* The 40 ps step moves the efficiency by under 0.01 pp against 20 ps.
+* At reltol 1e-4 the 40 ps step reads the efficiency at tt 0.05 pp below a 20 ps step.
 .control
 let q = 1e6*$battery_no_rf_a
 echo "ibat_no_rf_ua = $&q"
