@@ -33,33 +33,18 @@ cload vout 0 10p
 * which is 25 nA on their 11.6 pF, against a true drift near zero.
 .option reltol=1e-4
 
-* Search with the measurement's own step
+* Search for the pump levels
 * Below conduction the pump nodes settle over tens of microseconds, which no transient can wait for.
 .control
 set pump1 = xdut.n1
 set pump2 = xdut.n2
 set pump3 = xdut.n3
-set pump_capacitance = 11.6e-12
-set search_runs = 12
-set search_step = 40p
-set search_tolerance_a = 2e-9
-set search_tolerance_rel = 1e-4
 .endc
 .include pump_search.spice
 
 * Run from the levels found: 8 periods of start-up, then 301 periods for three windows of 100
 * At reltol 1e-4 the 40 ps step reads the efficiency at tt 0.05 pp below a 20 ps step.
 .control
-let q = 1e6*$battery_no_rf_a
-echo "ibat_no_rf_ua = $&q"
-let q = 1e9*$search_current_a
-echo "search_unsettled_na = $&q"
-echo "search_settled = $settled"
-echo "search_runs = $runs_done"
-alterparam v1_ic = $x1
-alterparam v2_ic = $x2
-alterparam v3_ic = $x3
-reset
 tran 40p 337.704918n 8.74316940n 40p
 set wr_singlescale
 set wr_vecnames

@@ -1,11 +1,14 @@
 * Zero-drift search of the pump levels
 * The including deck sets .ic on its pump nodes from the parameters v1_ic, v2_ic and v3_ic, names the
-* nodes in the variables pump1, pump2 and pump3, saves them with v(vstore) and i(vbat), and sets
-* pump_capacitance, search_runs, search_step, search_tolerance_a and search_tolerance_rel. The search
-* leaves the levels in x1, x2 and x3, the largest net pump current there in search_current_a and the
-* battery current with no RF in battery_no_rf_a.
+* nodes in the variables pump1, pump2 and pump3, and saves them with v(vstore) and i(vbat). The search
+* prints its figures and leaves the circuit reset at the levels found, for the deck's own run.
 .control
 set numdgt=12
+set pump_capacitance = 11.6e-12
+set search_runs = 12
+set search_step = 40p
+set search_tolerance_a = 2e-9
+set search_tolerance_rel = 1e-4
 
 * Take the battery current with no RF, then start from an even split of the storage voltage
 op
@@ -214,4 +217,16 @@ if $settled = 0
 end
 echo "pump search: settled $settled after $runs_done runs at $x1 $x2 $x3 V"
 destroy all
+
+* Print the search's figures and start the deck's run from the levels found
+let q = 1e6*$battery_no_rf_a
+echo "ibat_no_rf_ua = $&q"
+let q = 1e9*$search_current_a
+echo "search_unsettled_na = $&q"
+echo "search_settled = $settled"
+echo "search_runs = $runs_done"
+alterparam v1_ic = $x1
+alterparam v2_ic = $x2
+alterparam v3_ic = $x3
+reset
 .endc

@@ -25,23 +25,11 @@ vbat bat 0 {vdd}
 set pump1 = n1
 set pump2 = n2
 set pump3 = n3
-set pump_capacitance = 11.6e-12
-set search_runs = 12
-set search_step = 40p
-set search_tolerance_a = 2e-9
-set search_tolerance_rel = 1e-4
 .endc
 .include ../pump_search.spice
 
 * Run from the levels found: 8 periods of start-up, then 301 periods for three windows of 100
 .control
-let q = 1e9*$search_current_a
-echo "search_unsettled_na = $&q"
-echo "search_settled = $settled"
-alterparam v1_ic = $x1
-alterparam v2_ic = $x2
-alterparam v3_ic = $x3
-reset
 tran 40p 337.704918n 8.74316940n 40p
 set wr_singlescale
 set wr_vecnames
