@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The thirteen harvest runs alone cost 152 CPU minutes, so with the model bench and its fault a clean-clone run took 331 CPU minutes, about 170 minutes on a 2-core machine against CI's 120.
      - process risk
      - Budget of 180 CPU minutes for the whole ``.ci/run``. Harvest runs start from zero-drift pump levels and last 0.34 us at a 40 ps step, the clamp run 0.8 us at 40 ps, and the model's rectifier points start from zero-drift levels too. Each lever was measured before and after (``doc/failures.md``, CI time). Fewer model table points were tried and not taken.
-     - ``time .ci/run`` on a clean clone: 29.7 minutes and 138.5 CPU minutes on c432d27, 34.7 minutes and 159.8 CPU minutes on fa4f456 (README, Running it, with the table by bench)
+     - ``time .ci/run`` on a clean clone: 29.7 minutes and 138.5 CPU minutes on c432d27, 34.7 minutes and 159.8 CPU minutes on fa4f456, 35.3 minutes and 165.0 CPU minutes on 5f5c619 (README, Running it, with the table by bench)
    * - D2
      - Below conduction the pump nodes settle over tens of microseconds, so a relative settling rule either never passes or passes on noise, and the -10 dBm figures were transients.
      - wrong figure on icharge_m10dbm and the -15 dBm stretch row

@@ -247,7 +247,7 @@ Run the tests, the model's testbench, the whole sign-off (each block's own confi
 make check
 ```
 
-On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit c432d27 took 29.7 minutes (1782 s) of wall time and 138.5 CPU minutes (136.7 user and 1.8 system), drawing and extraction included, and ended in SIGNOFF OPEN. A second clean-clone run, of commit fa4f456, which changed only a shared helper of the post-processing, a comment and the documents, gave the same figures in 34.7 minutes and 159.8 CPU minutes (157.9 user and 1.9 system), each run taking about 15% longer on the same machine. On a machine with 2 cores that is 70 to 80 minutes of simulation, inside CI's 120. The blocks' six configurations and the limiter's temperature rows ran side by side in under 4 minutes, the core's rows took 18 minutes (1088 s) and the model's fault 8 minutes (465 s). The slowest single run was the harvest bench at ss_cold, 0 dBm, with a 1.1 V battery, 276 s under full load. The table gives each bench's ngspice runs and their summed run time in that run, one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
+On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit c432d27 took 29.7 minutes (1782 s) of wall time and 138.5 CPU minutes (136.7 user and 1.8 system), drawing and extraction included, and ended in SIGNOFF OPEN. Two later clean-clone runs, of commit fa4f456 (a shared helper of the post-processing, a comment and the documents changed) and of commit 5f5c619 (the pump search's settings moved into its include), gave the same figures in 34.7 minutes and 159.8 CPU minutes (157.9 user and 1.9 system) and in 35.3 minutes and 165.0 CPU minutes (163.1 user and 1.9 system), each run taking about 15 to 20% longer on the same machine. On a machine with 2 cores that is 70 to 83 minutes of simulation, inside CI's 120. The blocks' six configurations and the limiter's temperature rows ran side by side in under 4 minutes, the core's rows took 18 minutes (1088 s) and the model's fault 8 minutes (465 s). The slowest single run was the harvest bench at ss_cold, 0 dBm, with a 1.1 V battery, 276 s under full load. The table gives each bench's ngspice runs and their summed run time in that run, one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
 
 | Bench | Configuration | Runs | Summed run time (min) |
 |---|---|---|---|

@@ -137,7 +137,7 @@ A clean-clone `.ci/run` of commit 4629665 took 49 minutes and 331 CPU minutes on
 | Model bench: rectifier-alone points from zero-drift levels for 0.34 us at 40 ps and reltol 1e-4 in place of 0.5 us at 20 ps from the 0 dBm levels, and the whole-core run as the harvest bench's | about 23 CPU minutes a corner; model_agreement 0.53, 0.24, 0.86 pp | 12.6 CPU minutes at tt (signoff sim, two runs at a time); model_agreement 0.48, 0.20, 0.79 pp at tt, ss_cold, ff_hot | The 0.5 V points now settle: table_unsettled_max_na reads under 1 uA at every corner, in each case at a 1.15 V point that carries 1.2 to 2.1 mA. |
 | Fewer rectifier points in the model tables | 11 Va points a storage voltage | not taken | Dropping 0.55 and 0.65 V left model_agreement at tt unchanged but moved the model's charging current at -8 dBm by 5% (tables of tt, Icarus). |
 
-The clean-clone run of c432d27 took 29.7 minutes and 138.5 CPU minutes, and a second one of fa4f456, with the same figures, 34.7 minutes and 159.8 CPU minutes (README, Running it).
+The clean-clone run of c432d27 took 29.7 minutes and 138.5 CPU minutes, and later ones of fa4f456 and 5f5c619, with the same figures, 34.7 minutes and 159.8 CPU minutes and 35.3 minutes and 165.0 CPU minutes (README, Running it).
 
 ## Measurements
 
