@@ -7,7 +7,7 @@ BLOCKS := rectifier comparator reference divider limiter loadswitch
 BESIDE := $(BLOCKS) limiter_temperature
 JOBS ?= 8
 
-.PHONY: all packages harvest test model model-tables layout layout-plot limiter-temperature signoff check design sensitivity crossings pg-temperature datasheet lock pending clean
+.PHONY: all packages harvest test model model-tables layout layout-plot limiter-temperature signoff check design sensitivity crossings pg-temperature pg-ramp-rate datasheet lock pending clean
 
 all: check
 
@@ -95,6 +95,12 @@ pg-temperature: layout
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim $(CONFIG) pg --corner $$corner --samples 0 --at temp=0,14,27,41,55,70 --out build/pg-temperature/$$corner || exit 1; \
 	done
+
+# Rising trip against the ramp rate at ss_cold, 5 to 500 V/s, outside CI: a table on stdout and one PNG
+pg-ramp-rate: packages layout
+	rm -rf build/pg-ramp-rate
+	signoff sim $(CONFIG) pgrate --corner ss_cold --samples 0 --at rate=5,10,20,50,100,200,500 -j $(JOBS) --out build/pg-ramp-rate
+	$(PYTHON) -m meeva.ramprate --runs build/pg-ramp-rate --corner ss_cold --png doc/datasheet/pg_ramp_rate.png
 
 # Curves and the rows' table of doc/datasheet.md from the last sign-off and pg-temperature
 datasheet: packages

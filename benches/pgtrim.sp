@@ -14,7 +14,7 @@ Power-good trim at 27 C and drift over 0 to 70 C
 * Rising storage node ramp at 0.5 V/s from vstart to vstop
 * The sweep has no battery level. The control block sets the window of every run.
 * At ss and 0 C the reference's few pA lag a faster ramp (pg bench).
-.param vstart=0.45 vstop=1.45
+.param vstart=0.62 vstop=1.12
 vsrc src 0 pwl 0 {vstart} 2m {vstart} {2m + (vstop - vstart) / 0.5} {vstop}
 rsrc src vstore 10
 
@@ -42,28 +42,78 @@ bhalf half 0 v=v(vstore)/2
 
 .control
 let target = 0.9
-let vrise = vector(16)
+
+* Unit cells of the lower device: the base, then segments 0 to 3 (reference's schematic)
+compose units values 52 7 15 32 68
+let untrimmed = 5
+
+* Threshold change per e-fold of width at 27 C: six times n kT/q, n = 1.29
+* (reference_trim: 242 mV from the narrowest to the widest code, a width ratio of 174 to 52)
+let slope = 6 * 1.29 * 0.025865
+
+* Width of every code, and each code's rank from the narrowest width to the widest
+let width = vector(16)
+let code = 0
+while code < 16
+  let bit3 = floor(code / 8)
+  let bit2 = floor(code / 4) - 2 * bit3
+  let bit1 = floor(code / 2) - 4 * bit3 - 2 * bit2
+  let bit0 = code - 8 * bit3 - 4 * bit2 - 2 * bit1
+  let width[code] = units[0] + bit0 * units[1] + bit1 * units[2] + bit2 * units[3] + bit3 * units[4]
+  let code = code + 1
+end
+let order = vector(16)
+let rank_of = vector(16)
+let code = 0
+while code < 16
+  let rank = 0
+  let other = 0
+  while other < 16
+    if width[other] < width[code] | (width[other] = width[code] & other < code)
+      let rank = rank + 1
+    end
+    let other = other + 1
+  end
+  let order[rank] = code
+  let rank_of[code] = rank
+  let code = code + 1
+end
+
+* Rising trips found at 27 C, -1 where a code was not run
+let vrise = 0 * vector(16) - 1
 let vtemp = vector(2)
-let best = 0
 let lost = 0
+let runs = 0
+let search_runs = 0
+let search_limit = 6
 
-* Wide window, any code at any corner and sample
-let wide_low = 0.45
-let wide_high = 1.45
-
-* Runs 0 to 15 sweep the codes at 27 C, runs 16 and 17 the chosen code at 0 and 70 C
-* A run starts 0.32 V below the last trip, under any falling trip of the next
-* code, so that pg starts low, and stops 0.05 V above it (0.12 V for the
-* temperature runs). A run that finds no edge, or follows a lost one, runs over the
-* wide window.
-let job = 0
-while job < 18
-  if job < 16
-    let code = job
+* The untrimmed code runs first over 0.62 to 1.12 V, around its 3 sigma range
+* Then the search runs the code whose width the untrimmed trip predicts nearest the
+* target, and walks in width order until two neighbouring widths bracket the target,
+* or the walk reaches the narrowest or widest code. A wider code trips lower. Each run
+* starts 0.2 V below its predicted trip, under the falling trip, so that pg starts low,
+* and stops 0.06 V above it. The runs at 0 and 70 C start 0.25 V below the trimmed trip
+* and stop 0.1 V above it. A run that finds no edge runs again over 0.45 to 1.45 V.
+let code = untrimmed
+let last = untrimmed
+let phase = 0
+let done = 0
+while done = 0
+  if phase = 0
     let celsius = 27
-  else
-    let code = best
-    let celsius = 70 * (job - 16)
+    let low = 0.62
+    let high = 1.12
+  end
+  if phase = 1
+    let celsius = 27
+    let predicted = vrise[last] - slope * ln(width[code] / width[last])
+    let low = predicted - 0.2
+    let high = predicted + 0.06
+  end
+  if phase > 1
+    let celsius = 70 * (phase - 2)
+    let low = vrise[best] - 0.25
+    let high = vrise[best] + 0.1
   end
   let bit3 = floor(code / 8)
   let bit2 = floor(code / 4) - 2 * bit3
@@ -74,24 +124,6 @@ while job < 18
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
 
-  if job = 0
-    let low = wide_low
-    let high = wide_high
-  else
-    if job < 16
-      let last = vrise[code - 1]
-      let high = last + 0.05
-    else
-      let last = vrise[best]
-      let high = last + 0.12
-    end
-    let low = last - 0.32
-    if last < 0
-      let low = wide_low
-      let high = wide_high
-    end
-  end
-
   let found = -1
   let attempt = 0
   while attempt < 2
@@ -101,6 +133,7 @@ while job < 18
     option temp=$&celsius
     let tstop = 2m + (high - low) / 0.5
     tran 2m $&tstop
+    let runs = runs + 1
     let trip = -1
     meas tran trip find v(vstore) when v(pg)=v(half) rise=1
     let found = trip
@@ -109,53 +142,113 @@ while job < 18
       let attempt = 2
     else
       echo "no edge for code $&code at $&celsius C between $&low and $&high V"
-      let low = wide_low
-      let high = wide_high
+      let low = 0.45
+      let high = 1.45
       let attempt = attempt + 1
     end
   end
-  if found < 0
-    let lost = lost + 1
-  end
   echo "code $&code at $&celsius C rising trip $&found V"
-
-  if job < 16
-    let vrise[code] = found
-  else
-    let vtemp[job - 16] = found
+  if found < 0
+    let lost = 1
+    let done = 1
   end
 
-  * Pick the code nearest the target once every code is in
-  if job = 15
-    let index = 1
-    while index < 16
-      if abs(vrise[index] - target) < abs(vrise[best] - target)
-        let best = index
+  * Next step of the search
+  if phase < 2 & lost = 0
+    let vrise[code] = found
+    let last = code
+    let next = -1
+    let rank = rank_of[code]
+    if found > target & rank < 15
+      let next = order[rank + 1]
+    end
+    if found < target & rank > 0
+      let next = order[rank - 1]
+    end
+    if phase = 0
+      * Predict the code nearest the target from the untrimmed trip
+      let next = code
+      let index = 0
+      while index < 16
+        let guess = found - slope * ln(width[index] / width[code])
+        let best_guess = found - slope * ln(width[next] / width[code])
+        if abs(guess - target) < abs(best_guess - target)
+          let next = index
+        end
+        let index = index + 1
       end
-      let index = index + 1
+      if next = code
+        let next = -1
+        if found > target & rank < 15
+          let next = order[rank + 1]
+        end
+        if found < target & rank > 0
+          let next = order[rank - 1]
+        end
+      end
+    end
+    let bracketed = 0
+    if next >= 0
+      if vrise[next] >= 0
+        let bracketed = 1
+      end
+    end
+    let phase = 1
+    if next < 0 | bracketed = 1
+      * Search over: the nearest trip found is the trim
+      let best = -1
+      let index = 0
+      while index < 16
+        if vrise[index] >= 0
+          if best < 0
+            let best = index
+          else
+            if abs(vrise[index] - target) < abs(vrise[best] - target)
+              let best = index
+            end
+          end
+        end
+        let index = index + 1
+      end
+      let code = best
+      let phase = 2
+    else
+      let code = next
+      let search_runs = search_runs + 1
+      if search_runs > search_limit
+        echo "pgtrim error: the search ran $&search_limit codes at 27 C without bracketing $&target V"
+        let lost = 1
+        let done = 1
+      end
+    end
+  else
+    if phase > 1 & lost = 0
+      let vtemp[phase - 2] = found
+      let phase = phase + 1
+      if phase > 3
+        let done = 1
+      end
     end
   end
-  let job = job + 1
 end
 
-* Report, or fail loudly on a lost edge
+* Report, or fail loudly on a lost edge or an unfinished search
 if lost > 0
-  echo "pgtrim error: $&lost runs found no power-good edge over 0.45 to 1.45 V"
+  echo "pgtrim error: a run found no power-good edge over 0.45 to 1.45 V, or the search did not finish"
 else
-  let step = abs(vrise[1,15] - vrise[0,14])
-  let step_max_mv = vecmax(step) * 1000
   let error_mv = vecmax(abs(vtemp - target)) * 1000
   if abs(vrise[best] - target) * 1000 > error_mv
     let error_mv = abs(vrise[best] - target) * 1000
   end
   let trim_code = best
-  let vrise_code0_v = vrise[0]
-  let vrise_code15_v = vrise[15]
+  let trim_runs = runs
+  let vrise_untrimmed_v = vrise[untrimmed]
+  let vrise_trimmed_v = vrise[best]
   echo "trim_code = $&trim_code"
   echo "error_mv = $&error_mv"
-  echo "vrise_code0_v = $&vrise_code0_v"
-  echo "vrise_code15_v = $&vrise_code15_v"
-  echo "step_max_mv = $&step_max_mv"
+  echo "trim_runs = $&trim_runs"
+  echo "vrise_untrimmed_v = $&vrise_untrimmed_v"
+  echo "vrise_trimmed_v = $&vrise_trimmed_v"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-Reference trim steps over the 16 codes
+Reference trim steps over the 16 codes in width order
 .include ../blocks/wells.spice
 
 * Drop gmin to 1e-15 S
@@ -29,12 +29,50 @@ rh0 trim0 vstore 1e12
 rl0 trim0 0 100
 
 .control
-let vref_code = vector(16)
+* Unit cells of the lower device: the base, then segments 0 to 3 (reference's schematic)
+compose units values 52 7 15 32 68
 let untrimmed = 5
-let code = 0
 
-* Solve every code in turn
+* Width of every code, and the codes from the narrowest width to the widest
+let width = vector(16)
+let code = 0
 while code < 16
+  let bit3 = floor(code / 8)
+  let bit2 = floor(code / 4) - 2 * bit3
+  let bit1 = floor(code / 2) - 4 * bit3 - 2 * bit2
+  let bit0 = code - 8 * bit3 - 4 * bit2 - 2 * bit1
+  let width[code] = units[0] + bit0 * units[1] + bit1 * units[2] + bit2 * units[3] + bit3 * units[4]
+  let code = code + 1
+end
+let order = vector(16)
+let code = 0
+while code < 16
+  let rank = 0
+  let other = 0
+  while other < 16
+    if width[other] < width[code] | (width[other] = width[code] & other < code)
+      let rank = rank + 1
+    end
+    let other = other + 1
+  end
+  let order[rank] = code
+  let code = code + 1
+end
+let narrow = order[0]
+let wide = order[15]
+
+* Runs 0 to 15 solve every code at the corner's temperature, runs 16 and 17 the
+* narrowest and the widest width at 27 C
+let vref_code = vector(16)
+let vref_27 = vector(2)
+let job = 0
+while job < 18
+  if job < 16
+    let code = job
+  else
+    let code = narrow * (17 - job) + wide * (job - 16)
+    option temp=27
+  end
   let bit3 = floor(code / 8)
   let bit2 = floor(code / 4) - 2 * bit3
   let bit1 = floor(code / 2) - 4 * bit3 - 2 * bit2
@@ -57,21 +95,39 @@ while code < 16
   alter rl0 = $&low0
   op
   let solved = v(vref)
-  let vref_code[code] = solved
-  echo "code $&code vref $&solved V"
+  let units_on = width[code]
+  if job < 16
+    let vref_code[code] = solved
+    echo "code $&code vref $&solved V"
+    echo "code $&code width $&units_on units"
+  else
+    let vref_27[job - 16] = solved
+    echo "code $&code of $&units_on units at 27 C vref $&solved V"
+  end
   destroy all
-  let code = code + 1
+  let job = job + 1
 end
 
-* Steps referred to vstore, six times the vref step
-let step = vref_code[0,14] - vref_code[1,15]
+* Steps in width order, referred to vstore as six times the vref step
+let step = vector(15)
+let index = 0
+while index < 15
+  let step[index] = vref_code[order[index]] - vref_code[order[index + 1]]
+  let index = index + 1
+end
 let step_mv = 6000 * step
 let vref_untrimmed_v = vref_code[untrimmed]
-let trim_range_mv = 6000 * (vref_code[0] - vref_code[15])
+let trim_range_mv = 6000 * (vref_code[narrow] - vref_code[wide])
+let vth_narrow_27c_v = 6 * vref_27[0]
+let vth_wide_27c_v = 6 * vref_27[1]
+let trim_range_27c_mv = 1000 * (vth_narrow_27c_v - vth_wide_27c_v)
 echo "vref_untrimmed_v = $&vref_untrimmed_v"
 echo "trim_range_mv = $&trim_range_mv"
+echo "vth_narrow_27c_v = $&vth_narrow_27c_v"
+echo "vth_wide_27c_v = $&vth_wide_27c_v"
+echo "trim_range_27c_mv = $&trim_range_27c_mv"
 
-* Report the largest step only when every code lowers vref
+* Report the largest step only when every wider code lowers vref
 if vecmin(step) > 0
   let trim_monotonic = 1
   let trim_step_max_mv = vecmax(step_mv)
@@ -82,7 +138,7 @@ if vecmin(step) > 0
 else
   let trim_monotonic = 0
   echo "trim_monotonic = $&trim_monotonic"
-  echo "reference_trim error: vref does not fall at every code step"
+  echo "reference_trim error: vref does not fall at every step in width"
 end
 .endc
 .end

@@ -35,28 +35,36 @@ xh1 hdrain vref tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 p
 xhon hdrain pg outa vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhoff hdrain pgb hdump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Dump load, a quarter of a mirror device
+* Dump load, a quarter of a mirror device's W/L
 * It holds hdrain near the level of outa while pg is low. Dumped to vss, hdrain took
 * its charge from outa at every pg rise and pg chattered on a slow ramp at ss and 0 C.
 xhd hdump hdump vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Mirror load
-xla outa outb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xlb outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 8 x 2 um, drawn as one finger each: the gates on outb are a quarter of the former 16 x 4 um,
+* so the first stage decides sooner on a store falling at 1 V/ms at ss and 0 C, where the tail
+* carries about 1 nA. Half the width, or two 4 um fingers, raised the untrimmed trip's sigma
+* at ss and 0 C from 22 to 26 and 27 mV on the schematic (pg bench, 30 samples).
+xla outa outb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlb outb outb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Second stage, half the tail current, sense high while below the threshold
-xn2 sense outa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Half the mirror's W/L, so that at balance it sinks the pull-ups' half of the tail current;
+* its small gate keeps the load on outa low.
+xn2 sense outa vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2a sense nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2b sense nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2c sense nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2d sense nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Sense bootstrap to vstore, about 80 fF
+* Sense bootstrap to vstore, about 40 fF
 * Below about 0.5 V at ss and 0 C the bias is not defined and the second stage's
 * pull-ups give well under 1 pA, too little to lift the 20 fF on sense as vstore rises
 * at tens of V/s. The MIM makes sense follow vstore by charge sharing instead, so pg
 * is held low from 0 V. Its bottom plate is on vstore, where its own load is lost.
-xcs sense vstore sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 4 x 4 um: at 6 x 6 um its pull on sense as the store falls delayed pg by 4 mV at ss and
+* 0 C (pgfall, schematic), and pg stayed under 0.09 V on the pgramp bench at both sizes.
+xcs sense vstore sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Start-up hold
 * A zero-Vgs device in its own p-well, a copy of the upper reference device, charges
@@ -87,4 +95,21 @@ xg2p pg notready gmid vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as
 * Hysteresis control
 xhn pgb pg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhp pgb pg vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Fall boost
+* A falling store pulls sfall below vss through the MIM, and xmb then draws up to C dV/dt from
+* nbias, about 14 nA at 1 V/ms, so every mirror of the comparator speeds up while the store falls.
+* xmb's current grows about e-fold for every 33 mV that sfall falls. 85 x 85 um against 60 x 60
+* cut the lag of pg behind the falling trip at ss and 0 C from 39 to 33 mV on the schematic
+* (pgfall bench); 100 x 100 gave 32 mV. xmd holds sfall near vss while the store rises or
+* rests; at half its width the lag grew by 5 mV, because sfall then rests higher and xmb idles
+* lower. The bottom plate is on vstore.
+xcb sfall vstore sky130_fd_pr__cap_mim_m3_1 w=85 l=85
+xmb nbias vref sfall vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmd sfall sfall vss vss sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
+
+* vdiv coupling to the store, about 130 fF
+* The MIM adds to vdiv's coupling to vstore, so that a falling store moves vdiv ahead of vref and
+* the comparator sees more overdrive. At 20 x 20 um the lag at ss and 0 C fell by only 2 mV.
+xcx vdiv vstore sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 .ends comparator

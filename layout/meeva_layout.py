@@ -687,20 +687,23 @@ def rows_of_comparator():
     pair_upper = [tap_tail, dummy, side_a, tap_tail, hysteresis, tap_tail, side_b, dummy, tap_tail]
     pair_lower = [tap_tail, dummy, side_b, tap_tail, hysteresis_dummy, tap_tail, side_a, dummy, tap_tail]
 
-    # Interleave the mirror load as B A A B in 8 um fingers, the second stage beside it
-    # Fingers of 8 um halve the row. The second stage, the steering switches and the bias
-    # device sit next to the spines, so that the outa, sense and vref tracks stay short.
+    # Place the mirror load as B A, one 8 um finger each, the second stage beside it
+    # Two 4 um fingers a device (B A A B) raised the kit's mismatch: the untrimmed trip's sigma
+    # grew from 22 to 27 mV at ss and 0 C on the schematic.
+    # The second stage, the steering switches and the bias device sit next to the spines,
+    # so that the outa, sense and vref tracks stay short.
     tap_vss = ("tap", p, "vss")
     large_nfets = [
         tap_vss,
         ("mos", n, 4, 4, 1, "hdump", ["vss", "hdump"]),                         # xhd
         tap_vss,
-        ("mos", n, 8, 4, 4, "outb", ["outb", "vss", "outa", "vss", "outb"]),    # xlb, xla
+        ("mos", n, 8, 2, 2, "outb", ["outb", "vss", "outa"]),                   # xlb, xla
         tap_vss,
-        ("mos", n, 8, 4, 2, "outa", ["vss", "sense", "vss"]),                   # xn2
+        ("mos", n, 2, 2, 2, "outa", ["vss", "sense", "vss"]),                   # xn2
         ("mos", n, 0.42, 0.5, 1, "pg", ["outa", "hdrain"]),                     # xhon
         ("mos", n, 0.42, 0.5, 1, "pgb", ["hdrain", "hdump"]),                   # xhoff
         ("mos", n, 5, 1, 2, "vref", ["vss", "nbias", "vss"]),                  # xnb
+        ("mos", n, 5, 1, 4, "vref", ["sfall", "nbias", "sfall", "nbias", "sfall"]),  # xmb
         tap_vss,
     ]
 
@@ -717,6 +720,11 @@ def rows_of_comparator():
         ("mos", n, 2, 0.5, 1, "below", ["vss", "pg"]),            # xg1n
         ("mos", n, 2, 0.5, 1, "notready", ["vss", "pg"]),         # xg2n
         ("mos", n, 0.42, 0.5, 1, "pg", ["vss", "pgb"]),           # xhn
+        tap_vss,
+        # xmd in two halves with a tap between, so that no n-diffusion lies 15 um from a tap (LU.2)
+        ("mos", n, 16, 0.5, 20, "sfall", ["vss", "sfall"] * 10 + ["vss"]),   # xmd, half
+        tap_vss,
+        ("mos", n, 16, 0.5, 20, "sfall", ["vss", "sfall"] * 10 + ["vss"]),   # xmd, half
         tap_vss,
     ]
 
@@ -741,17 +749,17 @@ def rows_of_comparator():
          None),
         ("large_nfets", None, large_nfets,
          ["hdump", None, "outb", None, "outa", "vss", "pgb", "vss", "pg", "vss", "vref"],
-         ["outa", None, "outb", "vss", "sense", "vss", "nbias", "vss", "hdrain", "hdump"]),
+         ["outa", None, "outb", "vss", "sense", "vss", "nbias", "vss", "hdrain", "hdump", "sfall"]),
         ("small_nfets", None, small_nfets,
-         ["ready", "notready", "vss", "sense", "vss", "above", "below", "vss", "pg", "vss"],
-         ["vss", "pg", "vss", "pgb", "below", "above", "notready"]),
+         ["ready", "notready", "vss", "sense", "vss", "above", "below", "vss", "pg", "vss", "sfall"],
+         ["vss", "pg", "vss", "pgb", "below", "above", "notready", "sfall"]),
     ]
     return rows
 
 
 # Order the spines left to right, vss repeated to shield vref and pg, with gaps beside outa, outb and sense
 SPINE_ORDER = ["vref", "vss", "vdiv", "tail", None, "outb", None, "outa", None, "sense", None, "hdrain", "hdump",
-               "nbias", "vstore", "ready", "notready", "above", "below", "pgb", "gmid", "vss", "pg", "vss"]
+               "nbias", "sfall", "vstore", "ready", "notready", "above", "below", "pgb", "gmid", "vss", "pg", "vss"]
 
 
 @block
@@ -817,7 +825,7 @@ def draw_comparator(d):
     # The top plate's met3 landing sits 2.2 um above the capm, because unrelated met3
     # must keep 1.34 um from a MIM (capm.11) and 1.2 um from its bottom plate.
     right = max(widest, deep.x2 + 400)
-    capm, bottom, top = mim(d, right - 1000 - um(6), deep.y1 - 400 - 1500 - 2200 - um(6), 6, 6)
+    capm, bottom, top = mim(d, right - 1000 - um(4), deep.y1 - 400 - 1500 - 2200 - um(4), 4, 4)
     landing = capm.y2 + 2200
     d.rect("m3", Box(capm.cx - 300, landing - 300, capm.cx + 300, landing + 300))
     d.rect("m4", Box(capm.cx - 300, capm.y2 - 75, capm.cx + 300, landing + 190))
@@ -827,6 +835,23 @@ def draw_comparator(d):
     d.via(Box(capm.cx - 185, tab - 185, capm.cx + 185, tab + 185), "m2", "m3")
     wiring.tracks.append({"group": "mim_top", "net": "sense", "y": landing, "xs": [capm.cx], "reach": []})
     wiring.tracks.append({"group": "mim_bottom", "net": "vstore", "y": tab, "xs": [capm.cx], "reach": []})
+
+    # Place the fall boost and vdiv coupling MIMs below, bottom plates on vstore
+    # Each top plate's landing sits 2.2 um over its capm and 3 um under the MIM above, so that
+    # unrelated met3 keeps its distance from each capm.
+    ceiling = tab - 185
+    for net, side in (("sfall", 85), ("vdiv", 8)):
+        capm, bottom, top = mim(d, right - 1000 - um(side), ceiling - 3000 - um(side), side, side)
+        landing = capm.y2 + 2200
+        d.rect("m3", Box(capm.cx - 300, landing - 300, capm.cx + 300, landing + 300))
+        d.rect("m4", Box(capm.cx - 300, capm.y2 - 75, capm.cx + 300, landing + 190))
+        d.via(Box(capm.cx - 185, landing - 185, capm.cx + 185, landing + 185), "m2", "m4")
+        tab = capm.y1 - 140 - 600
+        d.rect("m3", Box(capm.cx - 185, tab - 185, capm.cx + 185, bottom.y1))
+        d.via(Box(capm.cx - 185, tab - 185, capm.cx + 185, tab + 185), "m2", "m3")
+        wiring.tracks.append({"group": "mim_top_" + net, "net": net, "y": landing, "xs": [capm.cx], "reach": []})
+        wiring.tracks.append({"group": "mim_bottom_" + net, "net": "vstore", "y": tab, "xs": [capm.cx], "reach": []})
+        ceiling = tab - 185
 
     # Draw tracks, spines and ports
     wiring.finish(right + 2000, SPINE_ORDER, COMPARATOR_PORTS, 2500)
@@ -844,33 +869,39 @@ def draw_comparator(d):
 # Reference array geometry (nm)
 REFERENCE_PITCH_X = 1100
 REFERENCE_PITCH_Y = 4000
-REFERENCE_COLUMNS = 22
-REFERENCE_ROWS = 8
-REFERENCE_SEGMENTS = {"vss": 14, "seg0": 2, "seg1": 4, "seg2": 8, "seg3": 16}
+REFERENCE_COLUMNS = 25
+REFERENCE_ROWS = 7
+REFERENCE_SEGMENTS = {"vss": 52, "seg0": 7, "seg1": 15, "seg2": 32, "seg3": 68, "dummy": 1}
 TRACK_OFFSET = {"seg3": -420, "seg2": -860, "seg1": -1300, "seg0": -1740}
 STRIP_CENTRE = -2160
 
-# One quadrant of the array, south-west corner first (. base on vss, digits the trim segments)
-# Each segment's cells were spread by minimising their mutual inverse-square distance.
-REFERENCE_QUADRANT = [
-    ".102.3.1.23",
-    "23.332.332.",
-    "1.0.3.1.3.3",
-    "32.32.33323",
+# The array, south row first, west cell first (. base on vss, digits the trim segments, x the
+# centre dummy). Written by design/trim_segments.py: every group is point-symmetric about the
+# centre, seg0's odd count by a triangle of cells whose offsets sum to zero and seg1 by its mirror,
+# and the groups were spread by annealing their mutual inverse-square distance (seed 915).
+REFERENCE_ARRAY = [
+    "2103.23.13.32.31.32.03.12",
+    ".323.3.323.323.32.3.323.3",
+    "23.13.323.3.323.313.32.31",
+    ".03.23.32.30x13.23.32.30.",
+    "13.23.313.323.3.323.31.32",
+    "3.323.3.23.323.323.3.323.",
+    "21.30.23.13.23.31.32.3102",
 ]
 
 
 def reference_pattern():
-    """Source net of every active unit, mirrored in x and y so that each segment is common centroid."""
-    names = {".": "vss", "0": "seg0", "1": "seg1", "2": "seg2", "3": "seg3"}
+    """Source net of every active unit, with a check that each group is common centroid."""
+    names = {".": "vss", "0": "seg0", "1": "seg1", "2": "seg2", "3": "seg3", "x": "dummy"}
     pattern = {}
     for row in range(REFERENCE_ROWS):
         for column in range(REFERENCE_COLUMNS):
-            folded_row = min(row, REFERENCE_ROWS - 1 - row)
-            folded_column = min(column, REFERENCE_COLUMNS - 1 - column)
-            pattern[row, column] = names[REFERENCE_QUADRANT[folded_row][folded_column]]
+            pattern[row, column] = names[REFERENCE_ARRAY[row][column]]
     for name, count in REFERENCE_SEGMENTS.items():
-        assert list(pattern.values()).count(name) == 4 * count, name
+        cells = [cell for cell, net in pattern.items() if net == name]
+        assert len(cells) == count, name
+        assert 2 * sum(r for r, _ in cells) == count * (REFERENCE_ROWS - 1), name
+        assert 2 * sum(c for _, c in cells) == count * (REFERENCE_COLUMNS - 1), name
     return pattern
 
 
@@ -894,12 +925,12 @@ def draw_reference(d):
     array_right = (columns - 1) * REFERENCE_PITCH_X + 830
 
     # Trim wiring columns and switches east of the array
-    vertical_x = {"seg0": 27000, "seg1": 27700, "seg2": 28400, "seg3": 29100}
-    switch_x = 30000
+    vertical_x = {"seg0": 30300, "seg1": 31000, "seg2": 31700, "seg3": 32400}
+    switch_x = 33300
     switch_rows = {"seg0": 3, "seg1": 4, "seg2": 5, "seg3": 6}
 
     # Substrate ring around array and switches
-    inner = Box(-600, STRIP_CENTRE + 145, 31700, (rows - 1) * REFERENCE_PITCH_Y + 1830)
+    inner = Box(-600, STRIP_CENTRE + 145, 35000, (rows - 1) * REFERENCE_PITCH_Y + 1830)
     ring = tap_ring(d, inner, "p")
 
     # Unit cells, dummies on the outer rows and columns
@@ -918,11 +949,14 @@ def draw_reference(d):
             active = 0 < row < rows - 1 and 0 < column < columns - 1
             net = pattern[row - 1, column - 1] if active else "vss"
 
-            # Drain up to the gate bar
-            d.rect("m1", Box(drain.x1, drain.y1, drain.x2, unit.gate_m1.y2))
+            # Drain up to the gate bar, or the centre dummy's drain down to the strip
+            if net == "dummy":
+                d.rect("m1", Box(drain.x1, strip.cy, drain.x2, drain.y2))
+            else:
+                d.rect("m1", Box(drain.x1, drain.y1, drain.x2, unit.gate_m1.y2))
 
             # Source down to the strip or to its segment track
-            if net == "vss":
+            if net in ("vss", "dummy"):
                 d.rect("m1", Box(source.x1, strip.cy, source.x2, source.y2))
             else:
                 track = y + TRACK_OFFSET[net]

@@ -325,3 +325,53 @@ def test_model_missing_table(tmp_path):
     done = run_eval(tmp_path, tables)
     assert done.returncode != 0
     assert "limiter.tab is missing" in done.stdout + done.stderr
+
+
+# Trim widths and the monitor table's width order
+
+def width_log(widths, order=None):
+    order = range(16) if order is None else order
+    return "\n".join(f"code {code} width {widths[code]} units" for code in order) + "\n"
+
+
+# Widths whose order is not the codes' order: code 1 is wider than code 2
+SHUFFLED = [52, 80, 59, 87, 67, 95, 74, 102, 84, 112, 91, 119, 99, 127, 106, 134]
+
+
+def test_trim_widths_in_any_order():
+    forward = mb.trim_widths(width_log(SHUFFLED))
+    backward = mb.trim_widths(width_log(SHUFFLED, reversed(range(16))))
+    assert forward == backward == SHUFFLED
+
+
+def test_width_order_known_answer_and_both_orders():
+    order = mb.width_order(SHUFFLED)
+    assert order[:4] == [0, 2, 4, 6]
+    assert [SHUFFLED[code] for code in order] == sorted(SHUFFLED)
+    # Reversed widths reverse the order; a tie keeps the lower code first
+    assert mb.width_order(list(reversed(range(1, 17)))) == list(reversed(range(16)))
+    assert mb.width_order([5, 3, 3, 9]) == [1, 2, 0, 3]
+
+
+@pytest.mark.parametrize("text, message", [
+    (width_log(SHUFFLED, range(15)), "15 trim codes"),
+    (width_log(SHUFFLED).replace("code 3 width 87", "code 3 width x"), "not numbers"),
+    (width_log(SHUFFLED).replace("code 3 width 87", "code 3 width 0"), "has 0 units"),
+    (width_log(SHUFFLED).replace("code 3 width 87", "code 3 width 8.5"), "has 8.5 units"),
+    (width_log(SHUFFLED).replace("code 3 width", "code 2 width"), "not a new code"),
+])
+def test_trim_widths_garbled(text, message):
+    with pytest.raises(mb.BenchError, match=message):
+        mb.trim_widths(text)
+
+
+def test_monitor_table_writes_vref_in_width_order():
+    vrefs = [0.2 - 0.001 * width / 10 for width in SHUFFLED]
+    text = mb.monitor_table(0.9, 0.8, vrefs, SHUFFLED, 1e-4, {1.0: 2e-8}, "tt")
+    codes = [int(line.split()[1]) for line in text.splitlines() if line.startswith("vref ")]
+    assert codes == mb.width_order(SHUFFLED)
+    assert codes[:3] == [0, 2, 4]
+    # Falling vref along the records: the narrowest device first
+    volts = [float(line.split()[2]) for line in text.splitlines() if line.startswith("vref ")]
+    assert volts == sorted(volts, reverse=True)
+    assert "# 0:52 2:59 4:67" in text

@@ -1,0 +1,52 @@
+Power-good rising threshold against the storage node's ramp rate
+.include ../blocks/monitor.spice
+
+* Drop gmin to 1e-15 S
+* The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
+* junction would add tens of pA of false leakage at vref.
+.option gmin=1e-15
+
+* Integrate with gear
+* The trapezoidal rule rings between the rails at the fast pg edge at ff and 70 C.
+.option method=gear
+
+* Storage node from 0 V to 1.6 V at the given rate in V/s, as in the pgramp bench
+* 1.6 V lies above the highest trip that the pgramp bench has found (1.30 V at 500 V/s, ss and 0 C).
+.param rate=50 top=1.6
+vsrc src 0 pwl 0 0 {top / rate} {top} {top / rate + 1m} {top}
+rsrc src vstore 10
+
+* Monitor with the untrimmed code 0101, the core's wire loads and the tag load
+xmon vstore vout pg trim3 trim2 trim1 trim0 0 monitor
+cstore vstore 0 100f
+rt3 trim3 0 100
+rt2 trim2 vstore 100
+rt1 trim1 0 100
+rt0 trim0 vstore 100
+rtag vout 0 1k
+ctag vout 0 1u
+
+bhalf half 0 v=v(vstore)/2
+.save v(vstore) v(pg) v(half)
+
+* 400 time points over the ramp
+.tran {top / rate / 400} {top / rate + 1m}
+
+.control
+run
+* The rising trip is the first pg edge after vstore passes 0.7 V, below every falling threshold
+* that the pg and pgramp benches have found (0.80 V and above)
+let vrise = -1
+meas tran tlow when v(vstore)=0.7 rise=1
+meas tran pg_low max v(pg) from=0 to=$&tlow
+meas tran vrise find v(vstore) when v(pg)=v(half) rise=1 td=$&tlow
+if vrise < 0
+  echo "pgrate error: no power-good edge after vstore passed 0.7 V"
+else
+  let vrise_v = vrise
+  let pg_low_v = pg_low
+  echo "vrise_v = $&vrise_v"
+  echo "pg_low_v = $&pg_low_v"
+end
+.endc
+.end

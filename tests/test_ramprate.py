@@ -1,0 +1,45 @@
+"""Ramp-rate reader tests."""
+
+import pytest
+
+from meeva import ramprate
+
+
+def make_runs(root, trips, corner="ss_cold"):
+    for rate, text in trips:
+        run = root / "spec" / "pgrate" / f"{corner}_rate_{rate}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(text)
+
+
+def test_trips_sorted_by_rate_in_both_orders(tmp_path):
+    # Folder names sort as text (10 before 5); the reader sorts by number
+    make_runs(tmp_path, [("500", "vrise_v = 1.3\n"), ("5", "noise\nvrise_v = 0.95\n"), ("50", "vrise_v = 0.99\n")])
+    assert ramprate.read_trips(tmp_path, "ss_cold") == [(5.0, 0.95), (50.0, 0.99), (500.0, 1.3)]
+
+
+def test_table_known_answer(tmp_path):
+    text = ramprate.table([(5.0, 0.95), (500.0, 1.3)], "ss_cold", "a run")
+    assert "| 5 | 0.950 |" in text
+    assert "| 500 | 1.300 |" in text
+    assert text.index("| 5 |") < text.index("| 500 |")
+
+
+@pytest.mark.parametrize("trips, message", [
+    ([], "no pgrate runs"),
+    ([("5", "pgrate error: no power-good edge\n")], "0 vrise_v lines"),
+    ([("5", "vrise_v = x\n")], "not a number"),
+    ([("5", "vrise_v = 0.9\nvrise_v = 0.9\n")], "2 vrise_v lines"),
+    ([("fast", "vrise_v = 0.9\n")], "does not name a rate"),
+    ([("5", "vrise_v = -1\n")], "out of range"),
+])
+def test_missing_or_garbled_runs_fail(tmp_path, trips, message):
+    make_runs(tmp_path, trips)
+    with pytest.raises(ramprate.RampRateError, match=message):
+        ramprate.read_trips(tmp_path, "ss_cold")
+
+
+def test_missing_log_fails(tmp_path):
+    (tmp_path / "spec" / "pgrate" / "ss_cold_rate_5").mkdir(parents=True)
+    with pytest.raises(ramprate.RampRateError, match="is missing"):
+        ramprate.read_trips(tmp_path, "ss_cold")
