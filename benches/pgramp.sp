@@ -37,6 +37,7 @@ let lost = 0
 let vfall_v = -1
 let vrise_50_v = -1
 let vrise_500_v = -1
+let pg_rises = 0
 let pg_low_max_v = -1
 let vout_low_max_v = -1
 
@@ -52,24 +53,31 @@ echo "falling threshold $&vfall V"
 destroy all
 
 * Ramp at 50 V/s, window from the slow fall
+* The rising trip is the last rising edge, after which pg stays high. The count of rising
+* edges shows a pulse before it, as pg gave at ss and 0 C while vref was still rising.
 reset
 tran 20u 27m
 let vrise = -1
+let rises = 0
 let pg_low = -1
 let vout_low = -1
 if vfall_v > 0
   meas tran tlow when v(vstore)=vfall_v rise=1
   meas tran pg_low max v(pg) from=0 to=$&tlow
   meas tran vout_low max v(vout) from=0 to=$&tlow
-  meas tran vrise find v(vstore) when v(pg)=v(half) rise=1 td=$&tlow
+  meas tran vrise find v(vstore) when v(pg)=v(half) rise=last td=$&tlow
+  let up = (v(pg) gt v(half)) * (time gt tlow)
+  let points = length(up)
+  let rises = mean((up[1,points-1] - up[0,points-2]) gt 0.5) * (points - 1)
 end
 if pg_low < 0 | vout_low < 0
   let lost = 1
 end
 let vrise_50_v = vrise
+let pg_rises = rises
 let pg_low_max_v = pg_low
 let vout_low_max_v = vout_low
-echo "50 V/s: rising trip $&vrise V, pg up to $&pg_low V and vout up to $&vout_low V below the falling threshold"
+echo "50 V/s: rising trip $&vrise V after $&rises rising edges, pg up to $&pg_low V and vout up to $&vout_low V below the falling threshold"
 destroy all
 
 * Ramp at 500 V/s, window from the slow fall
@@ -78,16 +86,23 @@ alterparam top = 1.5
 reset
 tran 2u 4m
 let vrise = -1
+let rises = 0
 let pg_low = -1
 let vout_low = -1
 if vfall_v > 0
   meas tran tlow when v(vstore)=vfall_v rise=1
   meas tran pg_low max v(pg) from=0 to=$&tlow
   meas tran vout_low max v(vout) from=0 to=$&tlow
-  meas tran vrise find v(vstore) when v(pg)=v(half) rise=1 td=$&tlow
+  meas tran vrise find v(vstore) when v(pg)=v(half) rise=last td=$&tlow
+  let up = (v(pg) gt v(half)) * (time gt tlow)
+  let points = length(up)
+  let rises = mean((up[1,points-1] - up[0,points-2]) gt 0.5) * (points - 1)
 end
 let vrise_500_v = vrise
-echo "500 V/s: rising trip $&vrise V, pg up to $&pg_low V and vout up to $&vout_low V below the falling threshold"
+if rises > pg_rises
+  let pg_rises = rises
+end
+echo "500 V/s: rising trip $&vrise V after $&rises rising edges, pg up to $&pg_low V and vout up to $&vout_low V below the falling threshold"
 if pg_low > pg_low_max_v
   let pg_low_max_v = pg_low
 end
@@ -107,6 +122,7 @@ else
   echo "vrise_50_v = $&vrise_50_v"
   echo "vrise_500_v = $&vrise_500_v"
   echo "pg_low_max_v = $&pg_low_max_v"
+  echo "pg_rises = $&pg_rises"
   echo "vout_low_max_v = $&vout_low_max_v"
 end
 .endc

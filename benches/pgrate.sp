@@ -34,18 +34,30 @@ bhalf half 0 v=v(vstore)/2
 
 .control
 run
-* The rising trip is the first pg edge after vstore passes 0.7 V, below every falling threshold
-* that the pg and pgramp benches have found (0.80 V and above)
+* Find the edges after vstore passes 0.7 V
+* 0.7 V lies below every falling threshold that the pg and pgramp benches have found (0.80 V
+* and above). The rising trip is the last rising edge, after which pg stays high; at ss and 0 C
+* on fast ramps pg can first pulse high while vref is still rising, so the first edge and the
+* count of rising edges are printed beside it.
 let vrise = -1
+let vfirst = -1
 meas tran tlow when v(vstore)=0.7 rise=1
 meas tran pg_low max v(pg) from=0 to=$&tlow
-meas tran vrise find v(vstore) when v(pg)=v(half) rise=1 td=$&tlow
-if vrise < 0
+meas tran vrise find v(vstore) when v(pg)=v(half) rise=last td=$&tlow
+meas tran vfirst find v(vstore) when v(pg)=v(half) rise=1 td=$&tlow
+let up = (v(pg) gt v(half)) * (time gt tlow)
+let points = length(up)
+let rises = mean((up[1,points-1] - up[0,points-2]) gt 0.5) * (points - 1)
+if vrise < 0 | vfirst < 0
   echo "pgrate error: no power-good edge after vstore passed 0.7 V"
 else
   let vrise_v = vrise
+  let vfirst_v = vfirst
+  let rises_v = rises
   let pg_low_v = pg_low
   echo "vrise_v = $&vrise_v"
+  echo "vfirst_v = $&vfirst_v"
+  echo "rises_v = $&rises_v"
   echo "pg_low_v = $&pg_low_v"
 end
 .endc

@@ -14,8 +14,19 @@ class RampRateError(RuntimeError):
     pass
 
 
+def read_value(log, text, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise RampRateError(f"{log} holds {len(found)} {name} lines; it needs one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise RampRateError(f"{log}: {name} '{found[0]}' is not a number") from None
+
+
 def read_trips(folder, corner):
-    """(rate in V/s, rising trip in V) of every run under FOLDER/spec/pgrate/CORNER_rate_*, by rate."""
+    """(rate in V/s, rising trip in V, first rising edge in V, rising edges) of every run under
+    FOLDER/spec/pgrate/CORNER_rate_*, by rate."""
     runs = sorted((Path(folder) / "spec" / "pgrate").glob(f"{corner}_rate_*"))
     if not runs:
         raise RampRateError(f"no pgrate runs at {corner} under {folder}; run make pg-ramp-rate")
@@ -28,22 +39,22 @@ def read_trips(folder, corner):
         log = run / "run.log"
         if not log.is_file():
             raise RampRateError(f"{log} is missing")
-        found = re.findall(r"(?m)^vrise_v = (\S+)\s*$", log.read_text())
-        if len(found) != 1:
-            raise RampRateError(f"{log} holds {len(found)} vrise_v lines; it needs one")
-        try:
-            volts = float(found[0])
-        except ValueError:
-            raise RampRateError(f"{log}: vrise_v '{found[0]}' is not a number") from None
-        if not 0 < volts < 2 or rate <= 0:
-            raise RampRateError(f"{log}: a trip of {volts} V at {rate} V/s is out of range")
-        trips.append((rate, volts))
+        text = log.read_text()
+        volts = read_value(log, text, "vrise_v")
+        first = read_value(log, text, "vfirst_v")
+        rises = read_value(log, text, "rises_v")
+        if not (0 < first <= volts < 2) or rate <= 0:
+            raise RampRateError(f"{log}: a trip of {volts} V after a first edge at {first} V at {rate} V/s is out of range")
+        if rises < 1 or rises != int(rises) or (rises == 1) != (first == volts):
+            raise RampRateError(f"{log}: {rises} rising edges do not fit a first edge at {first} V and a trip at {volts} V")
+        trips.append((rate, volts, first, int(rises)))
     return sorted(trips)
 
 
 def table(trips, corner, source):
-    lines = [f"| ramp (V/s) | rising trip at {corner} (V) |", "|---:|---:|"]
-    lines += [f"| {rate:g} | {volts:.3f} |" for rate, volts in trips]
+    lines = [f"| ramp (V/s) | rising trip at {corner} (V) | first rising edge (V) | rising edges |",
+             "|---:|---:|---:|---:|"]
+    lines += [f"| {rate:g} | {volts:.3f} | {first:.3f} | {rises} |" for rate, volts, first, rises in trips]
     return "\n".join(lines) + f"\n\nFrom {source}.\n"
 
 
@@ -53,7 +64,11 @@ def plot(trips, corner, out, low, high):
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.semilogx([r for r, _ in trips], [v for _, v in trips], "-o", color="tab:green", label=f"rising trip, {corner}")
+    axis.semilogx([t[0] for t in trips], [t[1] for t in trips], "-o", color="tab:green", label=f"rising trip, {corner}")
+    pulses = [t for t in trips if t[3] > 1]
+    if pulses:
+        axis.semilogx([t[0] for t in pulses], [t[2] for t in pulses], "x", color="tab:red",
+                      label="first edge of a pulse before the trip")
     axis.axhspan(low, high, color="0.9", label="specification window")
     axis.set_xlabel("storage node ramp from 0 V (V/s)")
     axis.set_ylabel("storage voltage at pg rise (V)")
