@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - C3
      - A part near the edge of the untrimmed range needs a large correction whose temperature growth and half step exceed 30 mV.
      - blocks pg_rise_trimmed for edge parts
-     - Not fixed in the first cut, whose trim steps are binary (largest step 28.5 mV at tt). The trimmed error at 3 sigma with geometric steps stands in the pending list.
-     - pgtrim prints step_max_mv; pending row pg_rise_trimmed_3sigma
+     - The trim's base and segments (52 units, then 7, 15, 32 and 68) come from a search that minimises the largest ratio between adjacent widths, so the largest step is about 29 mV at ff_hot and the range 3.35 to 1. The trimmed error is judged at 3 sigma over 30 samples at every corner, beside the row on every sample of 10.
+     - pgtrim prints step_max_mv; own row pg_rise_trimmed_3sigma; reference_trim at every corner
    * - S1
      - The reference's own capacitance on vref, about 330 fF, with the upper p-well's 80 fF, sets a settling floor near 2 ms at ss_cold even with every comparator gate off vref.
      - blocks ref_startup
@@ -115,12 +115,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - D3
      - The evenly spaced trim kept a 3.14 to 1 width range, which covers only plus and minus 114 mV at 27 C.
      - degrades the trim range
-     - Not built yet: the geometric trim belongs to the power-good work that follows, and ``signoff/pending`` lists it (pg_rise_trimmed_3sigma, reference:spec:trim_step_max_mv).
-     - reference_trim at every corner and pg_rise_trimmed_3sigma, when built
+     - The searched segments (``design/trim_segments.py``) span 52 to 174 units, 3.35 to 1, and reference_trim prints the thresholds of the lowest and highest widths at 27 C at every corner: the range is 241.6 mV at 27 C.
+     - reference_trim at every corner (own rows trim_step_max_mv and trim_range_27c_mv); own row pg_rise_trimmed_3sigma
    * - D4
      - The option's idle row would fail on the shared blocks alone if the tt figure grew 17 times at ff_hot.
      - wrong as stated
-     - None needed: the idle bench reads 208 nA at ff_hot on the extracted core.
+     - None needed: the idle bench read 208 nA at ff_hot on the extracted core, and 282.8 nA once the comparator's fall boost was added, whose device conducts at rest.
      - own row ibat_idle_ff_hot; the option's idle row, when built
    * - D5
      - ngspice drops the temperature coefficient of the kit's res_xhigh_po, so the 15 Mohm pull-down is simulated about 10% high at 70 C and 7% low at 0 C, and a correction in the schematic never reaches the extracted limiter.

@@ -762,6 +762,22 @@ SPINE_ORDER = ["vref", "vss", "vdiv", "tail", None, "outb", None, "outa", None, 
                "nbias", "sfall", "vstore", "ready", "notready", "above", "below", "pgb", "gmid", "vss", "pg", "vss"]
 
 
+def comparator_mim(d, wiring, x, y, side, net, suffix):
+    """A square MIM with its top plate landed on met2 above it and its vstore bottom plate on met2
+    below it, and both landings entered as wiring tracks; returns the bottom landing's y."""
+    capm, bottom, top = mim(d, x, y, side, side)
+    landing = capm.y2 + 2200
+    d.rect("m3", Box(capm.cx - 300, landing - 300, capm.cx + 300, landing + 300))
+    d.rect("m4", Box(capm.cx - 300, capm.y2 - 75, capm.cx + 300, landing + 190))
+    d.via(Box(capm.cx - 185, landing - 185, capm.cx + 185, landing + 185), "m2", "m4")
+    tab = capm.y1 - 140 - 600
+    d.rect("m3", Box(capm.cx - 185, tab - 185, capm.cx + 185, bottom.y1))
+    d.via(Box(capm.cx - 185, tab - 185, capm.cx + 185, tab + 185), "m2", "m3")
+    wiring.tracks.append({"group": "mim_top" + suffix, "net": net, "y": landing, "xs": [capm.cx], "reach": []})
+    wiring.tracks.append({"group": "mim_bottom" + suffix, "net": "vstore", "y": tab, "xs": [capm.cx], "reach": []})
+    return tab
+
+
 @block
 def draw_comparator(d):
     wiring = Tracks(d)
@@ -825,32 +841,14 @@ def draw_comparator(d):
     # The top plate's met3 landing sits 2.2 um above the capm, because unrelated met3
     # must keep 1.34 um from a MIM (capm.11) and 1.2 um from its bottom plate.
     right = max(widest, deep.x2 + 400)
-    capm, bottom, top = mim(d, right - 1000 - um(4), deep.y1 - 400 - 1500 - 2200 - um(4), 4, 4)
-    landing = capm.y2 + 2200
-    d.rect("m3", Box(capm.cx - 300, landing - 300, capm.cx + 300, landing + 300))
-    d.rect("m4", Box(capm.cx - 300, capm.y2 - 75, capm.cx + 300, landing + 190))
-    d.via(Box(capm.cx - 185, landing - 185, capm.cx + 185, landing + 185), "m2", "m4")
-    tab = capm.y1 - 140 - 600
-    d.rect("m3", Box(capm.cx - 185, tab - 185, capm.cx + 185, bottom.y1))
-    d.via(Box(capm.cx - 185, tab - 185, capm.cx + 185, tab + 185), "m2", "m3")
-    wiring.tracks.append({"group": "mim_top", "net": "sense", "y": landing, "xs": [capm.cx], "reach": []})
-    wiring.tracks.append({"group": "mim_bottom", "net": "vstore", "y": tab, "xs": [capm.cx], "reach": []})
+    tab = comparator_mim(d, wiring, right - 1000 - um(4), deep.y1 - 400 - 1500 - 2200 - um(4), 4, "sense", "")
 
     # Place the fall boost and vdiv coupling MIMs below, bottom plates on vstore
     # Each top plate's landing sits 2.2 um over its capm and 3 um under the MIM above, so that
     # unrelated met3 keeps its distance from each capm.
     ceiling = tab - 185
     for net, side in (("sfall", 85), ("vdiv", 8)):
-        capm, bottom, top = mim(d, right - 1000 - um(side), ceiling - 3000 - um(side), side, side)
-        landing = capm.y2 + 2200
-        d.rect("m3", Box(capm.cx - 300, landing - 300, capm.cx + 300, landing + 300))
-        d.rect("m4", Box(capm.cx - 300, capm.y2 - 75, capm.cx + 300, landing + 190))
-        d.via(Box(capm.cx - 185, landing - 185, capm.cx + 185, landing + 185), "m2", "m4")
-        tab = capm.y1 - 140 - 600
-        d.rect("m3", Box(capm.cx - 185, tab - 185, capm.cx + 185, bottom.y1))
-        d.via(Box(capm.cx - 185, tab - 185, capm.cx + 185, tab + 185), "m2", "m3")
-        wiring.tracks.append({"group": "mim_top_" + net, "net": net, "y": landing, "xs": [capm.cx], "reach": []})
-        wiring.tracks.append({"group": "mim_bottom_" + net, "net": "vstore", "y": tab, "xs": [capm.cx], "reach": []})
+        tab = comparator_mim(d, wiring, right - 1000 - um(side), ceiling - 3000 - um(side), side, net, "_" + net)
         ceiling = tab - 185
 
     # Draw tracks, spines and ports

@@ -118,42 +118,39 @@ def rectifier_point(data):
             "unsettled_a": post.still_to_settle(charge)}
 
 
-def trim_codes(text):
-    """vref at each of the 16 trim codes from reference_trim's 'code N vref X V' lines."""
-    found = re.findall(r"(?m)^code (\S+) vref (\S+) V\s*$", text)
-    codes = {}
+def code_lines(text, quantity, unit, what):
+    """Values of the 16 trim codes from reference_trim's 'code N QUANTITY X UNIT' lines, by code."""
+    found = re.findall(rf"(?m)^code (\S+) {quantity} (\S+) {unit}\s*$", text)
+    values = {}
     for code, value in found:
         try:
-            number, volts = float(code), float(value)
+            number, figure = float(code), float(value)
         except ValueError:
-            raise BenchError(f"trim line 'code {code} vref {value} V' is not numbers") from None
-        if number != int(number) or not 0 <= number <= 15 or int(number) in codes:
+            raise BenchError(f"trim line 'code {code} {quantity} {value} {unit}' is not numbers") from None
+        if number != int(number) or not 0 <= number <= 15 or int(number) in values:
             raise BenchError(f"trim line 'code {code}' is not a new code 0 to 15")
+        values[int(number)] = figure
+    if sorted(values) != list(range(16)):
+        raise BenchError(f"the log holds {what} for {len(values)} trim codes, not 16")
+    return [values[k] for k in range(16)]
+
+
+def trim_codes(text):
+    """vref at each of the 16 trim codes from reference_trim's 'code N vref X V' lines."""
+    vrefs = code_lines(text, "vref", "V", "vref")
+    for code, volts in enumerate(vrefs):
         if not math.isfinite(volts) or volts <= 0:
-            raise BenchError(f"trim code {code} has vref {value} V")
-        codes[int(number)] = volts
-    if sorted(codes) != list(range(16)):
-        raise BenchError(f"the log holds vref for {len(codes)} trim codes, not 16")
-    return [codes[k] for k in range(16)]
+            raise BenchError(f"trim code {code} has vref {volts} V")
+    return vrefs
 
 
 def trim_widths(text):
     """Lower-device units of each of the 16 trim codes from reference_trim's 'code N width W units' lines."""
-    found = re.findall(r"(?m)^code (\S+) width (\S+) units\s*$", text)
-    widths = {}
-    for code, value in found:
-        try:
-            number, units = float(code), float(value)
-        except ValueError:
-            raise BenchError(f"trim line 'code {code} width {value} units' is not numbers") from None
-        if number != int(number) or not 0 <= number <= 15 or int(number) in widths:
-            raise BenchError(f"trim line 'code {code}' is not a new code 0 to 15")
+    widths = code_lines(text, "width", "units", "widths")
+    for code, units in enumerate(widths):
         if units != int(units) or units <= 0:
-            raise BenchError(f"trim code {code} has {value} units")
-        widths[int(number)] = int(units)
-    if sorted(widths) != list(range(16)):
-        raise BenchError(f"the log holds widths for {len(widths)} trim codes, not 16")
-    return [widths[k] for k in range(16)]
+            raise BenchError(f"trim code {code} has {units:g} units")
+    return [int(units) for units in widths]
 
 
 def width_order(widths):

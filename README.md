@@ -8,7 +8,7 @@ The rectifier has four diode-connected nfet_01v8_lvt devices and MIM pump capaci
 
 The rectifier is sized by the non-iterative method of *A Non-Iterative Method for Design of Radio Frequency Energy Harvesters* (Izad et al., IEEE TCAS-I, 2024), Section II-B. The rectifier alone is swept against its input amplitude Va, and its first-harmonic input resistance and capacitance give the L-section in closed form (the same paper, Section III). The efficiency of a battery-loaded two-stage Dickson falls as 1.04 (Vo/2N)/Va, while its input capacitance, set mostly by overlap and junctions, rises with the width that a low Va needs. Va_opt is therefore taken where rectifier and network together are most efficient, at the amplitude where a network matched to the rectifier delivers exactly the power that the rectifier takes. At the chosen width the rectifier's own capacitance supplies most of the susceptance that the match needs, so the L-section is a series inductor and a small shunt capacitor. A shunt inductor would have to resonate that capacitance away at Q 35, which cost 3 percentage points at tt.
 
-The power-good monitor divides vstore by 6 with a stack of diode-connected devices, each in its own well, and compares the result with a zero-Vgs reference near 0.15 V in a self-biased hysteretic comparator. The reference's lower device has four binary width segments for a one-point trim. A start-up hold keeps pg low until the reference has settled. pg is low from the lowest supply at which any device conducts: with no tail current the comparator's mirror reads "below", and the output gate's pull-downs are ten times stronger than its pull-ups. The load switch (ten 210 um pfet_01v8_lvt sections at L = 2 um) is slew-limited by a MIM Miller capacitor, so that the inrush into the tag's 1 uF stays under 4 mA. While pg is high, a nanoampere string pulls the pass device's n-well about 0.3 V below vstore at ss and 0 C, which lowers the drop at 1 mA; while pg is low the n-well is tied to vstore, which keeps the off leakage low.
+The power-good monitor divides vstore by 6 with a stack of diode-connected devices, each in its own well, and compares the result with a zero-Vgs reference near 0.15 V in a self-biased hysteretic comparator. The reference's lower device is a base of 52 unit cells and four trim segments of 7, 15, 32 and 68 cells for a one-point trim. Each step in vref is about n kT/q times the log of the ratio between neighbouring widths, so the segments were chosen by a search (`design/trim_segments.py`) for the smallest largest ratio over a width range of 3.35 to 1. Each segment is larger than the sum of the smaller ones, so a higher code is always a wider device and a lower threshold. A start-up hold keeps pg low until the reference has settled. The comparator's bias comes from vref and is only picoamperes to about a nanoampere at ss and 0 C, too little to slew its nodes when the store collapses. A fall boost therefore raises the bias only while vstore falls: an 85 um MIM from vstore pulls a source node below vss, and a device with its gate on vref then draws up to C dV/dt from the bias node, about 14 nA at 1 V/ms. pg is low from the lowest supply at which any device conducts: with no tail current the comparator's mirror reads "below", and the output gate's pull-downs are ten times stronger than its pull-ups. The load switch (ten 210 um pfet_01v8_lvt sections at L = 2 um) is slew-limited by a MIM Miller capacitor, so that the inrush into the tag's 1 uF stays under 4 mA. While pg is high, a nanoampere string pulls the pass device's n-well about 0.3 V below vstore at ss and 0 C, which lowers the drop at 1 mA; while pg is low the n-well is tied to vstore, which keeps the off leakage low.
 
 ```
  antenna 50R   L-section (bench)   pad     core (vstore is the storage node)
@@ -22,37 +22,40 @@ The power-good monitor divides vstore by 6 with a stack of diode-connected devic
 
 ## Results
 
-Every figure below comes from the extracted view: all six blocks drawn, each simulated from Magic's capacitance extraction of its layout, with the kit's well diodes at the drawn areas. They were made by the whole sign-off run of `make check` on a clean clone of commit c432d27 (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`, and `signoff run signoff/BLOCK.toml` for the blocks' own rows). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner, the trimmed row 10.
+Every figure below comes from the extracted view: all six blocks drawn, each simulated from Magic's capacitance extraction of its layout, with the kit's well diodes at the drawn areas. They were made by the whole sign-off run of `make check` on a clean clone of commit f60cc4d (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`, and `signoff run signoff/BLOCK.toml` for the blocks' own rows). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner, while the trimmed row on every sample uses 10.
 
 | Row | Limit | Worst | Where | View and run | Status |
 |---|---|---|---|---|---|
 | Efficiency at 0 dBm, 1.0 V battery, tt | at least 33% | 28.04% | tt | extracted, sign-off run | out of reach, open |
-| Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.08% | ss_cold, 0.9 V | extracted, sign-off run | met |
-| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.131 uA | ff_hot | extracted, sign-off run | out of reach, open |
+| Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.09% | ss_cold, 0.9 V | extracted, sign-off run | met |
+| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.205 uA | ff_hot | extracted, sign-off run | out of reach, open |
 | Input return loss at 0 dBm, every corner | at least 6 dB | 16.9 dB | ss_cold, 1.1 V | extracted, sign-off run | met |
 | Storage node at +10 dBm, 1 nF and 1 Mohm, from 1.6 V, every corner | at most 1.95 V | 1.720 V | ss_cold | extracted, sign-off run | met |
 | Limiter loop phase margin, 0.1 to 5 mA, every corner | at least 45 deg | 90.0 deg | tt | extracted, sign-off run | met |
-| Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.804 to 0.962 V | low end at ss_cold | extracted, sign-off run | met |
-| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 60.6 mV | ss_cold | extracted, sign-off run | met |
-| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 20.0 mV | ss_cold, sample 6 | extracted, sign-off run | met |
-| Reference settling after battery connection, every corner | at most 2 ms | 8.66 ms | ss_cold | extracted, sign-off run | out of reach, open |
-| Battery current with no RF, 1.0 V, tt | at most 300 nA | 23.9 nA | tt | extracted, sign-off run | met |
-| Model against transistors, efficiency at 0 dBm, 1.0 V battery, every corner | within 3 pp | 0.79 pp | ff_hot | model against extracted, sign-off run | met |
+| Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.813 to 1.009 V | high end at ff_hot | extracted, sign-off run | met |
+| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 59.7 mV | ss_cold | extracted, sign-off run | met |
+| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 21.7 mV | ss_cold, sample 3 | extracted, sign-off run | met |
+| Reference settling after battery connection, every corner | at most 2 ms | 9.51 ms | ss_cold | extracted, sign-off run | out of reach, open |
+| Battery current with no RF, 1.0 V, tt | at most 300 nA | 28.4 nA | tt | extracted, sign-off run | met |
+| Model against transistors, efficiency at 0 dBm, 1.0 V battery, every corner | within 3 pp | 0.80 pp | ff_hot | model against extracted, sign-off run | met |
 | Stretch: efficiency at 0 dBm, tt | at least 40% | 28.04% | tt | extracted, sign-off run | missed |
-| Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.024 uA | tt | extracted, sign-off run | missed |
-| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.026% | ss_cold, 0.9 V | extracted, sign-off run | met |
-| Own: charging current still to settle at -10 dBm | at most 40 nA | 0.91 nA | ss_cold | extracted, sign-off run | met |
-| Own: charging current still to settle at -15 dBm, tt | at most 10 nA | 0.13 nA | tt | extracted, sign-off run | met |
-| Own: charging current at -10 dBm above minus the no-RF current | at least -2 nA | +0.8 nA | ss_cold | extracted, sign-off run | met |
-| Own: charging current at -15 dBm above minus the no-RF current, tt | at least -2 nA | -0.6 nA | tt | extracted, sign-off run | met |
-| Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 208 nA | ff_hot | extracted, sign-off run | met |
+| Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.029 uA | tt | extracted, sign-off run | missed |
+| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.034% | ff_hot, 0.9 V | extracted, sign-off run | met |
+| Own: charging current still to settle at -10 dBm | at most 40 nA | 5.03 nA | tt | extracted, sign-off run | met |
+| Own: charging current still to settle at -15 dBm, tt | at most 10 nA | 0.15 nA | tt | extracted, sign-off run | met |
+| Own: charging current at -10 dBm above minus the no-RF current | at least -2 nA | +1.1 nA | ss_cold | extracted, sign-off run | met |
+| Own: charging current at -15 dBm above minus the no-RF current, tt | at least -2 nA | -0.7 nA | tt | extracted, sign-off run | met |
+| Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 282.8 nA | ff_hot | extracted, sign-off run | met |
 | Own: power-good edges over one slow rise and fall | exactly 2 | 2 | every corner | extracted, sign-off run | met |
 | Own: power-good high after a 0.85 V battery is connected | at most 1 us | 0 us | every corner | extracted, sign-off run | met |
-| Own: highest pg below the falling threshold, store rising from 0 V | at most 0.1 V | 0.056 V | ss_cold | extracted, sign-off run | met |
-| Own: highest vout below the falling threshold, store rising from 0 V | at most 0.1 V | 0.001 V | ss_cold | extracted, sign-off run | met |
-| Own: rising trip on a 50 V/s ramp from 0 V | 0.78 to 1.02 V | 1.018 V | ss_cold | extracted, sign-off run | met |
-| Own: rising trip on a 500 V/s ramp from 0 V | 0.78 to 1.02 V | 1.372 V | ss_cold | extracted, sign-off run | missed, open |
-| Own: reference peak above its final value at battery connection | at most 1.5 mV | 58.4 mV | ff_hot | extracted, sign-off run | missed, open |
+| Own: highest pg below the falling threshold, store rising from 0 V | at most 0.1 V | 0.052 V | ss_cold | extracted, sign-off run | met |
+| Own: highest vout below the falling threshold, store rising from 0 V | at most 0.1 V | 0.002 V | ss_cold | extracted, sign-off run | met |
+| Own: rising trip on a 50 V/s ramp from 0 V | 0.78 to 1.02 V | 0.998 V | ss_cold | extracted, sign-off run | met |
+| Own: rising trip on a 500 V/s ramp from 0 V | 0.78 to 1.02 V | 1.307 V | ss_cold | extracted, sign-off run | missed, open |
+| Own: rising edges on each ramp from 0 V, 50 and 500 V/s | exactly 1 | 2 | ss_cold, 500 V/s | extracted, sign-off run | missed, open |
+| Own: store below the falling threshold when pg falls, battery removed, 1 mA from 1 uF | at most 50 mV | 43.3 mV | ss_cold | extracted, sign-off run | met |
+| Own: trimmed rising threshold, 3 sigma over 30 samples | at most 30 mV | 25.8 mV | ss_cold | extracted, sign-off run | met |
+| Own: reference peak above its final value at battery connection | at most 1.5 mV | 68.1 mV | ff_hot | extracted, sign-off run | missed, open |
 | Own: reference leakage margin, leak for 10 mV over junction leakage at 70 C | at least 10 | 0.0069 | ss_cold | extracted, sign-off run | missed, open |
 | Own: load switch turn-on | at least 0.25 ms | 0.72 ms | ff_hot | extracted, sign-off run | met |
 | Own: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | extracted, sign-off run | met |
@@ -62,19 +65,50 @@ Every figure below comes from the extracted view: all six blocks drawn, each sim
 | Own: limiter loop phase margin, pull-down at its temperature | at least 45 deg | 90.0 deg | ss_cold | the same | met |
 | Own: limiter current at 1.0 V, pull-down at its temperature | at most 0.2 uA | 0.083 uA | ff_hot | the same | met |
 | Block: rectifier alone at the matched 0.87 V amplitude | at least 26% | 27.9% | ss_cold, 0.9 V | extracted, rectifier sign-off run | met |
-| Block: comparator hysteresis at vdiv | at least 8.3 mV | 11.7 mV | ss_cold | extracted, comparator sign-off run | met |
-| Block: largest trim step, referred to vstore | at most 30 mV | 30.35 mV | ff_hot | extracted, reference sign-off run | missed, open |
+| Block: comparator hysteresis at vdiv | at least 8.3 mV | 11.5 mV | ss_cold | extracted, comparator sign-off run | met |
+| Block: largest trim step, referred to vstore | at most 30 mV | 29.09 mV | ff_hot | extracted, reference sign-off run | met |
+| Block: trim range at 27 C, referred to vstore | at least 240 mV | 241.6 mV | ff_hot | extracted, reference sign-off run | met |
 | Block: divider ratio error against 6 | at most 1% | 0.37% | ss_cold, 0.9 V | extracted, divider sign-off run | met |
 | Block: limiter current at 1.0 V | at most 0.2 uA | 0.095 uA | ff_hot | extracted, limiter sign-off run | met |
 | Block: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | extracted, loadswitch sign-off run | met |
 
-The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. Three locked rows carry out_of_reach, each with three recorded attempts under `doc/attempts/`, and the sign-off prints them as unmet with their figures. eff_0dbm_typ: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). icharge_m10dbm: the network matched at 0 dBm leaves the rectifier near 0.49 V at -10 dBm, below conduction, and no L-section at this width gives it more than about 0.61 V (Sensitivity, below). ref_startup: the reference runs on a few pA at ss and 0 C, which also sets its leakage margin and the 500 V/s ramp case. The 50 V/s ramp's rising trip keeps only 2 mV of margin at ss_cold, because a rising store couples into vref through the upper device and the comparator's gates (`doc/failures.md`, Layout). The largest trim step is the one from code 0 to 1, and binary segments over a larger base would shrink the range that codes 0 and 15 must span, so it waits for the geometric segments that the trimmed reference will bring. The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
+The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. Three locked rows carry out_of_reach, each with three recorded attempts under `doc/attempts/`, and the sign-off prints them as unmet with their figures. eff_0dbm_typ: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). icharge_m10dbm: the network matched at 0 dBm leaves the rectifier near 0.49 V at -10 dBm, below conduction, and no L-section at this width gives it more than about 0.61 V (Sensitivity, below). ref_startup: the reference runs on a few pA at ss and 0 C, which also sets its leakage margin and the 500 V/s ramp case, where pg first pulses and then rises late (below). The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
+
+### Power-good on a falling store and on fast ramps
+
+When the battery is removed while the tag draws 1 mA from its 1 uF, vstore and vout fall together at about 1 V/ms, and pg must fall before the tag browns out. The pgfall bench opens a bench switch in the battery's path once the monitor has settled, with the tag's 1 kohm and 1 uF on vout, and reads vstore where pg falls. The same deck finds the falling threshold on a 0.5 V/s ramp. A negative lag means that pg fell above that threshold. Figures from the sign-off run of f60cc4d, extracted, untrimmed, no mismatch:
+
+| Corner | Battery (V) | vstore falls at (V/ms) | Falling threshold, 0.5 V/s (V) | vstore at pg fall (V) | Lag (mV), at most 50 |
+|---|---|---|---|---|---|
+| tt | 1.0 | 0.94 | 0.824 | 0.844 | -20.1 |
+| ss_cold | 0.9 | 0.84 | 0.820 | 0.776 | 43.3 |
+| ff_hot | 1.1 | 1.04 | 0.815 | 0.796 | 19.2 |
+
+Before the fall boost, pg fell 60 us late at ff_hot, 525 us late at tt, and never at ss_cold, where it followed vstore down to 0.02 V (`doc/failures.md`, Power-good monitor). The boost draws current only while the store falls, but its device also conducts a little at rest, which raised the core's no-RF current at ff_hot from 208 to 282.8 nA.
+
+On a store that charges from 0 V, the rising trip depends on the ramp rate at ss_cold, because the reference and the comparator's bias run on picoamperes and lag the ramp. `make pg-ramp-rate` (outside CI) runs the pgrate bench at ss_cold from 5 to 500 V/s, untrimmed and with no mismatch, on the extracted monitor, and takes the trip as the last rising edge of pg, after which pg stays high:
+
+| Ramp (V/s) | Rising trip at ss_cold (V) | First rising edge (V) | Rising edges |
+|---|---|---|---|
+| 5 | 0.907 | 0.907 | 1 |
+| 10 | 0.919 | 0.919 | 1 |
+| 20 | 0.943 | 0.943 | 1 |
+| 50 | 0.998 | 0.998 | 1 |
+| 100 | 1.062 | 1.062 | 1 |
+| 200 | 1.154 | 1.154 | 1 |
+| 500 | 1.306 | 1.029 | 2 |
+
+![Rising trip against ramp rate at ss_cold](doc/datasheet/pg_ramp_rate.png)
+
+*Rising trip against ramp rate, ss_cold, extracted monitor (`make pg-ramp-rate` on f60cc4d).*
+
+The trip leaves the 0.78 to 1.02 V window above about 60 V/s at ss_cold. The 50 V/s row keeps 22 mV of margin, against 2 mV before the fall boost and the smaller comparator mirror (1.018 V in the sign-off run of c432d27). At 500 V/s pg first pulses high for 41 us at 1.029 V while vref is still rising out of its start-up, falls when vref overshoots above vdiv, and rises for good at 1.306 V. The start-up hold releases before the slow reference has settled there, so the 500 V/s row and the own row that asks for one rising edge stay open with ref_startup. At tt and ff_hot every ramp gives one edge, at 0.996 and 0.942 V at 500 V/s. A tag whose store can charge faster than about 50 V/s at low temperature should filter pg for longer than the 41 us pulse found here.
 
 ### Low-power figures
 
-Below conduction the pump nodes are held by subthreshold currents on 11.6 pF, so they settle over tens of microseconds, far longer than any transient that CI can run. The harvest bench therefore finds their steady levels first, by a zero-drift search in the same deck (`benches/pump_search.spice`): runs of 64 RF periods from trial levels, each node's drift taken from its mean over two windows, and Newton steps with Broyden updates until the net current into every pump node is under 2 nA plus 0.01% of the battery current. The whole core then runs from those levels for 8 periods of start-up and three windows of 100 periods. Settling at -10 and -15 dBm is judged in nanoamperes against 2% of the row's limit, as the larger of the three windows' estimate and the search's last pump current, and the charging current must not lie below minus the same deck's battery current with no RF by more than the 2 nA resolution of a 100-period mean. The search stopped after 4 to 7 runs in every harvest run of the sign-off. Of the model bench's 99 rectifier-alone points, one (ss_cold, 1.0 V, Va 0.86 V) used up its 12 runs and took its best point, with 20 nA of net pump current against 106 uA of charging current. The decks set reltol to 1e-4, because at the default 1e-3 the integration error alone moved the -10 dBm battery current at tt by 9 to 21 nA (`doc/failures.md`, Low-power charging current from a transient).
+Below conduction the pump nodes are held by subthreshold currents on 11.6 pF, so they settle over tens of microseconds, far longer than any transient that CI can run. The harvest bench therefore finds their steady levels first, by a zero-drift search in the same deck (`benches/pump_search.spice`): runs of 64 RF periods from trial levels, each node's drift taken from its mean over two windows, and Newton steps with Broyden updates until the net current into every pump node is under 2 nA plus 0.01% of the battery current. The whole core then runs from those levels for 8 periods of start-up and three windows of 100 periods. Settling at -10 and -15 dBm is judged in nanoamperes against 2% of the row's limit, as the larger of the three windows' estimate and the search's last pump current, and the charging current must not lie below minus the same deck's battery current with no RF by more than the 2 nA resolution of a 100-period mean. The search stopped after 4 to 6 runs in every harvest run of the sign-off but one: at tt and -10 dBm it used up its 12 runs and took its best point, with 5.0 nA still to settle against the row's 40 nA. Of the model bench's 99 rectifier-alone points, one (ss_cold, 1.0 V, Va 0.86 V) used up its 12 runs and took its best point, with 20 nA of net pump current against 106 uA of charging current. The decks set reltol to 1e-4, because at the default 1e-3 the integration error alone moved the -10 dBm battery current at tt by 9 to 21 nA (`doc/failures.md`, Low-power charging current from a transient).
 
-The settled charging current at -10 dBm is -0.014, -0.008 and -0.131 uA at tt, ss_cold and ff_hot, against -0.024, -0.009 and -0.208 uA of battery current with no RF (sign-off run, extracted): the rectifier adds 10, 1 and 77 nA of rectified current to the reverse leakage. The model gives -0.0025, -0.0054 and -0.067 uA at the same points, from the tables of the same run, because it interpolates the rectifier's steep current between its operating point with no RF and its 0.5 V point, while the network gives only 0.48 to 0.50 V.
+The settled charging current at -10 dBm is -0.015, -0.008 and -0.205 uA at tt, ss_cold and ff_hot, against -0.028, -0.009 and -0.283 uA of battery current with no RF (sign-off run, extracted): the rectifier adds 13, 1 and 78 nA of rectified current to the reverse leakage. The model gives -0.0078, -0.0058 and -0.143 uA at the same points, from the tables of the same run, because it interpolates the rectifier's steep current between its operating point with no RF and its 0.5 V point, while the network gives only 0.48 to 0.50 V.
 
 ### Limiter resistor over temperature
 
@@ -84,7 +118,7 @@ The limiter's 15 Mohm pull-down is the kit's res_xhigh_po, whose body ngspice si
 
 `model/meeva.sv` is a real-number SystemVerilog model for the tag's top-level simulations, and [the datasheet](doc/datasheet.md) gives its ports, its tables, every row with its worst figure, and the main curves. The model tabulates the rectifier alone against its input amplitude and the storage voltage, and solves the L-section, bond wire and pad for the amplitude that each available power gives, because a table against available power would interpolate across the efficiency peak at 0 dBm. The model bench (`model` in `signoff/meeva.toml`) makes the tables at each corner on the extracted blocks, runs the whole core once at 0 dBm and 1.0 V, and prints the model's error in efficiency. Each rectifier-alone point, like the harvest bench, starts from the zero-drift levels of its pump nodes. The bench takes 12.6 CPU minutes a corner, about 7 minutes with its two ngspice runs at a time (signoff sim at tt). `make model` runs the model's self-checking testbench in Icarus on the tables of tt kept in `model/tables/tt`.
 
-The planted fault for the model, `tests/faults/core_limiter_on_rf.patch`, ties the limiter to rf in the core's netlist. The rectifier-alone tables cannot see it, so the whole core falls about 20 points below the model (8.0% at tt, 18.4 to 22.0 pp at the three corners in the sign-off run of c432d27) and model_agreement fails.
+The planted fault for the model, `tests/faults/core_limiter_on_rf.patch`, ties the limiter to rf in the core's netlist. The rectifier-alone tables cannot see it, so the whole core falls about 20 points below the model (8.0% at tt, 18.4 to 22.0 pp at the three corners in the sign-off run of f60cc4d) and model_agreement fails.
 
 ## Signals
 
@@ -112,6 +146,9 @@ Figures at the corners of the specification (tt: 1.0 V, 27 C; ss_cold: ss, 0.9 V
 | Storage node, +10 dBm, 1 nF and 1 Mohm in place of the battery | | | 1.95 | V |
 | Power-good rising threshold, untrimmed | 0.78 | 0.90 | 1.02 | V |
 | Power-good hysteresis | 50 | | | mV |
+| Power-good trim range at 27 C, referred to vstore | -120 | | +120 | mV |
+| Power-good trim step, referred to vstore | | | 30 | mV |
+| Storage node below the falling threshold when pg falls, store falling at 1 V/ms | | | 50 | mV |
 | Battery current with no RF, tt | | | 300 | nA |
 | Pump devices (nfet_01v8_lvt), W / L | | 144 / 0.35 | | um |
 | Pump capacitors, four 38 um MIM tiles | | 11.6 | | pF |
@@ -127,21 +164,21 @@ The core is drawn by one script, `layout/meeva_layout.py`, which `make layout` r
 | Block | Size (um) | Area (um2) | Matching and placement |
 |---|---|---|---|
 | rectifier | 166.6 x 191.6 | 31928 | four pump devices of 24 fingers of 6 um, one orientation, mirrored about the RF feed so that n1 and n3 see the same wiring; devices 2, 3 and 4 in their own p-wells and deep n-wells; pump tiles as two 2 x 2 blocks of 38 um, storage and output tiles on one shared bottom plate on vss; a p+ ring on vss and an n-well collector ring on vstore around the block |
-| comparator | 91.1 x 118.1 | 10759 | input pair and hysteresis unit in two flipped rows with dummies at both ends, in one n-well on tail; mirror BAAB; tail, bias and pull-up units interdigitated; pg and vref run between vss tracks |
-| reference | 49.2 x 40.7 | 2000 | the 176 units in an 8 x 22 array, each trim segment mirrored in x and y about the array centre, a ring of dummies; the upper device in its own p-well and deep n-well on vref, with its columns on li |
+| comparator | 117.1 x 231.4 | 27100 | input pair and hysteresis unit in two flipped rows with dummies at both ends, in one n-well on tail; mirror BAAB; tail, bias and pull-up units interdigitated; pg and vref run between vss tracks; the fall boost's 85 um MIM and the 8 um vdiv MIM below, bottom plates on vstore |
+| reference | 52.5 x 36.7 | 1925 | the 174 units and a centre dummy in a 7 x 25 array, the base and each trim segment point-symmetric about the array centre and spread by `design/trim_segments.py`, a ring of dummies; the upper device in its own p-well and deep n-well on vref, with its columns on li |
 | divider | 87.4 x 19.0 | 1658 | six devices in a row, each in its own p-well, in one deep n-well on vstore, dummies in the end wells |
 | limiter | 105.1 x 44.3 | 4658 | 30 shunt fingers in one row, the 2000 um xhigh_po resistor as 57 legs, the 40 um MIM beside the gate node, the sense device in its own n-well |
 | loadswitch | 95.1 x 92.2 | 8770 | the 2100 um pass device as five rows of 28 fingers of 15 um in one n-well on well, the 70 um Miller MIM over them |
 
-The six blocks take 59773 um2 together, 40% of the 0.15 mm2 budget, as `make layout` prints. The core has no drawn top level yet, so the area of its wiring between blocks is not counted.
+The six blocks take 76038 um2 together, 51% of the 0.15 mm2 budget, as `make layout` prints. The core has no drawn top level yet, so the area of its wiring between blocks is not counted.
 
-Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and Netgen, capacitance extraction, and one row on that block alone:
+Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and Netgen, capacitance extraction, and one row on that block alone (two for the reference):
 
 | Block | Own row | Limit | Bench |
 |---|---|---|---|
 | rectifier | efficiency at the matched 0 dBm amplitude, 0.87 V | at least 26% | `benches/rectifier_va.sp` |
 | comparator | hysteresis at vdiv | at least 8.3 mV | `benches/comparator_trip.sp` |
-| reference | largest trim step, referred to vstore | at most 30 mV | `benches/reference_trim.sp` |
+| reference | largest trim step, referred to vstore, and the trim range at 27 C | at most 30 mV, at least 240 mV | `benches/reference_trim.sp` |
 | divider | ratio error against 6 | at most 1% | `benches/divider_ratio.sp` |
 | limiter | current at 1.0 V | at most 0.2 uA | `benches/limiter_leak.sp` |
 | loadswitch | drop at 1 mA | at most 50 mV | `benches/switch.sp` |
@@ -150,7 +187,7 @@ Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with 
 
 Magic extracts the MOS devices with their drain and source areas, the MIMs with their met3 bottom plates, and the wiring. It extracts no junction diode, and it counts every well as a linear area capacitance of 120 aF/um2 (deep n-well to substrate, p-well over deep n-well, n-well). The top level therefore keeps the kit's well diodes at the drawn areas (`blocks/wells.spice`, one subcircuit a block, which `make layout` prints the areas for), and it cancels Magic's linear part over the same areas with a negative capacitor, so that each junction is counted once and with its bias. `tests/test_wells.py` checks every diode and cancelled area against the figures that the layout script prints. The small n-wells on vstore and the comparator's n-well on tail have no kit diode and keep Magic's linear capacitance alone. Because the cancellations meet Magic's capacitance only in the extracted view, a run with `--schematic` counts the wells wrongly and is not used for figures.
 
-At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 2.08 mA at ss_cold, 2.82 mA at tt and 4.31 mA at ff_hot in the sign-off run of c432d27 on the extracted core (1.80 to 4.05 mA in the earlier runs of 2 us at a 20 ps step, whose windows began at 1 us) They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks must be placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
+At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 2.08 mA at ss_cold, 2.82 mA at tt and 4.31 mA at ff_hot in the sign-off runs of c432d27 and f60cc4d on the extracted core (1.80 to 4.05 mA in the earlier runs of 2 us at a 20 ps step, whose windows began at 1 us). They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks must be placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
 
 ![The six blocks as drawn](doc/layout.png)
 
@@ -223,6 +260,8 @@ A higher transformation raises the -10 dBm amplitude but drives the rectifier de
 | Measurement library and the harvest and leakage post-processing | `meeva/` |
 | Design sweep, sensitivity attempts and crossings (outside CI) | `design/sweep.py`, `design/sensitivity.py`, `design/crossings.py`, `design/crossings.toml` and the schematic loads that stand in for the rectifier's extraction, `design/schematic_loads.spice`; results in `design/results.md`, `design/sensitivity.md` and `doc/crossings.md` |
 | Sign-off configuration and open items | `signoff/meeva.toml`, `signoff/pending` |
+| Trim segment search, which writes the reference's unit-cell lines and its array (outside CI) | `design/trim_segments.py` |
+| Rising trip against ramp rate, the reader of `make pg-ramp-rate` | `meeva/ramprate.py` |
 | The limiter's rows with the pull-down's temperature coefficient, and the script that writes its netlists | `signoff/limiter_temperature.toml`, `meeva/resistor_tc.py` |
 | Records of the three attempts at each row out of reach | `doc/attempts/` |
 | Design review and failures | `doc/design_review.rst`, `doc/failures.md` |
@@ -247,21 +286,21 @@ Run the tests, the model's testbench, the whole sign-off (each block's own confi
 make check
 ```
 
-On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit c432d27 took 29.7 minutes (1782 s) of wall time and 138.5 CPU minutes (136.7 user and 1.8 system), drawing and extraction included, and ended in SIGNOFF OPEN. Two later clean-clone runs, of commit fa4f456 (a shared helper of the post-processing, a comment and the documents changed) and of commit 5f5c619 (the pump search's settings moved into its include), gave the same figures in 34.7 minutes and 159.8 CPU minutes (157.9 user and 1.9 system) and in 35.3 minutes and 165.0 CPU minutes (163.1 user and 1.9 system), each run taking about 15 to 20% longer on the same machine. On a machine with 2 cores that is 70 to 83 minutes of simulation, inside CI's 120. The blocks' six configurations and the limiter's temperature rows ran side by side in under 4 minutes, the core's rows took 18 minutes (1088 s) and the model's fault 8 minutes (465 s). The slowest single run was the harvest bench at ss_cold, 0 dBm, with a 1.1 V battery, 276 s under full load. The table gives each bench's ngspice runs and their summed run time in that run, one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
+On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit f60cc4d took 22.3 minutes (1338 s) of wall time and 135.6 CPU minutes (133.6 user and 2.0 system), drawing and extraction included, and ended in SIGNOFF OPEN with every failing item in `signoff/pending`. On a machine with 2 cores that is about 68 minutes of simulation, inside CI's 120 and under the budget of 180 CPU minutes. Earlier clean-clone runs took 138.5 to 165.0 CPU minutes (commits c432d27, fa4f456 and 5f5c619, `doc/failures.md`, CI time) on the same machine, whose speed varies by 15 to 20% between runs. Since then the trimmed row at 3 sigma has tripled the pgtrim runs to 30 samples a corner. The blocks' six configurations and the limiter's temperature rows ran side by side in under 3 minutes, the core's rows took 12 minutes (707 s) and the model's fault 7 minutes (408 s). The slowest single ngspice deck was the harvest bench at ff_hot, 0 dBm, with a 0.9 V battery, 166 s under full load. The table gives each bench's ngspice runs and their summed run time in that run (from the first to the last file written in each run folder), one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
 
 | Bench | Configuration | Runs | Summed run time (min) |
 |---|---|---|---|
-| model (rectifier tables, monitor runs and one whole-core harvest a corner) | meeva | 129 | 44.1 |
-| model under the planted fault | meeva | 129 | 42.8 |
-| harvest | meeva | 13 | 40.7 |
-| pgtrim | meeva | 30 | 21.5 |
-| clamp | meeva | 3 | 10.8 |
-| pg | meeva | 93 | 9.5 |
-| rectifier_va | rectifier | 9 | 5.3 |
-| refleak | meeva | 3 | 5.2 |
-| clamp | limiter_temperature | 2 | 4.6 |
-| pgramp, startup, switch, idle, clamp_loop | meeva | 14 | 3.9 |
-| the other blocks' benches and the limiter's loop and leakage | comparator, reference, divider, limiter, loadswitch, limiter_temperature | 25 | 2.8 |
-| all | | 450 | 191.0 |
+| model (rectifier tables, monitor runs and one whole-core harvest a corner) | meeva | 129 | 33.8 |
+| model under the planted fault | meeva | 129 | 36.2 |
+| harvest | meeva | 13 | 27.6 |
+| pgtrim (30 samples a corner) | meeva | 90 | 14.6 |
+| clamp | meeva | 3 | 6.9 |
+| pg | meeva | 93 | 6.4 |
+| rectifier_va | rectifier | 9 | 4.9 |
+| clamp | limiter_temperature | 2 | 4.7 |
+| refleak | meeva | 3 | 3.2 |
+| pgramp, pgfall, startup, switch, idle, clamp_loop | meeva | 17 | 3.6 |
+| the other blocks' benches and the limiter's loop and leakage | comparator, reference, divider, limiter, loadswitch, limiter_temperature | 25 | 2.5 |
+| all | | 513 | 144.4 |
 
-Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes). `make model-tables` remakes the model's tables of tt (about 7 minutes), `make limiter-temperature` writes the limiter's netlists with the pull-down's temperature coefficient (seconds, and part of `make signoff`), `make pg-temperature` runs the power-good sweep from 0 to 70 C at each process corner (about 2 minutes), and `make datasheet` redraws the datasheet's curves and rows from the last sign-off and pg-temperature runs.
+Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes). `make model-tables` remakes the model's tables of tt (about 7 minutes), `make limiter-temperature` writes the limiter's netlists with the pull-down's temperature coefficient (seconds, and part of `make signoff`), `make pg-temperature` runs the power-good sweep from 0 to 70 C at each process corner (about 2 minutes), `make pg-ramp-rate` runs the rising trip against ramp rate at ss_cold and redraws its curve (under a minute), and `make datasheet` redraws the datasheet's curves and rows from the last sign-off and pg-temperature runs.

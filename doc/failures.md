@@ -100,13 +100,18 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - Moving vref to the mirror's output side lengthened the reference's settling at ss_cold from 4.77 to 5.34 ms and raised the idle current at ff_hot from 181 to 202 nA, because the second stage now conducts while pg is high (startup and idle benches, signoff sim, schematic). The cause of the slower settling was not isolated further.
 
 - With pump tiles of 42 um instead of 60 um, the idle bench at ff_hot did not finish in 10 minutes, and a rectifier-alone run at Va 0.55 V ran for over 15 minutes. With no RF, n2 is held by nanoamperes, and the kit's pw2dn on device 3's p-well has the same picoohm series resistance as in the monitor. It is now well_pw2dn too, and idle at ff_hot runs in seconds (202 nA, signoff sim, schematic).
-- The reference's largest trim step is 30.35 mV referred to vstore at ff_hot, against 30 mV, between codes 0 and 1, where seg0 adds 8 units to the base of 56. It is 26.81 mV at tt and 24.46 mV at ss_cold (reference_trim bench, signoff run of the reference configuration, extracted), and 30.34 mV at ff_hot on the schematic, so the layout does not cause it. The step is about 6 n kT/q ln(64/56), which grows with absolute temperature. Not fixed.
+- The reference's largest trim step was 30.35 mV referred to vstore at ff_hot, against 30 mV, between codes 0 and 1, where seg0 added 8 units to a base of 56 (reference_trim bench, signoff run of the reference configuration, extracted; 30.34 mV on the schematic). Each step is about n kT/q times the log of the ratio between neighbouring widths, so it grows with absolute temperature, and binary segments over a fixed base put the largest ratio at the first code. The range of 3.14 to 1 also covered only about plus and minus 114 mV at 27 C. `design/trim_segments.py` now searches the base and the four segments in whole units for the smallest largest ratio over at least 3.34 to 1 within the 176 units, and takes a base of 52 with segments of 7, 15, 32 and 68 (largest ratio 68/59 = 1.136, range 3.35 to 1). Each segment exceeds the sum of the smaller ones, so the codes stay in width order. The search also spreads each segment over the array point-symmetric about its centre. The largest step is now 29.09 mV at ff_hot (25.73 mV at tt, 23.41 mV at ss_cold) and the range at 27 C at least 241.6 mV (reference_trim bench, sign-off run of the reference configuration on f60cc4d, extracted). The trimmed error at 3 sigma over 30 samples is at most 25.8 mV at ss_cold (pg_rise_trimmed_3sigma, the same run).
 - The first drawn reference failed DRC (li.3, and Magic's licon.9 with psdm.5a) because each row's substrate strip sat 0.205 um from the gate contacts of the row below (signoff run of the reference configuration, drc). The strips moved 40 nm away from that row and their li was narrowed to 0.18 um.
 - The first drawn comparator read a hysteresis of 19.2 mV at vdiv at tt against 14.7 mV on the schematic (comparator_trip bench at 1 V/s, signoff run of the comparator configuration, extracted). Its hysteresis unit was drawn as two 1 um fingers, one in each row of the input pair, and the narrow-width shift of the lvt pfet alone gives 18.9 mV (hand run, schematic, tt). The unit is one 2 um finger again, with a dummy of its size in the other row.
 - The drawn comparator chattered at its falling edge on slow ramps at ss_cold, with 8 edges at 0.25 V/s and 12 at 0.1 V/s against 4 (comparator_trip bench, hand runs, extracted). Long parallel met2 tracks in the order of first use coupled pgb to nbias by 7 fF and pg to below by 15 fF, so each pg edge kicked the bias of the second stage while its output sat at the first inverter's threshold. The rows are right-aligned to shorten the logic tracks, and rail tracks separate nbias, sense and vref from the logic nets, which leaves under 0.01 fF from pgb to nbias. The bench gives 4 edges at 0.02 V/s at every corner.
 - At ss_cold the comparator's picoampere bias lags a vdiv ramp, so 1, 0.25 and 0.1 V/s read a hysteresis of 17.7, 13.3 and 12.1 mV at vdiv (comparator_trip bench, hand runs, extracted). The bench ramps at 0.05 V/s, within 0.3 mV of 0.02 V/s.
 - On the extracted core at ss_cold, pg rose to 0.150 V below the falling threshold at 500 V/s and the rising trip at 50 V/s read 1.0295 V, against 0.1 and 1.02 V (pgramp bench, hand runs on the ss_cold deck, extracted). The drawn comparator coupled pg by 12.2 fF to below and 11.7 fF to pgb, which follow the storage node while pg is held low, and vref by 11.5 fF to tail. Its 41 fF of wiring on outa also delayed the trip. pg and vref now run between vss tracks and vss spines, and the lower input row is flipped onto the upper row's drain tracks, so that no gate track crosses the tail well, which encloses its diffusions by 0.2 um. The mirror, the second stage and the steering switches sit next to the spines in 8 um fingers. That leaves 0.35 and 0.72 fF from pg to below and pgb, 5.7 fF from vref to tail and 23.6 fF on outa, and the bench reads 0.056 V and 1.0151 V (same runs).
 - With fcs set on well_ps2dn (Rectifier and matching network, Time step too small at rf), which the reference's deep n-well also uses, pg_rise_trimmed moved from 19.55 to 19.99 mV at ss_cold sample 6, and other samples of the ten by up to 0.3 mV (pgtrim, signoff sim at ss_cold, extracted). A constant fcs gave the same 19.99 mV as the temperature expression, and a reverse-biased diode of that model gives the same current, capacitance and charge with or without it (hand operating points). The cause was not isolated further, and the row keeps 10 mV of margin.
+- pg did not keep up with a falling store. With the battery removed while the tag drew 1 mA from its 1 uF, vstore fell at about 1 V/ms, and pg fell 60 us after vstore passed the falling threshold at ff_hot (at 0.76 V), 525 us after it at tt (at 0.48 V), and never at ss_cold, where it followed vstore down to 0.02 V (pgfall bench, extracted). The comparator's bias comes from vref and is a few picoamperes to about 1 nA at ss and 0 C, too little to slew the mirror's 16 x 4 um gates in a millisecond, and the slow ramps of the pg bench never showed it. A plain tenfold bias would have broken the idle current at ff_hot, where the comparator draws about 17 times its tt current. The comparator now has a fall boost: an 85 x 85 um MIM from vstore pulls a source node below vss while the store falls, and a device with its gate on vref then draws up to C dV/dt from the bias node, about 14 nA at 1 V/ms. The mirror is 8 x 2 um, and an 8 x 8 um MIM couples vdiv to vstore so that a falling store moves vdiv ahead of vref. pg now falls 20.1 mV above the slow-ramp falling threshold at tt, 43.3 mV below it at ss_cold and 19.2 mV below it at ff_hot, against 50 mV (pgfall bench, sign-off run of f60cc4d, extracted). Variants tried on the schematic at ss_cold: the 8 x 2 um mirror alone gave 39.2 mV, with the 85 um boost 32.7 mV and with a 100 um boost 31.8 mV. The boost's clamp device at half width gave 44.5 mV, because the source node then rests higher and the boost idles lower. A 20 x 20 um vdiv MIM gained only 2 mV. Tail devices of 0.5 x 2 um gave 24.8 mV but let pg rise to 0.65 to 0.71 V below the falling threshold on the pgramp bench, and a 24 x 24 um vdiv MIM also let it rise above 0.1 V there. Removing the extracted wiring of single nets from the comparator at ss_cold lowered the lag by 7.2 mV for nbias, 7.1 mV for sense and 2.4 mV each for outa with outb and for the logic nets (hand runs of the pgfall deck, extracted, on an earlier build with a 46.3 mV lag).
+- A mirror of 4 x 2 um, which sped up the fall further, raised the untrimmed rising trip's sigma at ss_cold to 25.8 mV on the schematic and 31.6 mV extracted, where the 3 sigma low end read 0.7789 V against 0.78 V (pg bench, 30 samples). Two fingers of 2 x 2 um gave 32.8 mV and two of 4 x 2 um 27.0 mV on the schematic. One 8 x 2 um finger gives 21.9 mV on the schematic, and the row holds.
+- The fall boost costs the rising side and the idle current. Its device conducts at rest, so the comparator's bias is higher, and the core's current with no RF at ff_hot rose from 208 to 282.8 nA against 300 nA, which also takes the -10 dBm charging current at ff_hot from -0.131 to -0.205 uA. Its 20 um2 gate adds to the capacitance on vref, and the reference's settling at ss_cold rose from 8.66 to 9.51 ms, while its peak above the final value is 44.8 to 68.1 mV against 50.7 to 58.4 mV before. The 50 V/s rising trip at ss_cold moved from 1.018 to 0.998 V, and the hysteresis at 3 sigma at ss_cold from 60.6 to 59.7 mV (sign-off runs of c432d27 and f60cc4d, extracted).
+- The 500 V/s ramp bench read a rising trip of 1.029 V at ss_cold, which looked like a fix of the 1.372 V before. It was a pulse: pg rose at 1.029 V while vref was still rising from its start-up, fell 41 us later at 1.049 V once vref had overshot to 0.229 V (0.216 V settled) above vdiv, and rose for good at 1.306 V (pgrate bench at 500 V/s, hand run with the inner nodes saved, extracted). The comparator, biased from a vref that is still starting, decides late on an overdrive that has already reversed. The ramp benches now take the last rising edge as the trip and count the rising edges, and the own row pgramp_one_rise asks for one. Both it and pgramp_rise_500 stay open with ref_startup, because the start-up hold releases before the slow reference has settled at ss and 0 C.
+
 
 ## Load switch
 
@@ -137,7 +142,7 @@ A clean-clone `.ci/run` of commit 4629665 took 49 minutes and 331 CPU minutes on
 | Model bench: rectifier-alone points from zero-drift levels for 0.34 us at 40 ps and reltol 1e-4 in place of 0.5 us at 20 ps from the 0 dBm levels, and the whole-core run as the harvest bench's | about 23 CPU minutes a corner; model_agreement 0.53, 0.24, 0.86 pp | 12.6 CPU minutes at tt (signoff sim, two runs at a time); model_agreement 0.48, 0.20, 0.79 pp at tt, ss_cold, ff_hot | The 0.5 V points now settle: table_unsettled_max_na reads under 1 uA at every corner, in each case at a 1.15 V point that carries 1.2 to 2.1 mA. |
 | Fewer rectifier points in the model tables | 11 Va points a storage voltage | not taken | Dropping 0.55 and 0.65 V left model_agreement at tt unchanged but moved the model's charging current at -8 dBm by 5% (tables of tt, Icarus). |
 
-The clean-clone run of c432d27 took 29.7 minutes and 138.5 CPU minutes, and later ones of fa4f456 and 5f5c619, with the same figures, 34.7 minutes and 159.8 CPU minutes and 35.3 minutes and 165.0 CPU minutes (README, Running it).
+The clean-clone run of c432d27 took 29.7 minutes and 138.5 CPU minutes, and later ones of fa4f456 and 5f5c619, with the same figures, 34.7 minutes and 159.8 CPU minutes and 35.3 minutes and 165.0 CPU minutes. The run of f60cc4d, with 30 trim-search samples a corner for the trimmed row at 3 sigma (90 pgtrim runs in place of 30), took 22.3 minutes and 135.6 CPU minutes (README, Running it).
 
 ## Measurements
 
