@@ -11,7 +11,7 @@ Power-good rising threshold against the storage node's ramp rate
 .option method=gear
 
 * Storage node from 0 V to 1.6 V at the given rate in V/s, as in the pgramp bench
-* 1.6 V lies above the highest trip that the pgramp bench has found (1.30 V at 500 V/s, ss and 0 C).
+* 1.6 V lies above the highest trip that the pgramp bench has found (1.31 V at 500 V/s, ss and 0 C).
 .param rate=50 top=1.6
 vsrc src 0 pwl 0 0 {top / rate} {top} {top / rate + 1m} {top}
 rsrc src vstore 10

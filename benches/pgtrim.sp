@@ -158,13 +158,6 @@ while done = 0
     let vrise[code] = found
     let last = code
     let next = -1
-    let rank = rank_of[code]
-    if found > target & rank < 15
-      let next = order[rank + 1]
-    end
-    if found < target & rank > 0
-      let next = order[rank - 1]
-    end
     if phase = 0
       * Predict the code nearest the target from the untrimmed trip
       let next = code
@@ -179,12 +172,17 @@ while done = 0
       end
       if next = code
         let next = -1
-        if found > target & rank < 15
-          let next = order[rank + 1]
-        end
-        if found < target & rank > 0
-          let next = order[rank - 1]
-        end
+      end
+    end
+
+    * Otherwise step to the neighbouring width towards the target
+    if next < 0
+      let rank = rank_of[code]
+      if found > target & rank < 15
+        let next = order[rank + 1]
+      end
+      if found < target & rank > 0
+        let next = order[rank - 1]
       end
     end
     let bracketed = 0
