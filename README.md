@@ -286,7 +286,7 @@ Run the tests, the model's testbench, the whole sign-off (each block's own confi
 make check
 ```
 
-On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit f60cc4d took 22.3 minutes (1338 s) of wall time and 135.6 CPU minutes (133.6 user and 2.0 system), drawing and extraction included, and ended in SIGNOFF OPEN with every failing item in `signoff/pending`. A second clean-clone run, of commit 656bdad (documents, the open items' texts, and two helpers shared in the layout script and the model bench, with the drawn geometry unchanged), gave the same figures and verdict in 24.3 minutes (1460 s) and 147.5 CPU minutes (145.5 user and 2.0 system). On a machine with 2 cores that is 68 to 74 minutes of simulation, inside CI's 120 and under the budget of 180 CPU minutes. Earlier clean-clone runs took 138.5 to 165.0 CPU minutes (commits c432d27, fa4f456 and 5f5c619, `doc/failures.md`, CI time) on the same machine, whose speed varies by 15 to 20% between runs. Since then the trimmed row at 3 sigma has tripled the pgtrim runs to 30 samples a corner. The blocks' six configurations and the limiter's temperature rows ran side by side in under 3 minutes, the core's rows took 12 minutes (707 s) and the model's fault 7 minutes (408 s). The slowest single ngspice deck was the harvest bench at ff_hot, 0 dBm, with a 0.9 V battery, 166 s under full load. The table gives each bench's ngspice runs and their summed run time in that run (from the first to the last file written in each run folder), one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
+On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit f60cc4d took 22.3 minutes (1338 s) of wall time and 135.6 CPU minutes (133.6 user and 2.0 system), drawing and extraction included, and ended in SIGNOFF OPEN with every failing item in `signoff/pending`. A second clean-clone run, of commit 656bdad (documents, the open items' texts, and two helpers shared in the layout script and the model bench, with the drawn geometry unchanged), gave the same figures and verdict in 24.3 minutes (1460 s) and 147.5 CPU minutes (145.5 user and 2.0 system). A third, of commit 36f3ce6 (the trim search's step to the neighbouring width written once, with the same codes, errors and run counts), gave the same figures and verdict in 20.8 minutes (1247 s) and 127.5 CPU minutes (125.7 user and 1.8 system). On a machine with 2 cores that is 64 to 74 minutes of simulation, inside CI's 120 and under the budget of 180 CPU minutes. Earlier clean-clone runs took 138.5 to 165.0 CPU minutes (commits c432d27, fa4f456 and 5f5c619, `doc/failures.md`, CI time) on the same machine, whose speed varies by 15 to 20% between runs. Since then the trimmed row at 3 sigma has tripled the pgtrim runs to 30 samples a corner. The blocks' six configurations and the limiter's temperature rows ran side by side in under 3 minutes, the core's rows took 12 minutes (707 s) and the model's fault 7 minutes (408 s). The slowest single ngspice deck was the harvest bench at ff_hot, 0 dBm, with a 0.9 V battery, 166 s under full load. The table gives each bench's ngspice runs and their summed run time in that run (from the first to the last file written in each run folder), one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
 
 | Bench | Configuration | Runs | Summed run time (min) |
 |---|---|---|---|
