@@ -4,10 +4,10 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/meeva.toml
 BLOCKS := rectifier comparator reference divider limiter loadswitch
-BESIDE := $(BLOCKS) limiter_temperature
+BESIDE := $(BLOCKS) top limiter_temperature
 JOBS ?= 8
 
-.PHONY: all packages harvest test model model-tables layout layout-plot limiter-temperature signoff check design sensitivity crossings pg-temperature pg-ramp-rate datasheet lock pending clean
+.PHONY: all packages harvest test model model-tables layout layout-plot wiring-cap limiter-temperature signoff check design sensitivity crossings pg-temperature pg-ramp-rate datasheet lock pending clean
 
 all: check
 
@@ -37,12 +37,12 @@ model-tables: layout
 	@mkdir -p model/tables/tt
 	cp build/model-tables/spec/model/tt_*/tables/*.tab model/tables/tt/
 
-# Draw the six blocks into build/gds with the klayout module of $$PYTHON_EXE
+# Draw the six blocks and the whole core (meeva) into build/gds with the klayout module of $$PYTHON_EXE
 layout:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "make layout: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 	$(LAYOUT_PYTHON) layout/meeva_layout.py --out build/gds
 
-# Redraw the picture of the blocks in doc/
+# Redraw the picture of the core as drawn in doc/
 layout-plot: layout packages
 	$(PYTHON) layout/plot_layout.py --gds build/gds --out doc/layout.png
 
@@ -50,7 +50,7 @@ layout-plot: layout packages
 limiter-temperature:
 	$(PYTHON) -m meeva.resistor_tc --out build/limiter_temperature
 
-# Run the whole sign-off: the drawn blocks' configurations and the limiter's temperature rows side by side, then the core
+# Run the whole sign-off: the drawn blocks' configurations, the whole drawn core's and the limiter's temperature rows side by side, then the core's rows
 signoff: layout limiter-temperature
 	@mkdir -p build/blocks
 	@for block in $(BESIDE); do \
@@ -68,6 +68,14 @@ signoff: layout limiter-temperature
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
+# Print the drawn wiring's capacitance on vref, vdiv and pg: the whole core's extraction less each block's own
+wiring-cap: packages layout
+	signoff extract signoff/top.toml meeva
+	@for block in reference comparator divider loadswitch; do \
+		signoff extract signoff/$$block.toml $$block || exit 1; \
+	done
+	$(PYTHON) -m meeva.wiring
+
 # Print what is still open
 pending:
 	@echo "Open items (signoff/pending):"
@@ -75,7 +83,7 @@ pending:
 
 # Run the tests and the model's testbench, then the sign-off, then print the open items
 check: test model
-	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory wiring-cap || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
 # Size the rectifier and the L-section (outside CI)
 design: packages

@@ -1,11 +1,11 @@
 Clamp at +10 dBm
-.include ../blocks/meeva.spice
+.include ../blocks/harvester.spice
 .include rfsource.spice
 .param pav_dbm=10
 
 * Drive the core from the antenna
 xsrc ant rf 0 rfsource
-xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva
+xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 harvester
 
 * Replace the battery by 1 nF and 1 Mohm
 * The storage node floats on the limiter here, so {vdd} is not used.
@@ -22,10 +22,10 @@ rtrim0 trim0 vstore 1k
 cload vout 0 10p
 
 * Start from 1.6 V with the pump nodes near their settled shares
-.ic v(vstore)=1.6 v(xdut.n1)=0.42 v(xdut.n2)=0.82 v(xdut.n3)=1.21
+.ic v(vstore)=1.6 v(xdut.xcore.n1)=0.42 v(xdut.xcore.n2)=0.82 v(xdut.xcore.n3)=1.21
 
 * Save the pump nodes and each well diode with its capacitance current
-.save v(vstore) v(xdut.n1) v(xdut.n2) v(xdut.n3)
+.save v(vstore) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3)
 .save @d.xdut.xrwells.xdn2.dj[id] @d.xdut.xrwells.xdn2.dj[capcur]
 .save @d.xdut.xrwells.xpw3.dj[id] @d.xdut.xrwells.xpw3.dj[capcur]
 .save @d.xdut.xrwells.xdn3.dsky130_fd_pr__model__parasitic__diode_ps2dn[id] @d.xdut.xrwells.xdn3.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
@@ -37,10 +37,10 @@ cload vout 0 10p
 run
 
 * Take the largest voltage across any pump device
-let vd1 = abs(v(xdut.n1))
-let vd2 = abs(v(xdut.n2)-v(xdut.n1))
-let vd3 = abs(v(xdut.n3)-v(xdut.n2))
-let vd4 = abs(v(vstore)-v(xdut.n3))
+let vd1 = abs(v(xdut.xcore.n1))
+let vd2 = abs(v(xdut.xcore.n2)-v(xdut.xcore.n1))
+let vd3 = abs(v(xdut.xcore.n3)-v(xdut.xcore.n2))
+let vd4 = abs(v(vstore)-v(xdut.xcore.n3))
 let vd12 = (vd1+vd2+abs(vd1-vd2))/2
 let vd34 = (vd3+vd4+abs(vd3-vd4))/2
 let vdev = (vd12+vd34+abs(vd12-vd34))/2

@@ -1,5 +1,5 @@
 meeva harvest testbench
-.include ../blocks/meeva.spice
+.include ../blocks/harvester.spice
 .include rfsource.spice
 .param pav_dbm=0 vdd=1.0
 
@@ -8,7 +8,7 @@ meeva harvest testbench
 
 * Antenna and harvester
 xsrc ant rf 0 rfsource lmatch={lmatch} cmatch={cmatch}
-xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva
+xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 harvester
 
 * Battery behind 10 ohm
 rbat vstore bat 10
@@ -25,8 +25,8 @@ cload vout 0 10p
 
 * Pump nodes start at the levels of the zero-drift search
 .param v1_ic={0.25*vdd} v2_ic={0.5*vdd} v3_ic={0.75*vdd}
-.ic v(xdut.n1)={v1_ic} v(xdut.n2)={v2_ic} v(xdut.n3)={v3_ic}
-.save v(ant) v(xsrc.src) i(vbat) v(vstore) v(xdut.n1) v(xdut.n2) v(xdut.n3)
+.ic v(xdut.xcore.n1)={v1_ic} v(xdut.xcore.n2)={v2_ic} v(xdut.xcore.n3)={v3_ic}
+.save v(ant) v(xsrc.src) i(vbat) v(vstore) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3)
 
 * Tighten reltol for the low-power runs
 * At the default 1e-3 the integration error alone drifted the pump nodes by up to 2 kV/s at -15 dBm,
@@ -36,9 +36,9 @@ cload vout 0 10p
 * Search for the pump levels
 * Below conduction the pump nodes settle over tens of microseconds, which no transient can wait for.
 .control
-set pump1 = xdut.n1
-set pump2 = xdut.n2
-set pump3 = xdut.n3
+set pump1 = xdut.xcore.n1
+set pump2 = xdut.xcore.n2
+set pump3 = xdut.xcore.n3
 .endc
 .include pump_search.spice
 

@@ -1,10 +1,10 @@
 meeva idle current testbench
-.include ../blocks/meeva.spice
+.include ../blocks/harvester.spice
 .param vdd=1.0
 
 * Harvester with no RF, pad held by the network's DC path
 rant rf 0 50
-xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 meeva
+xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 harvester
 
 * Battery behind 10 ohm
 rbat vstore bat 10

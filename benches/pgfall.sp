@@ -1,5 +1,5 @@
 Power-good falling response on battery removal
-.include ../blocks/monitor.spice
+.include ../blocks/harvester.spice
 
 * Drop gmin to 1e-15 S
 * The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
@@ -19,10 +19,10 @@ vopen ctl 0 pwl 0 1 {topen} 1 {topen + 100n} 0
 sbat bat vstore ctl 0 battery_switch
 .model battery_switch sw vt=0.5 vh=0 ron=10 roff=1e12
 
-* Monitor with the untrimmed code 0101, the core's wire loads and the tag load
-* The rectifier and limiter are left out, as in the pg bench: beside the tag's 1 uF
-* their picofarads and nanoamperes do not move vstore.
-xmon vstore vout pg trim3 trim2 trim1 trim0 0 monitor
+* The whole core as drawn, untrimmed code 0101, with the tag load; the antenna side is held
+* to ground by the network with no RF
+rant rf 0 50
+xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 harvester
 cstore vstore 0 100f
 rt3 trim3 0 100
 rt2 trim2 vstore 100

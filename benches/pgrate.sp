@@ -1,5 +1,5 @@
 Power-good rising threshold against the storage node's ramp rate
-.include ../blocks/monitor.spice
+.include ../blocks/harvester.spice
 
 * Drop gmin to 1e-15 S
 * The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
@@ -16,8 +16,10 @@ Power-good rising threshold against the storage node's ramp rate
 vsrc src 0 pwl 0 0 {top / rate} {top} {top / rate + 1m} {top}
 rsrc src vstore 10
 
-* Monitor with the untrimmed code 0101, the core's wire loads and the tag load
-xmon vstore vout pg trim3 trim2 trim1 trim0 0 monitor
+* The whole core as drawn, untrimmed code 0101, with the tag load; the antenna side is held
+* to ground by the network with no RF
+rant rf 0 50
+xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 harvester
 cstore vstore 0 100f
 rt3 trim3 0 100
 rt2 trim2 vstore 100

@@ -1,5 +1,5 @@
 Power-good trim at 27 C and drift over 0 to 70 C
-.include ../blocks/monitor.spice
+.include ../blocks/harvester.spice
 
 * Drop gmin to 1e-15 S
 * The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
@@ -18,10 +18,10 @@ Power-good trim at 27 C and drift over 0 to 70 C
 vsrc src 0 pwl 0 {vstart} 2m {vstart} {2m + (vstop - vstart) / 0.5} {vstop}
 rsrc src vstore 10
 
-* Monitor with the core's wire loads and the tag load
-* The rectifier and limiter are left out: with them one sweep runs for over
-* 10 minutes, and through 10 ohm they do not move vstore.
-xmon vstore vout pg trim3 trim2 trim1 trim0 0 monitor
+* The whole core as drawn, with the tag load; the antenna side is held to ground by the
+* network with no RF
+rant rf 0 50
+xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 harvester
 cstore vstore 0 100f
 rtag vout 0 1k
 ctag vout 0 1u

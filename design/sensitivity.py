@@ -86,7 +86,13 @@ def schematic_project(width):
     drawn = 'name = "rectifier"\nlayout = "build/gds/{cell}.gds"\nparasitics = "c"\n'
     if drawn not in config:
         raise RuntimeError("signoff/meeva.toml has no layout key for the rectifier to take away")
-    (folder / "signoff" / "meeva.toml").write_text(config.replace(drawn, 'name = "rectifier"\n'))
+    # The whole core's layout goes too, so that the harvester's benches take the schematic core of
+    # the drawn blocks and this rectifier
+    top = '[[cell]]\nname = "meeva"\nlayout = "build/gds/{cell}.gds"\nparasitics = "c"\n'
+    if top not in config:
+        raise RuntimeError("signoff/meeva.toml has no layout key for the whole core to take away")
+    config = config.replace(drawn, 'name = "rectifier"\n').replace(top, "")
+    (folder / "signoff" / "meeva.toml").write_text(config)
     gds = folder / "build" / "gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     if not gds.exists():

@@ -48,9 +48,15 @@ STUBS = """* Limiter and monitor stand-ins on the storage node, which a battery 
 .include wells.spice
 .subckt limiter vstore vss
 .ends limiter
-.subckt monitor vstore vout pg trim3 trim2 trim1 trim0 vss
+.subckt reference vstore vref trim3 trim2 trim1 trim0 vss
 rmon vstore vss 1g
-.ends monitor
+.ends reference
+.subckt divider vstore vdiv vss
+.ends divider
+.subckt comparator vstore vdiv vref pg vss
+.ends comparator
+.subckt loadswitch vstore pg vout vss
+.ends loadswitch
 """
 
 
@@ -72,6 +78,8 @@ def rectifier_text(length, width, cside=CSIDE):
 def core_text(cside):
     """blocks/meeva.spice with the schematic loads of design/schematic_loads.spice for this tile side."""
     text = (ROOT / "blocks" / "meeva.spice").read_text()
+    # The blocks come from the sweep's own rectifier.spice and stubs.spice
+    text = re.sub(r"(?im)^\.include\s+\S+\s*\n", "", text)
     if "\n.ends meeva" not in text:
         raise RuntimeError("blocks/meeva.spice has no '.ends meeva' line")
     loads = f"\n* Schematic loads\nxloads rf n1 n3 vss schematic_loads cside={cside:g}\n.ends meeva"
@@ -99,6 +107,8 @@ def deck(corner, length, width, va, settle, method="trap"):
 vs src 0 sin(0 {va} {FREQUENCY})
 rs src rf 1
 xdut rf vstore vout pg 0 0 0 0 0 meeva
+* The rectifier's wells, as in blocks/harvester.spice
+xrwells xdut.n1 xdut.n2 xdut.n3 vstore 0 rectifier_wells
 rb vstore bat 10
 vb bat 0 {VO}
 .ic v(xdut.n1)={VO / 4} v(xdut.n2)={VO / 2} v(xdut.n3)={3 * VO / 4}
@@ -126,7 +136,6 @@ def simulate(corner, length, width, va, cside=CSIDE):
     folder.mkdir(parents=True, exist_ok=True)
     inputs = {"rectifier.spice": rectifier_text(length, width, cside), "stubs.spice": STUBS,
               "meeva.spice": core_text(cside),
-              "monitor.spice": "* Monitor, in stubs.spice\n",
               "wells.spice": (ROOT / "blocks" / "wells.spice").read_text()}
 
     # Rerun only what changed since the last sweep

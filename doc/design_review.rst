@@ -25,7 +25,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R3
      - A source body tie forward-biases the drain junction at each reverse peak, and the last device's p-well rises above a deep n-well on vstore.
      - process risk
-     - Bulk on gate and drain for every pump device. Deep n-wells of devices 2 and 3 on vstore, device 4 in its own deep n-well tied to its p-well. The well junctions are the kit's pw2dn and ps2dn diodes in the top level, at drawn areas.
+     - Bulk on gate and drain for every pump device. Deep n-wells of devices 2 and 3 on vstore, device 4 in its own deep n-well tied to its p-well. The well junctions are the kit's pw2dn and ps2dn diodes in the simulation wrapper ``blocks/harvester.spice``, at drawn areas.
      - clamp prints the largest reverse well current; harvest runs carry the diodes
    * - R4
      - Four binary bits around code 8 span only a 15/8 width ratio, about 70 mV, and the width trim grows with absolute temperature.
@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S5
      - The monitor's well diodes were planned for the top level only, so the pg, trim and start-up benches would judge the monitor without them.
      - wrong figure on ref_startup and startup_pg_low
-     - The wells of the reference's upper device, the divider and the comparator's ready device are in ``blocks/monitor.spice``. The kit's pw2dn has a series resistance of a few picoohms that leaves ngspice's matrix singular on nanoampere nodes, so those p-wells use the kit's model less that resistance (``blocks/wells.spice``).
+     - The wells of the reference's upper device, the divider and the comparator's ready device are in the simulation wrapper ``blocks/harvester.spice`` beside the drawn core's LVS schematic, with the rectifier's and the load switch's; the pg, trim, ramp, start-up and leakage benches run the whole harvester. The kit's pw2dn has a series resistance of a few picoohms that leaves ngspice's matrix singular on nanoampere nodes, so those p-wells use the kit's model less that resistance (``blocks/wells.spice``).
      - pg, pgtrim, pgramp, startup and refleak at every corner
    * - D1
      - The thirteen harvest runs alone cost 152 CPU minutes, so with the model bench and its fault a clean-clone run took 331 CPU minutes, about 170 minutes on a 2-core machine against CI's 120.

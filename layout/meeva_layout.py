@@ -364,7 +364,7 @@ def pump_device(d, x, y, isolated, joined):
 
 
 def well_figures(name, box):
-    """Print a drawn well's area and perimeter for the top level's junction diodes."""
+    """Print a drawn well's area and perimeter for the simulation wrapper's junction diodes."""
     area = box.width * box.height / 1e6
     perimeter = 2 * (box.width + box.height) / 1e3
     print(f"  {name}: area {area:.1f} um2, perimeter {perimeter:.1f} um")
@@ -490,7 +490,7 @@ def draw_rectifier(d):
     d.via(link, "m1", "m4")
     d.rect("m4", Box(store_bus.x2, store_bus.y1, link.x2, store_bus.y2))
 
-    # Well areas for the top level's junction diodes
+    # Well areas for the simulation wrapper's junction diodes
     for side, name in (("left", "device 2"), ("right", "device 4")):
         well_figures(f"{name} deep n-well", halves[side]["inner"]["deep"])
     well_figures("device 3 p-well", halves["right"]["outer"]["hole"])
@@ -854,7 +854,7 @@ def draw_comparator(d):
     # Draw tracks, spines and ports
     wiring.finish(right + 2000, SPINE_ORDER, COMPARATOR_PORTS, 2500)
 
-    # Well areas for the top level's junction diodes
+    # Well areas for the simulation wrapper's junction diodes
     for net, box in well_boxes.items():
         well_figures(f"n-well on {net}", box)
     well_figures("p-well on ready", hole)
@@ -1045,7 +1045,7 @@ def draw_reference(d):
     d.port("m2", Box(vstore.x1, vstore.y1, vstore.x1 + 1000, vstore.y2), "vstore")
     d.port("m1", Box(inner.x1 + 2000, ring[0].y1, inner.x1 + 3000, ring[0].y2), "vss")
 
-    # Well areas for the top level's junction diodes
+    # Well areas for the simulation wrapper's junction diodes
     well_figures("upper device p-well", hole)
     well_figures("upper device deep n-well", deep)
     well_figures("upper device deep n-well with its ring", deep.grow(400))
@@ -1120,7 +1120,7 @@ def draw_divider(d):
     d.port("m1", Box(tie[3].x1, um(4), tie[3].x2, um(6)), "vstore")
     d.port("m1", Box(rings[0][0].x1 + um(2), rings[0][0].y1, rings[0][0].x1 + um(4), rings[0][0].y2), "vss")
 
-    # Well areas for the top level's junction diodes
+    # Well areas for the simulation wrapper's junction diodes
     for net, hole in zip(nets, holes):
         well_figures(f"p-well on {net}", hole)
     well_figures("deep n-well", deep)
@@ -1415,9 +1415,214 @@ def draw_loadswitch(d):
     tie = ties[-1]
     d.port("m1", Box(tie.x2 - 3000, tie.y1, tie.x2 - 1000, tie.y2), "vss")
 
-    # Well areas for the top level's junction diodes
+    # Well areas for the simulation wrapper's junction diodes
     well_figures("pass n-well on well", well_box)
     well_figures("xoff and xwup n-well on vstore", island)
+
+
+
+# Top level
+#
+# The six blocks placed and wired by hand. Floorplan, left to right: the rectifier at the rf
+# side inside its substrate and collector rings; the limiter above and the load switch below
+# the vstore trunk next to it; the comparator beyond them, and the divider and the reference
+# over the comparator's top edge, the reference farthest from the rectifier. The core pins are
+# rf above the rectifier's feed, vstore on the trunk, vout and pg on the bottom edge, vss on
+# the bottom rail and trim3 to trim0 on the reference's right edge.
+
+# Block origins in the top cell (um) and their orientation: r180 turns the divider round so
+# that its vdiv tap faces the comparator's inputs.
+TRUNK_TOP = 105.31
+PLACEMENT = {
+    "rectifier": (83.31, TRUNK_TOP + 1.6, False),
+    "loadswitch": (176.12, TRUNK_TOP - 102.91, False),
+    "limiter": (172.76, TRUNK_TOP + 0.6, False),
+    "comparator": (309.67, 228.875, False),
+    "reference": (369.265, 242.43, False),
+    "divider": (343.48, 255.85, True),
+}
+TOP_CELL = "meeva"
+# Sheet resistance of met3 and met4, 47 mohm a square (the kit's Magic technology file,
+# extract section)
+MET4_OHM_SQ = 0.047
+
+
+class Placed:
+    """A block instance: local um boxes and points mapped into the top cell's nm."""
+
+    def __init__(self, x, y, turned):
+        self.x, self.y, self.turned = um(x), um(y), turned
+
+    def box(self, x1, y1, x2, y2):
+        if self.turned:
+            x1, y1, x2, y2 = -x2, -y2, -x1, -y1
+        return Box(self.x + um(x1), self.y + um(y1), self.x + um(x2), self.y + um(y2))
+
+    def at(self, x, y):
+        if self.turned:
+            x, y = -x, -y
+        return self.x + um(x), self.y + um(y)
+
+    def trans(self):
+        return db.Trans(2 if self.turned else 0, False, self.x, self.y)
+
+
+def top_box(x1, y1, x2, y2):
+    return Box(um(x1), um(y1), um(x2), um(y2))
+
+
+def stack(d, x, y, bottom, top, size=320):
+    """A via stack centred on (x, y) in um, from one metal up to another."""
+    half = snap(size / 2)
+    d.via(Box(um(x) - half, um(y) - half, um(x) + half, um(y) + half), bottom, top)
+    # A met3 pad passed through keeps the 0.24 um2 least area
+    if METAL_ORDER.index(bottom) < METAL_ORDER.index("m3") < METAL_ORDER.index(top):
+        d.rect("m3", Box(um(x) - 250, um(y) - 250, um(x) + 250, um(y) + 250))
+
+
+def squares(length, width):
+    return length / width
+
+
+def draw_top(layout, cells):
+    d = Drawing(layout, TOP_CELL)
+    placed = {name: Placed(*PLACEMENT[name]) for name in PLACEMENT}
+    for name, where in placed.items():
+        d.cell.insert(db.CellInstArray(cells[name].cell_index(), where.trans()))
+    rect, lim, sw, cmp, ref, div = (placed[name] for name in
+                                    ("rectifier", "limiter", "loadswitch", "comparator", "reference", "divider"))
+
+    # vstore trunk on met4
+    # Over the rectifier it widens the output bus from device 4's source to the edge (8.9 um,
+    # clear of the storage MIMs below); beside it, it runs 14 um wide between the load switch's
+    # top bar and the limiter's bus to the feed that rises to the monitor.
+    d.rect("m4", rect.box(2.0, -10.5, 83.31, -1.6))
+    d.rect("m4", top_box(166.62, TRUNK_TOP - 14, 285.5, TRUNK_TOP))
+    # The limiter's storage bus (met3) under the trunk, via3 rows along its length
+    for x in range(0, 104, 4):
+        d.via(lim.box(x + 0.5, -1.9, x + 3.5, -0.9), "m3", "m4")
+    # The load switch's top bar (met2) under the trunk, a via stack every 5 um
+    for x in range(-3, 76, 5):
+        d.via(sw.box(x, 89.27, x + 2.0, 89.75), "m2", "m4")
+
+    # The trunk's resistance end to end: from device 4's source along the widened bus to the
+    # limiter's far end, which carries the clamp current, and on to the feed
+    over_rectifier = squares(83.31 - 2.0, 8.9)
+    beside = squares(285.5 - 166.62, 14.0)
+    resistance = MET4_OHM_SQ * (over_rectifier + beside)
+    print(f"  vstore trunk: {over_rectifier + beside:.1f} squares of met4, {resistance:.2f} ohm end to end")
+
+    # Rectifier ground: met4 straps over its substrate ring's right side, above and below the
+    # trunk, joined under it on met3; each strap drops onto the ring every 8 um
+    upper = d.rect("m4", top_box(162.4, TRUNK_TOP + 0.6, 170.5, 201.0))
+    lower = d.rect("m4", top_box(162.4, -4.0, 170.5, TRUNK_TOP - 14.4))
+    ring_x = rect.at(80.765, 0)[0] / 1000
+    for y in list(range(20, 88, 8)) + list(range(108, 200, 8)):
+        stack(d, ring_x, y, "m1", "m4")
+    bridge = top_box(162.61, TRUNK_TOP - 15.3, 164.31, TRUNK_TOP + 1.5)
+    d.rect("m3", bridge)
+    for y in (TRUNK_TOP - 14.9, TRUNK_TOP + 1.1):
+        d.via(top_box(162.61, y - 0.3, 164.31, y + 0.3), "m3", "m4")
+
+    # Limiter ground: a met4 strap over the shunt fingers, dropping onto the source bus, and a
+    # bus over the limiter to the rectifier's strap
+    d.rect("m4", lim.box(88.5, 1.0, 99.5, 45.6))
+    for x in (90.0, 92.0, 94.0, 96.0, 98.0):
+        d.via(lim.box(x - 0.16, 1.32, x + 0.16, 1.68), "m2", "m4")
+        d.rect("m3", lim.box(x - 0.25, 1.25, x + 0.25, 1.75))
+    d.rect("m4", top_box(162.4, 150.5, 272.26, 156.5))
+
+    # Bottom rail on vss, to the load switch's driver ties and the comparator's vss spine
+    d.rect("m4", top_box(162.4, -4.0, 405.625, -1.0))
+    tie_x, tie_y = (v / 1000 for v in sw.at(89.44, 24.9))
+    stack(d, tie_x, tie_y, "m1", "m4")
+    d.rect("m4", top_box(tie_x - 0.3, -2.0, tie_x + 0.3, tie_y + 0.2))
+    spine = cmp.box(67.985, -231.0, 68.355, -228.875)
+    d.rect("m3", spine)
+    d.via(Box(spine.x1 - 15, um(-3.0), spine.x2 + 15, um(-2.0)), "m3", "m4")
+
+    # Feed to the monitor: met4 up the gap between the limiter and the comparator, then along
+    # the channel over the comparator's top edge
+    feed = d.rect("m4", top_box(282.5, TRUNK_TOP - 1, 285.5, 233.0))
+    d.rect("m4", top_box(258.5, 232.0, 395.0, 233.0))
+    store_spine = cmp.box(84.785, 2.5, 85.155, 233.0 - 228.875)
+    d.rect("m3", store_spine)
+    d.via(Box(store_spine.x1 - 15, um(232.1), store_spine.x2 + 15, um(232.9)), "m3", "m4")
+    # Divider: its vstore ring end, turned to the left
+    x, y = (v / 1000 for v in div.at(84.19, 5.0))
+    d.rect("m4", top_box(x - 0.5, 232.0, x + 0.5, y + 0.3))
+    stack(d, x, y, "m1", "m4", size=300)
+    # Reference: its vstore pin on the left edge, on met3 up the gap between divider and reference
+    pin = ref.box(-16.12, 11.015, -15.12, 11.335)
+    d.via(top_box(351.7, 232.1, 352.3, 232.9), "m3", "m4")
+    d.rect("m3", top_box(351.85, 232.1, 352.15, pin.cy / 1000 + 0.3))
+    d.via(top_box(351.75, pin.cy / 1000 - 0.2, 352.25, pin.cy / 1000 + 0.2), "m2", "m3")
+    d.rect("m2", Box(um(351.75), pin.y1, pin.x2, pin.y2))
+
+    # vss in the channel: a met4 strip over vdiv from the comparator's vss spine, down to the
+    # reference's ring and up the gap to the divider's ground tie
+    spine = cmp.box(67.985, 2.5, 68.355, 235.55 - 228.875)
+    d.rect("m3", spine)
+    d.via(Box(spine.x1 - 15, um(234.9), spine.x2 + 15, um(235.5)), "m3", "m4")
+    d.rect("m4", top_box(329.0, 233.6, 378.3, 235.55))
+    ring_x, ring_y = (v / 1000 for v in ref.at(7.0, -2.16))
+    d.rect("m4", top_box(ring_x - 0.3, 235.0, ring_x + 0.3, ring_y + 0.2))
+    stack(d, ring_x, ring_y, "m1", "m4")
+    d.rect("m3", top_box(348.5, 234.0, 349.1, 260.0))
+    d.via(top_box(348.5, 234.0, 349.1, 235.0), "m3", "m4")
+    tie = div.box(1.11, -1.49, 3.11, -1.2)
+    d.via(top_box(348.5, 259.2, 349.1, 260.0), "m2", "m3")
+    d.rect("m2", Box(tie.cx - 160, um(259.4), um(349.1), um(259.8)))
+    d.rect("m2", Box(tie.cx - 160, tie.cy - 160, tie.cx + 160, um(259.8)))
+    d.via(Box(tie.cx - 160, tie.cy - 160, tie.cx + 160, tie.cy + 160), "m1", "m2")
+
+    # vdiv: from the comparator's vdiv spine on met2 under the vss strip, up into the divider's tap
+    spine = cmp.box(69.185, 2.5, 69.555, 234.2 - 228.875)
+    d.rect("m3", spine)
+    d.via(Box(spine.x1 - 15, um(233.75), spine.x2 + 15, um(234.2)), "m2", "m3")
+    tap = div.box(16.13, 13.165, 17.13, 13.565)
+    d.rect("m2", Box(tap.cx - 150, um(233.75), spine.x2 + 15, um(234.2)))
+    d.rect("m3", Box(tap.cx - 150, um(233.75), tap.cx + 150, tap.y2))
+    d.via(Box(tap.cx - 150, um(233.75), tap.cx + 150, um(234.2)), "m2", "m3")
+    d.via(Box(tap.cx - 150, tap.y1, tap.cx + 150, tap.y2), "m2", "m3")
+
+    # vref: from the comparator's vref spine up and left into the foot of the reference's vref column
+    spine = cmp.box(66.785, 2.5, 67.155, 236.87 - 228.875)
+    d.rect("m3", spine)
+    column = ref.box(1.615, -2.43, 1.985, 5.6)
+    d.rect("m3", Box(column.x1, um(236.5), spine.x2, um(236.87)))
+    d.rect("m3", Box(column.x1, um(236.5), column.x2, column.y2))
+
+    # pg: from the comparator's pg spine over the channel, down the gap beside the limiter and
+    # into the load switch's driver; on to the bottom edge as the core's pin
+    spine = cmp.box(94.385, 2.5, 94.755, 239.5 - 228.875)
+    d.rect("m3", spine)
+    d.via(Box(spine.x1 - 15, um(239.1), spine.x2 + 15, um(239.5)), "m2", "m3")
+    d.rect("m2", top_box(279.85, 239.1, spine.x2 / 1000 + 0.015, 239.5))
+    d.rect("m2", top_box(279.85, -6.0, 280.15, 239.5))
+    x, y = (v / 1000 for v in sw.at(71.5, 44.0))
+    d.via(top_box(279.85, y - 0.2, 280.15, y + 0.2), "m2", "m3")
+    d.rect("m3", top_box(x - 0.15, y - 0.2, 280.15, y + 0.2))
+    d.via(top_box(x - 0.16, y - 0.2, x + 0.16, y + 0.2), "m2", "m3")
+
+    # vout: the load switch's vout spine down to the bottom edge
+    x1, y1 = (v / 1000 for v in sw.at(67.505, 3.0))
+    d.rect("m3", top_box(x1, -6.0, x1 + 1.1, y1 + 1.0))
+
+    # rf: straight up from the middle of the rectifier's feed, so that both pump columns see
+    # the same path from the pin
+    x, y = (v / 1000 for v in rect.at(0.0, 90.12))
+    d.rect("m4", top_box(x - 2.0, y, x + 2.0, 206.72))
+
+    # Core pins
+    d.port("m4", top_box(x - 2.0, 204.72, x + 2.0, 206.72), "rf")
+    d.port("m4", top_box(282.5, 110.0, 285.5, 113.0), "vstore")
+    d.port("m3", top_box(x1, -6.0, x1 + 1.1, -5.0), "vout")
+    d.port("m2", top_box(279.85, -6.0, 280.15, -5.0), "pg")
+    d.port("m4", top_box(200.0, -4.0, 203.0, -1.0), "vss")
+    for bit in range(4):
+        d.port("m2", ref.box(35.5, 12.825 + 4 * bit, 36.36, 13.145 + 4 * bit), f"trim{bit}")
+    return d
 
 
 CORE_BUDGET_UM2 = 150000
@@ -1439,8 +1644,33 @@ def write(names, folder):
         layout.write(path)
         print(f"  {path}: {box.width / 1000:.2f} x {box.height / 1000:.2f} um, {area:.0f} um2")
     if set(names) == set(BLOCKS):
-        print(f"core: {total:.0f} um2 of drawn blocks against the {CORE_BUDGET_UM2} um2 budget "
-              f"({100 * total / CORE_BUDGET_UM2:.0f}%)")
+        print(f"blocks: {total:.0f} um2 drawn")
+        write_top(folder)
+
+
+def write_top(folder):
+    """Draw every block again into one layout and the top cell over them."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = {}
+    print(f"drawing {TOP_CELL}")
+    for name in BLOCKS:
+        with open(os.devnull, "w") as quiet:
+            saved, sys.stdout = sys.stdout, quiet
+            try:
+                drawing = Drawing(layout, name)
+                BLOCKS[name](drawing)
+            finally:
+                sys.stdout = saved
+        cells[name] = drawing.cell
+    top = draw_top(layout, cells)
+    box = top.bbox()
+    area = box.width * box.height / 1e6
+    path = os.path.join(folder, f"{TOP_CELL}.gds")
+    layout.write(path)
+    print(f"  {path}: {box.width / 1000:.2f} x {box.height / 1000:.2f} um, {area:.0f} um2")
+    print(f"core: {area:.0f} um2 bounding box against the {CORE_BUDGET_UM2} um2 budget "
+          f"({100 * area / CORE_BUDGET_UM2:.0f}%)")
 
 
 def main(argv=None):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the drawn blocks"""
+"""Picture of the core as drawn: the top cell with its six blocks named"""
 
 import argparse
 import os
@@ -14,7 +14,7 @@ from matplotlib.collections import PatchCollection  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from meeva_layout import CORE_BUDGET_UM2  # noqa: E402
+from meeva_layout import CORE_BUDGET_UM2, TOP_CELL  # noqa: E402
 
 ORDER = ["rectifier", "comparator", "reference", "divider", "limiter", "loadswitch"]
 
@@ -53,35 +53,46 @@ def main():
     parser.add_argument("--out", default="doc/layout.png")
     args = parser.parse_args()
 
-    figure, axes = plt.subplots(2, 3, figsize=(10, 6.6))
-    total = 0.0
-    for name, ax in zip(ORDER, axes.flat):
-        path = os.path.join(args.gds, f"{name}.gds")
-        if not os.path.exists(path):
-            raise SystemExit(f"plot_layout: {path} is missing (run make layout)")
-        layout = db.Layout()
-        layout.read(path)
-        cell = layout.top_cell()
-        box = cell.bbox()
-        area = box.width() * box.height() / 1e6
-        total += area
-        print(f"plot_layout: {name}, {area:.0f} um2")
+    path = os.path.join(args.gds, f"{TOP_CELL}.gds")
+    if not os.path.exists(path):
+        raise SystemExit(f"plot_layout: {path} is missing (run make layout)")
+    layout = db.Layout()
+    layout.read(path)
+    cell = layout.cell(TOP_CELL)
+    if cell is None:
+        raise SystemExit(f"plot_layout: {path} has no cell {TOP_CELL}")
+    box = cell.bbox()
+    area = box.width() * box.height() / 1e6
 
-        # Draw the layers bottom first
-        for layer, colour, alpha in SHOWN:
-            patches = rectangles(layout, cell, layer)
-            if patches:
-                ax.add_collection(PatchCollection(patches, facecolor=colour, edgecolor="none", alpha=alpha))
-        ax.set_xlim(box.left / 1000, box.right / 1000)
-        ax.set_ylim(box.bottom / 1000, box.top / 1000)
-        ax.set_aspect("equal")
-        ax.set_title(f"{name}, {box.width() / 1000:.0f} x {box.height() / 1000:.0f} um", fontsize=9)
-        ax.tick_params(labelsize=7)
-    figure.suptitle(f"meeva blocks as drawn (make layout), {total:.0f} um2 against the {CORE_BUDGET_UM2} um2 budget",
-                    fontsize=10)
+    figure, ax = plt.subplots(figsize=(10, 7.4))
+    for layer, colour, alpha in SHOWN:
+        patches = rectangles(layout, cell, layer)
+        if patches:
+            ax.add_collection(PatchCollection(patches, facecolor=colour, edgecolor="none", alpha=alpha))
+
+    # Outline and name each block where the top cell places it
+    named = set()
+    for instance in cell.each_inst():
+        child = layout.cell(instance.cell_index)
+        placed = instance.bbox()
+        named.add(child.name)
+        ax.add_patch(Rectangle((placed.left / 1000, placed.bottom / 1000), placed.width() / 1000,
+                               placed.height() / 1000, fill=False, edgecolor="black", linewidth=0.8))
+        ax.text(placed.center().x / 1000, placed.center().y / 1000, child.name, ha="center", va="center",
+                fontsize=10, weight="bold", bbox={"facecolor": "white", "alpha": 0.75, "edgecolor": "none"})
+    missing = [name for name in ORDER if name not in named]
+    if missing:
+        raise SystemExit(f"plot_layout: {TOP_CELL} places no {', '.join(missing)}")
+    ax.set_xlim(box.left / 1000 - 5, box.right / 1000 + 5)
+    ax.set_ylim(box.bottom / 1000 - 5, box.top / 1000 + 5)
+    ax.set_aspect("equal")
+    ax.set_xlabel("um")
+    ax.tick_params(labelsize=8)
+    ax.set_title(f"meeva core as drawn (make layout): {box.width() / 1000:.0f} x {box.height() / 1000:.0f} um, "
+                 f"{area:.0f} um2 against the {CORE_BUDGET_UM2} um2 budget", fontsize=10)
     figure.tight_layout()
-    figure.savefig(args.out, dpi=110)
-    print(f"plot_layout: wrote {args.out}")
+    figure.savefig(args.out, dpi=100)
+    print(f"plot_layout: {TOP_CELL}, {area:.0f} um2; wrote {args.out}")
 
 
 if __name__ == "__main__":

@@ -234,7 +234,7 @@ def plots(curves, points, trips, out):
         axis.plot(temps, [f for _, _, f in trips[corner]], "--s", color=COLOURS[corner], label=f"falling, {corner} process")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("storage voltage at the trip (V)")
-    axis.set_title("Power-good trips, untrimmed code 0101, no mismatch (extracted monitor)", fontsize=9)
+    axis.set_title("Power-good trips, untrimmed code 0101, no mismatch (extracted core)", fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(out / "pg_temperature.png", dpi=80)

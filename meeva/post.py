@@ -190,7 +190,48 @@ def _read_log(path):
 
 REFLEAK_BEGIN = "refleak junctions begin"
 REFLEAK_END = "refleak junctions end"
-REFERENCE_PATH = "xmon.xref."
+# The reference's devices as the refleak bench names them: by their path in the schematic view,
+# or, in the whole core's flat extraction, by their number inside the core
+CORE_PATH = "xdut.xcore."
+REFERENCE_PATH = CORE_PATH + "xref."
+CORE_SUBCKT = "meeva"
+
+
+def reference_instances(netlist):
+    """Names of the reference's devices in the core's flat extraction, in lower case.
+
+    In the flat netlist the devices are renumbered and their block is lost, so a device is the
+    reference's when its drain or source is on vref or on one of the reference's own nets, which
+    the extraction names xref_*. Every other block reaches vref only through gates.
+    """
+    body = re.search(rf"(?ims)^\.subckt\s+{CORE_SUBCKT}\b.*?^\.ends\b", netlist)
+    if not body:
+        raise InputError(f"the netlist holds no subcircuit {CORE_SUBCKT}")
+    lines = []
+    for line in body[0].splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = set()
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0] not in "Xx":
+            continue
+        if len(fields) < 6:
+            raise InputError(f"device line '{line[:60]}' has too few fields")
+        drain, source = fields[1].lower(), fields[3].lower()
+        if any(net == "vref" or net.startswith("xref_") for net in (drain, source)):
+            found.add(fields[0].lower())
+    if not found:
+        raise InputError(f"no device of {CORE_SUBCKT} has a drain or source on the reference's nets")
+    return found
+
+
+def _is_reference(instance, flat):
+    if instance.startswith(REFERENCE_PATH):
+        return True
+    return flat is not None and instance.startswith(CORE_PATH) and instance[len(CORE_PATH):] in flat
 
 
 def _log_figure(text, name):
@@ -203,11 +244,12 @@ def _log_figure(text, name):
     return float(found[-1])
 
 
-def reference_junctions(text):
+def reference_junctions(text, flat=None):
     """Junction currents of the reference from ngspice's 'show m : ibd ibs' table.
 
     Returns the current drawn from vref by the thin-oxide nfets' junctions (units, dummies and
     switches) and the current injected into vref by the lvt upper device's drains, in amperes.
+    flat holds the reference's device names when the core is its flat extraction.
     """
     if text.count(REFLEAK_BEGIN) != 1 or text.count(REFLEAK_END) != 1:
         raise InputError(f"the log needs one '{REFLEAK_BEGIN}' and one '{REFLEAK_END}' line")
@@ -237,7 +279,7 @@ def reference_junctions(text):
             numbers.append([float(value) for value in row[1:]])
         for model, ibd, ibs in zip(block[1][1:], *numbers):
             instance, _, kind = model.partition(":")
-            if not instance.startswith(REFERENCE_PATH):
+            if not _is_reference(instance.lower(), flat):
                 continue
             if kind.startswith("ns"):
                 drawn -= ibd + ibs
@@ -253,9 +295,9 @@ def reference_junctions(text):
     return drawn, injected, thin, lvt
 
 
-def refleak_figures(text):
+def refleak_figures(text, flat=None):
     """Junction leakage at vref at 70 C and the margin of the 10 mV leak over it."""
-    drawn, injected, thin, lvt = reference_junctions(text)
+    drawn, injected, thin, lvt = reference_junctions(text, flat)
     dnwell = 1e-12 * _log_figure(text, "dnwell_pa")
     junction = abs(drawn) + abs(dnwell) + abs(injected)
     if junction == 0:
@@ -267,8 +309,16 @@ def refleak_figures(text):
 
 def refleak(environ):
     """Print the leakage margin of the run in $SIGNOFF_DIR."""
-    path = run_folder(environ) / "run.log"
-    figures = refleak_figures(_read_log(path))
+    folder = run_folder(environ)
+    path = folder / "run.log"
+    # signoff writes the cells' netlists beside the deck; the whole core's is flat when drawn
+    cells = folder / "cells.spice"
+    flat = None
+    if cells.is_file():
+        netlist = _read_log(cells)
+        if re.search(rf"(?im)^\.subckt\s+{CORE_SUBCKT}\b", netlist) and not re.search(r"(?im)^x\S*\s.*\breference\s*$", netlist):
+            flat = reference_instances(netlist)
+    figures = refleak_figures(_read_log(path), flat)
     print(f"meeva.post: {path.name} holds {figures['reference_devices']} reference devices", file=sys.stderr)
     for name in ("ijunction_70c_pa", "leak_margin"):
         print(f"{name} = {figures[name]:.6g}")

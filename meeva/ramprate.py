@@ -72,7 +72,7 @@ def plot(trips, corner, out, low, high):
     axis.axhspan(low, high, color="0.9", label="specification window")
     axis.set_xlabel("storage node ramp from 0 V (V/s)")
     axis.set_ylabel("storage voltage at pg rise (V)")
-    axis.set_title("Power-good rising trip against ramp rate, untrimmed, no mismatch (extracted monitor)", fontsize=8)
+    axis.set_title("Power-good rising trip against ramp rate, untrimmed, no mismatch (extracted core)", fontsize=8)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out, dpi=80)

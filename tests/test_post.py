@@ -376,11 +376,11 @@ def device_table(rows):
 
 
 REFERENCE_ROWS = [
-    ("xmon.xref.x0", "nshort_m", -3e-12, -1e-12),
-    ("xmon.xref.x1", "nshort", -2e-12, 0.0),
-    ("xmon.xref.x2", "nlowvt", -5e-12, 0.0),
-    ("xmon.xdiv.xd1", "nlowvt_", -7e-9, -7e-9),
-    ("xmon.xref.x3", "nshor", 0.0, -4e-12),
+    ("xdut.xcore.xref.x0", "nshort_m", -3e-12, -1e-12),
+    ("xdut.xcore.xref.x1", "nshort", -2e-12, 0.0),
+    ("xdut.xcore.xref.x2", "nlowvt", -5e-12, 0.0),
+    ("xdut.xcore.xdiv.xd1", "nlowvt_", -7e-9, -7e-9),
+    ("xdut.xcore.xref.x3", "nshor", 0.0, -4e-12),
 ]
 
 
@@ -399,7 +399,7 @@ def test_refleak_known_answer():
 def test_refleak_ignores_other_blocks_and_order():
     shuffled = list(reversed(REFERENCE_ROWS))
     assert post.refleak_figures(refleak_log(shuffled)) == post.refleak_figures(refleak_log())
-    louder = [row if not row[0].startswith("xmon.xdiv") else (row[0], row[1], -1e-3, -1e-3) for row in REFERENCE_ROWS]
+    louder = [row if not row[0].startswith("xdut.xcore.xdiv") else (row[0], row[1], -1e-3, -1e-3) for row in REFERENCE_ROWS]
     assert post.refleak_figures(refleak_log(louder))["ijunction_70c_pa"] == pytest.approx(21.0)
 
 
@@ -432,3 +432,49 @@ def test_refleak_main(tmp_path, capsys):
     assert "leak_margin = 3.80952" in out and "ijunction_70c_pa = 21" in out
     status, out, err = run_main({"SIGNOFF_DIR": str(tmp_path / "missing")}, capsys, ("refleak",))
     assert status == 1 and out == "" and "can't be read" in err
+
+
+# Reference leakage on the whole core's flat extraction
+
+CELLS = Path(__file__).parent / "cases" / "refleak" / "cells.spice"
+FLAT_ROWS = [
+    ("xdut.xcore.x1", "nshort", -3e-12, -1e-12),
+    ("xdut.xcore.x2", "nshort", -2e-12, 0.0),
+    ("xdut.xcore.x3", "nlowvt", -5e-12, 0.0),
+    ("xdut.xcore.x4", "plowvt", -1e-6, -1e-6),
+    ("xdut.xcore.x5", "nlowvt", -7e-9, -7e-9),
+]
+
+
+def test_reference_instances_by_nets():
+    assert post.reference_instances(CELLS.read_text()) == {"x1", "x2", "x3"}
+
+
+def test_refleak_flat_known_answer():
+    # Thin devices x1 and x2 draw 3+1+2 = 6 pA, lvt x3 injects 5 pA, the deep n-well 6 pA; x4 and x5 are not the reference's
+    flat = post.reference_instances(CELLS.read_text())
+    figures = post.refleak_figures(refleak_log(FLAT_ROWS), flat)
+    assert figures["ijunction_70c_pa"] == pytest.approx(17.0)
+    assert figures["reference_devices"] == 3
+    # Without the netlist none of the flat devices is known as the reference's
+    with pytest.raises(post.InputError, match="0 thin-oxide"):
+        post.refleak_figures(refleak_log(FLAT_ROWS))
+
+
+def test_refleak_main_reads_the_flat_netlist(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(refleak_log(FLAT_ROWS))
+    (tmp_path / "cells.spice").write_text(CELLS.read_text())
+    status, out, err = run_main({"SIGNOFF_DIR": str(tmp_path)}, capsys, ("refleak",))
+    assert status == 0, err
+    assert "ijunction_70c_pa = 17" in out
+
+
+@pytest.mark.parametrize("text, message", [
+    (CELLS.read_text().replace(".subckt meeva", ".subckt other"), "no subcircuit meeva"),
+    (CELLS.read_text().replace("vref", "vnet").replace("xref_seg3", "net3"), "no device"),
+    (CELLS.read_text().replace("X4 xcmp_tail vref xcmp_a vstore sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=4 l=4",
+                               "X4 xcmp_tail vref"), "too few fields"),
+])
+def test_reference_instances_refuses_bad_netlists(text, message):
+    with pytest.raises(post.InputError, match=message):
+        post.reference_instances(text)

@@ -1,5 +1,5 @@
 Limiter and monitor current from a battery, for the model's table
-.include ../../blocks/monitor.spice
+.include ../../blocks/wells.spice
 .param vdd=1.0
 
 * Drop gmin to 1e-15 S
@@ -17,7 +17,16 @@ rbat bat vstore 10
 * Limiter through a 0 V probe, and monitor with the untrimmed code 0101 and no tag load
 vlim vstore limin 0
 xlim limin 0 limiter
-xmon vstore vout pg trim3 trim2 trim1 trim0 0 monitor
+* The leaf blocks with their wells as in the harvester wrapper (blocks/harvester.spice), so
+* that the limiter's current is read apart; the drawn wiring adds only capacitance here.
+xref vstore vref trim3 trim2 trim1 trim0 0 reference
+xdiv vstore vdiv 0 divider
+xcmp vstore vdiv vref pg 0 comparator
+xsw vstore pg vout 0 loadswitch
+xrefwells vref 0 reference_wells
+xdivwells vstore vdiv xdiv.tap2 xdiv.tap3 xdiv.tap4 xdiv.tap5 0 divider_wells
+xcmpwells xcmp.ready vstore 0 comparator_wells
+xswwells xsw.well 0 loadswitch_wells
 rt3 trim3 0 1k
 rt2 trim2 vstore 1k
 rt1 trim1 0 1k

@@ -74,6 +74,16 @@ Every figure below comes from the extracted view: all six blocks drawn, each sim
 
 The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. Three locked rows carry out_of_reach, each with three recorded attempts under `doc/attempts/`, and the sign-off prints them as unmet with their figures. eff_0dbm_typ: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). icharge_m10dbm: the network matched at 0 dBm leaves the rectifier near 0.49 V at -10 dBm, below conduction, and no L-section at this width gives it more than about 0.61 V (Sensitivity, below). ref_startup: the reference runs on a few pA at ss and 0 C, which also sets its leakage margin and the 500 V/s ramp case, where pg first pulses and then rises late (below). The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
 
+### Views
+
+Every row is judged on extracted netlists, in one of three views:
+
+- The whole core as drawn, the flat extraction of the top cell `meeva` with the wiring between the blocks, inside the wrapper `blocks/harvester.spice` with the well junctions: every row of `signoff/meeva.toml` whose bench runs the harvester (harvest, clamp, idle, pg, pgtrim, pgramp, pgfall, pgrate, startup and refleak), the whole-core harvest run and the start-up hold of the model bench, and the row of `signoff/top.toml`.
+- Each block's own extraction: the limiter's loop (clamp_loop) and the load switch's rows (switch) in `signoff/meeva.toml`, each block's own row in `signoff/BLOCK.toml`, and the model bench's tables (the rectifier alone, the limiter and the monitor's blocks on a battery, the reference's trim), whose runs draw on DC currents and a single block, where the wiring between blocks adds no current.
+- The schematic limiter with its resistor's temperature coefficient beside the other blocks' extractions: the rows of `signoff/limiter_temperature.toml` (Limiter resistor over temperature, below).
+
+Moving the harvester's benches from the separately extracted blocks to the whole drawn core moved their figures little, as runs of the same benches on both views show (signoff sim, untrimmed, no mismatch): at ss_cold the rising trip on the 50 V/s ramp went from 0.99786 to 0.99800 V and on the 500 V/s ramp stayed at 1.3067 V; at tt the slow rising trip went from 0.9107 to 0.9111 V, the hysteresis from 87.1 to 87.8 mV, the reference's leakage margin from 0.09047 to 0.09045, and the efficiency at 0 dBm with a 1.0 V battery read 28.04% on both.
+
 ### Power-good on a falling store and on fast ramps
 
 When the battery is removed while the tag draws 1 mA from its 1 uF, vstore and vout fall together at about 1 V/ms, and pg must fall before the tag browns out. The pgfall bench opens a bench switch in the battery's path once the monitor has settled, with the tag's 1 kohm and 1 uF on vout, and reads vstore where pg falls. The same deck finds the falling threshold on a 0.5 V/s ramp. A negative lag means that pg fell above that threshold. Figures from the sign-off run of f60cc4d, extracted, untrimmed, no mismatch:
@@ -86,21 +96,21 @@ When the battery is removed while the tag draws 1 mA from its 1 uF, vstore and v
 
 Before the fall boost, pg fell 60 us late at ff_hot, 525 us late at tt, and never at ss_cold, where it followed vstore down to 0.02 V (`doc/failures.md`, Power-good monitor). The boost draws current only while the store falls, but its device also conducts a little at rest, which raised the core's no-RF current at ff_hot from 208 to 282.8 nA.
 
-On a store that charges from 0 V, the rising trip depends on the ramp rate at ss_cold, because the reference and the comparator's bias run on picoamperes and lag the ramp. `make pg-ramp-rate` (outside CI) runs the pgrate bench at ss_cold from 5 to 500 V/s, untrimmed and with no mismatch, on the extracted monitor, and takes the trip as the last rising edge of pg, after which pg stays high:
+On a store that charges from 0 V, the rising trip depends on the ramp rate at ss_cold, because the reference and the comparator's bias run on picoamperes and lag the ramp. `make pg-ramp-rate` (outside CI) runs the pgrate bench at ss_cold from 5 to 500 V/s, untrimmed and with no mismatch, on the whole core as drawn (extracted), and takes the trip as the last rising edge of pg, after which pg stays high:
 
 | Ramp (V/s) | Rising trip at ss_cold (V) | First rising edge (V) | Rising edges |
 |---|---|---|---|
 | 5 | 0.907 | 0.907 | 1 |
-| 10 | 0.919 | 0.919 | 1 |
+| 10 | 0.921 | 0.921 | 1 |
 | 20 | 0.943 | 0.943 | 1 |
 | 50 | 0.998 | 0.998 | 1 |
-| 100 | 1.062 | 1.062 | 1 |
-| 200 | 1.154 | 1.154 | 1 |
-| 500 | 1.306 | 1.029 | 2 |
+| 100 | 1.063 | 1.063 | 1 |
+| 200 | 1.155 | 1.155 | 1 |
+| 500 | 1.307 | 1.030 | 2 |
 
 ![Rising trip against ramp rate at ss_cold](doc/datasheet/pg_ramp_rate.png)
 
-*Rising trip against ramp rate, ss_cold, extracted monitor (`make pg-ramp-rate` on f60cc4d).*
+*Rising trip against ramp rate, ss_cold, the whole core as drawn, extracted (`make pg-ramp-rate` on the commit that drew the whole core, named in Results).*
 
 The trip leaves the 0.78 to 1.02 V window above about 60 V/s at ss_cold. The 50 V/s row keeps 22 mV of margin, against 2 mV before the fall boost and the smaller comparator mirror (1.018 V in the sign-off run of c432d27). At 500 V/s pg first pulses high for 41 us at 1.029 V while vref is still rising out of its start-up, falls when vref overshoots above vdiv, and rises for good at 1.306 V. The start-up hold releases before the slow reference has settled there, so the 500 V/s row and the own row that asks for one rising edge stay open with ref_startup. At tt and ff_hot every ramp gives one edge, at 0.996 and 0.942 V at 500 V/s. A tag whose store can charge faster than about 50 V/s at low temperature should filter pg for longer than the 41 us pulse found here.
 
@@ -159,7 +169,7 @@ Figures at the corners of the specification (tt: 1.0 V, 27 C; ss_cold: ss, 0.9 V
 
 ## Layout
 
-The core is drawn by one script, `layout/meeva_layout.py`, which `make layout` runs with the klayout module of `$PYTHON_EXE` and which writes `build/gds/{cell}.gds` for each of the six leaf blocks. It draws every device from the kit's layers with a few helpers of its own (a fingered MOS with its contacts and gate bar, tap strips and rings, an isolated p-well with its deep n-well and n-well ring, a MIM tile and a poly resistor meander), and it places and wires each block by hand. The GDS is built by CI before the sign-off and never committed. `make layout-plot` redraws the picture below from the built GDS.
+The core is drawn by one script, `layout/meeva_layout.py`, which `make layout` runs with the klayout module of `$PYTHON_EXE` and which writes `build/gds/{cell}.gds` for each of the six leaf blocks and `build/gds/meeva.gds` for the whole core, the top cell that places and wires them. It draws every device from the kit's layers with a few helpers of its own (a fingered MOS with its contacts and gate bar, tap strips and rings, an isolated p-well with its deep n-well and n-well ring, a MIM tile and a poly resistor meander), and it places and wires each block by hand. The GDS is built by CI before the sign-off and never committed. `make layout-plot` redraws the picture below from the built GDS.
 
 | Block | Size (um) | Area (um2) | Matching and placement |
 |---|---|---|---|
@@ -170,7 +180,22 @@ The core is drawn by one script, `layout/meeva_layout.py`, which `make layout` r
 | limiter | 105.1 x 44.3 | 4658 | 30 shunt fingers in one row, the 2000 um xhigh_po resistor as 57 legs, the 40 um MIM beside the gate node, the sense device in its own n-well |
 | loadswitch | 95.1 x 92.2 | 8770 | the 2100 um pass device as five rows of 28 fingers of 15 um in one n-well on well, the 70 um Miller MIM over them |
 
-The six blocks take 76038 um2 together, 51% of the 0.15 mm2 budget, as `make layout` prints. The core has no drawn top level yet, so the area of its wiring between blocks is not counted.
+The six blocks take 76038 um2 together. The whole core's bounding box is 405.6 x 282.7 um, 114660 um2, 76% of the 0.15 mm2 budget, as `make layout` prints.
+
+### The whole core
+
+The top cell `meeva` places the six blocks and wires them by hand, with no router (`draw_top` in the layout script, and the picture below). The floorplan follows the substrate plan. The rectifier sits at the rf side, inside its p+ ring on vss and its n-well collector ring on vstore. The limiter (above) and the load switch (below) sit next to it on the vstore trunk. The comparator stands beyond them, with the divider and the reference over its input end, the reference in the corner farthest from the rectifier, about 185 um beyond its collector ring.
+
+- rf runs straight up from the middle of the rectifier's feed bar to its pin, 4 um of met4 on the axis that the two pump columns are mirrored about, so both columns see the same path.
+- vstore: a met4 trunk widens the rectifier's output bus to 8.9 um from device 4's source to the block's edge, then runs 14 um wide between the load switch's top bar (a via stack every 5 um) and the limiter's storage bus (via3 rows every 4 um) to a feed that rises to the monitor. From device 4's source to the trunk's end it is 17.6 squares of met4, 0.83 ohm at the kit's 47 mohm a square, which `make layout` prints. At the 5 mA that the limiter is sized for that drops 4 mV, and the tag's 1 mA drops under 1 mV.
+- vss: met4 straps over the rectifier's substrate ring above and below the trunk, joined under it on met3, a bus over the limiter to a strap on its shunt's source bus, and a rail along the bottom edge to the load switch's driver ties and the comparator's vss spine. The monitor's blocks tie to the comparator's vss spine and to the substrate.
+- vref and vdiv leave the comparator's input spines at its top edge, which already run beside vss. vref rises 5 um and turns into the foot of the reference's vref column, about 22 um of met3 in all. vdiv runs about 60 um, most of it on met2 under a vss strip of met4, to the tap of the divider, which is turned round so that its tap faces the comparator. Neither crosses rf or any pump wiring.
+- pg runs from the comparator's output spine over the channel, down the gap beside the limiter and into the load switch's driver, and on to the bottom edge.
+- Pins, each labelled on metal in the top cell: rf (met4, above the rectifier), vstore (met4, on the feed beside the limiter), vout (met3) and pg (met2) on the bottom edge, vss (met4) on the bottom rail, and trim3 to trim0 (met2) on the reference's right edge, which is the core's.
+
+`signoff/top.toml`, of kind analog, signs the whole core: DRC in both decks and LVS of the whole against `blocks/meeva.spice`, the top's schematic, which holds only the six blocks and the nets between them. Its one row runs the harvest bench on the whole core's extraction at 0 dBm, tt, with a 1.0 V battery: at least 26%. A planted fault guards the top's wiring: `tests/faults/top_limiter_off_trunk.patch` drops the via3 rows between the limiter's storage bus and the trunk that lies over it, a slip that leaves the limiter clamping nothing, and LVS finds the limiter's vstore apart from the core's.
+
+`make wiring-cap` (part of `make check`) extracts the whole core and each block with `signoff extract`, and `meeva/wiring.py` prints the wiring's capacitance on the nets between blocks: the net's capacitance in the whole core less that in each block that has it as a port. On the layout of this commit it prints 3.08 fF on vref, 5.75 fF on vdiv and 36.30 fF on pg (extracted).
 
 Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and Netgen, capacitance extraction, and one row on that block alone (two for the reference):
 
@@ -183,15 +208,15 @@ Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with 
 | limiter | current at 1.0 V | at most 0.2 uA | `benches/limiter_leak.sp` |
 | loadswitch | drop at 1 mA | at most 50 mV | `benches/switch.sp` |
 
-`signoff/meeva.toml` gives every block its layout key with parasitics "c", so every row of the core is judged on the extracted netlists. Two planted faults guard the drawing: the divider's configuration applies `tests/faults/divider_merged_wells.patch`, which leaves out the n-well strips between the divider's p-wells, and the limiter's applies `tests/faults/limiter_sense_bulk.patch`, a bulk slip in the schematic. LVS catches both.
+`signoff/meeva.toml` gives every block and the whole core (`meeva`) their layout keys with parasitics "c". signoff hands a deck the extraction of the cell that it instantiates, and the whole core's extraction is flat, so a bench of the whole harvester gets the core as drawn, wiring included, while a bench of one block gets that block's own extraction (Views, below). Two more planted faults guard the blocks' drawing: the divider's configuration applies `tests/faults/divider_merged_wells.patch`, which leaves out the n-well strips between the divider's p-wells, and the limiter's applies `tests/faults/limiter_sense_bulk.patch`, a bulk slip in the schematic. LVS catches both.
 
-Magic extracts the MOS devices with their drain and source areas, the MIMs with their met3 bottom plates, and the wiring. It extracts no junction diode, and it counts every well as a linear area capacitance of 120 aF/um2 (deep n-well to substrate, p-well over deep n-well, n-well). The top level therefore keeps the kit's well diodes at the drawn areas (`blocks/wells.spice`, one subcircuit a block, which `make layout` prints the areas for), and it cancels Magic's linear part over the same areas with a negative capacitor, so that each junction is counted once and with its bias. `tests/test_wells.py` checks every diode and cancelled area against the figures that the layout script prints. The small n-wells on vstore and the comparator's n-well on tail have no kit diode and keep Magic's linear capacitance alone. Because the cancellations meet Magic's capacitance only in the extracted view, a run with `--schematic` counts the wells wrongly and is not used for figures.
+Magic extracts the MOS devices with their drain and source areas, the MIMs with their met3 bottom plates, and the wiring. It extracts no junction diode, and it counts every well as a linear area capacitance of 120 aF/um2 (deep n-well to substrate, p-well over deep n-well, n-well). The simulation wrapper `blocks/harvester.spice`, which the benches instantiate around the core, therefore keeps the kit's well diodes at the drawn areas (`blocks/wells.spice`, one subcircuit a block, which `make layout` prints the areas for), reached by the core's inner nets as the schematic names them, and it cancels Magic's linear part over the same areas with a negative capacitor, so that each junction is counted once and with its bias. `tests/test_wells.py` checks every diode and cancelled area against the figures that the layout script prints. The small n-wells on vstore and the comparator's n-well on tail have no kit diode and keep Magic's linear capacitance alone. Because the cancellations meet Magic's capacitance only in the extracted view, a run with `--schematic` counts the wells wrongly and is not used for figures.
 
-At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 2.08 mA at ss_cold, 2.82 mA at tt and 4.31 mA at ff_hot in the sign-off runs of c432d27 and f60cc4d on the extracted core (1.80 to 4.05 mA in the earlier runs of 2 us at a 20 ps step, whose windows began at 1 us). They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks must be placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
+At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 2.08 mA at ss_cold, 2.82 mA at tt and 4.31 mA at ff_hot in the sign-off runs of c432d27 and f60cc4d on the extracted core (1.80 to 4.05 mA in the earlier runs of 2 us at a 20 ps step, whose windows began at 1 us). They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks are placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
 
-![The six blocks as drawn](doc/layout.png)
+![The core as drawn](doc/layout.png)
 
-*The six blocks as drawn (`make layout-plot` from `make layout`), each in its own frame; the core has no drawn top level.*
+*The whole core as drawn, each block framed and named (`make layout-plot` from `make layout`).*
 
 ## Design sweep
 
@@ -250,10 +275,11 @@ A higher transformation raises the -10 dBm amplitude but drives the rectifier de
 | What | Where |
 |---|---|
 | Leaf blocks, one subcircuit a file, the LVS schematics | `blocks/rectifier.spice`, `blocks/limiter.spice`, `blocks/reference.spice`, `blocks/divider.spice`, `blocks/comparator.spice`, `blocks/loadswitch.spice` |
-| Top level and the monitor level | `blocks/meeva.spice`, `blocks/monitor.spice` |
+| The whole core, the top's LVS schematic of the six blocks, and the simulation wrapper with the well junctions that the benches instantiate | `blocks/meeva.spice`, `blocks/harvester.spice` |
 | Well junctions at the drawn areas, one subcircuit a block, and the kit's diodes less their picoohm series resistance for nanoampere nodes, the deep n-well one with a continuous forward charge for the pump nodes | `blocks/wells.spice` |
-| Layout script and the picture of the blocks | `layout/meeva_layout.py`, `layout/plot_layout.py`, `doc/layout.png` |
-| Each drawn block's configuration | `signoff/rectifier.toml`, `signoff/comparator.toml`, `signoff/reference.toml`, `signoff/divider.toml`, `signoff/limiter.toml`, `signoff/loadswitch.toml` |
+| Layout script and the picture of the core | `layout/meeva_layout.py`, `layout/plot_layout.py`, `doc/layout.png` |
+| Each drawn block's configuration, and the whole core's | `signoff/rectifier.toml`, `signoff/comparator.toml`, `signoff/reference.toml`, `signoff/divider.toml`, `signoff/limiter.toml`, `signoff/loadswitch.toml`, `signoff/top.toml` |
+| Wiring capacitance between the blocks, from the extractions | `meeva/wiring.py` (`make wiring-cap`) |
 | Planted faults | `tests/faults/` |
 | Antenna, L-section and pad model | `benches/rfsource.spice` |
 | Testbenches, and the zero-drift search of the pump levels that the harvest and rectifier-alone decks include | `benches/*.sp`, `benches/pump_search.spice` |

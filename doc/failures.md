@@ -124,6 +124,9 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - The first drawn divider failed the KLayout deck's lvtn.2 and nsdm.1 spacing between each end dummy and its neighbour, 0.6 um apart (signoff run of the divider configuration). The gap is now 0.8 um.
 - On the extracted core the 50 V/s ramp's rising trip read 1.0295 V at ss_cold against 1.02 V, and 1.004 V on the schematic, and the highest pg below the falling threshold read 0.150 V against 0.1 V, and 0.069 V on the schematic (pgramp bench, signoff sim, ss_cold, extracted). The reference's upper device coupled vstore to vref by 19.4 fF through its metal source and drain strips and a source bus beside its drain bus, which a rising store pushes into the reference's picoamperes. In the comparator, pg ran beside below and pgb (12.2 and 11.7 fF), which rise with vstore while weak pull-downs hold pg, and vref ran beside tail and vdiv. The upper device's columns now stay on li, its sources join the gate bar and only its drain bar runs below it (9.5 fF), and the comparator runs pg and vref between vss tracks (pg to below 0.35 fF). The trip is now 1.018 V and pg 0.056 V at ss_cold (pgramp bench, signoff sim, ss_cold, extracted), so the trip keeps only 2 mV of margin.
 - Once the limiter was simulated from its layout, its planted bulk fault (the sense device's n-well on the gate in the schematic) no longer raised the battery current with no RF, and the whole sign-off failed its faults check (signoff run of the core, extracted). The slip now changes only the LVS schematic, so the fault moved to the limiter's own configuration, where LVS catches it.
+- The first drawn whole core failed LVS with vstore and vss shorted, because the met4 riser that fed the reference's vstore pin crossed the met4 vss strip over vdiv, and then with the divider's top device apart from vstore, because the channel's vstore strip stopped 3 um short of the divider's riser. DRC found the divider's and the reference's deep n-wells 6.3 um apart at most by rule and closer as placed, met3 pads of via stacks under 0.24 um2, and the rectifier's ground strap 0.38 um from the rf plate where wide met4 needs 0.4 um (signoff run of the top's configuration, DRC and LVS). The reference's vstore now rises on met3 under the vss strip, the vstore strip reaches the divider, the divider moved 3 um away from the reference, the stacks carry 0.5 um met3 pads, and the strap clears the rf plate by 0.47 um.
+- Once the benches ran the whole core's flat extraction, the refleak post-processing found no reference devices, because it picked them by their path (xmon.xref.) and the flat netlist renumbers them (signoff sim of refleak, tt). It now reads the core's netlist beside the run and takes as the reference's the devices with a drain or source on vref or on a net of the reference's own; the margin reads 0.09045 against 0.09047 on the separately extracted blocks.
+- The model's planted fault tied the limiter to rf in the core's netlist alone. With the core drawn, that netlist is the top's LVS schematic, so the slip would stop the extraction instead of reaching the model's agreement (signoff extract of the top on the patched netlist). The fault now carries the slip in the drawing as well, the limiter's bus fed from the rf pin, and LVS passes on it; at tt the model's error reads 19.96 pp against 3 (signoff sim of the model bench on the patched copy).
 
 ## Model
 
