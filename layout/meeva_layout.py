@@ -1480,10 +1480,6 @@ def stack(d, x, y, bottom, top, size=320):
         d.rect("m3", Box(um(x) - 250, um(y) - 250, um(x) + 250, um(y) + 250))
 
 
-def squares(length, width):
-    return length / width
-
-
 def draw_top(layout, cells):
     d = Drawing(layout, TOP_CELL)
     placed = {name: Placed(*PLACEMENT[name]) for name in PLACEMENT}
@@ -1496,8 +1492,8 @@ def draw_top(layout, cells):
     # Over the rectifier it widens the output bus from device 4's source to the edge (8.9 um,
     # clear of the storage MIMs below); beside it, it runs 14 um wide between the load switch's
     # top bar and the limiter's bus to the feed that rises to the monitor.
-    d.rect("m4", rect.box(2.0, -10.5, 83.31, -1.6))
-    d.rect("m4", top_box(166.62, TRUNK_TOP - 14, 285.5, TRUNK_TOP))
+    trunk = [d.rect("m4", rect.box(2.0, -10.5, 83.31, -1.6)),
+             d.rect("m4", top_box(166.62, TRUNK_TOP - 14, 285.5, TRUNK_TOP))]
     # The limiter's storage bus (met3) under the trunk, via3 rows along its length
     for x in range(0, 104, 4):
         d.via(lim.box(x + 0.5, -1.9, x + 3.5, -0.9), "m3", "m4")
@@ -1507,15 +1503,13 @@ def draw_top(layout, cells):
 
     # The trunk's resistance end to end: from device 4's source along the widened bus to the
     # limiter's far end, which carries the clamp current, and on to the feed
-    over_rectifier = squares(83.31 - 2.0, 8.9)
-    beside = squares(285.5 - 166.62, 14.0)
-    resistance = MET4_OHM_SQ * (over_rectifier + beside)
-    print(f"  vstore trunk: {over_rectifier + beside:.1f} squares of met4, {resistance:.2f} ohm end to end")
+    count = sum(piece.width / piece.height for piece in trunk)
+    print(f"  vstore trunk: {count:.1f} squares of met4, {MET4_OHM_SQ * count:.2f} ohm end to end")
 
     # Rectifier ground: met4 straps over its substrate ring's right side, above and below the
     # trunk, joined under it on met3; each strap drops onto the ring every 8 um
-    upper = d.rect("m4", top_box(162.4, TRUNK_TOP + 0.6, 170.5, 201.0))
-    lower = d.rect("m4", top_box(162.4, -4.0, 170.5, TRUNK_TOP - 14.4))
+    d.rect("m4", top_box(162.4, TRUNK_TOP + 0.6, 170.5, 201.0))
+    d.rect("m4", top_box(162.4, -4.0, 170.5, TRUNK_TOP - 14.4))
     ring_x = rect.at(80.765, 0)[0] / 1000
     for y in list(range(20, 88, 8)) + list(range(108, 200, 8)):
         stack(d, ring_x, y, "m1", "m4")
@@ -1543,7 +1537,7 @@ def draw_top(layout, cells):
 
     # Feed to the monitor: met4 up the gap between the limiter and the comparator, then along
     # the channel over the comparator's top edge
-    feed = d.rect("m4", top_box(282.5, TRUNK_TOP - 1, 285.5, 233.0))
+    d.rect("m4", top_box(282.5, TRUNK_TOP - 1, 285.5, 233.0))
     d.rect("m4", top_box(258.5, 232.0, 395.0, 233.0))
     store_spine = cmp.box(84.785, 2.5, 85.155, 233.0 - 228.875)
     d.rect("m3", store_spine)
