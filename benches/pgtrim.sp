@@ -41,7 +41,12 @@ bhalf half 0 v=v(vstore)/2
 .save v(vstore) v(pg) v(half)
 
 .control
+* The error is the distance from 0.90 V. The trim aims 3 mV above it at 27 C, to centre
+* the drift: the trimmed trip lies lower at 0 C than at 27 C in 86 of 90 samples (median
+* 6.3, 5.4 and 3.3 mV lower at ss, tt and ff), and at 70 C it moves by a median of
+* -7.8, -0.8 and +3.1 mV (this bench aimed at 0.90 V, 30 samples at each corner)
 let target = 0.9
+let trim_target = 0.903
 
 * Unit cells of the lower device: the base, then segments 0 to 3 (reference's schematic)
 compose units values 52 7 15 32 68
@@ -89,7 +94,7 @@ let search_limit = 6
 
 * The untrimmed code runs first over 0.62 to 1.12 V, around its 3 sigma range
 * Then the search runs the code whose width the untrimmed trip predicts nearest the
-* target, and walks in width order until two neighbouring widths bracket the target,
+* trim target, and walks in width order until two neighbouring widths bracket it,
 * or the walk reaches the narrowest or widest code. A wider code trips lower. Each run
 * starts 0.2 V below its predicted trip, under the falling trip, so that pg starts low,
 * and stops 0.06 V above it. The runs at 0 and 70 C start 0.25 V below the trimmed trip
@@ -159,13 +164,13 @@ while done = 0
     let last = code
     let next = -1
     if phase = 0
-      * Predict the code nearest the target from the untrimmed trip
+      * Predict the code nearest the trim target from the untrimmed trip
       let next = code
       let index = 0
       while index < 16
         let guess = found - slope * ln(width[index] / width[code])
         let best_guess = found - slope * ln(width[next] / width[code])
-        if abs(guess - target) < abs(best_guess - target)
+        if abs(guess - trim_target) < abs(best_guess - trim_target)
           let next = index
         end
         let index = index + 1
@@ -175,13 +180,13 @@ while done = 0
       end
     end
 
-    * Otherwise step to the neighbouring width towards the target
+    * Otherwise step to the neighbouring width towards the trim target
     if next < 0
       let rank = rank_of[code]
-      if found > target & rank < 15
+      if found > trim_target & rank < 15
         let next = order[rank + 1]
       end
-      if found < target & rank > 0
+      if found < trim_target & rank > 0
         let next = order[rank - 1]
       end
     end
@@ -201,7 +206,7 @@ while done = 0
           if best < 0
             let best = index
           else
-            if abs(vrise[index] - target) < abs(vrise[best] - target)
+            if abs(vrise[index] - trim_target) < abs(vrise[best] - trim_target)
               let best = index
             end
           end
@@ -214,7 +219,7 @@ while done = 0
       let code = next
       let search_runs = search_runs + 1
       if search_runs > search_limit
-        echo "pgtrim error: the search ran $&search_limit codes at 27 C without bracketing $&target V"
+        echo "pgtrim error: the search ran $&search_limit codes at 27 C without bracketing $&trim_target V"
         let lost = 1
         let done = 1
       end

@@ -8,7 +8,7 @@ The rectifier has four diode-connected nfet_01v8_lvt devices and MIM pump capaci
 
 The rectifier is sized by the non-iterative method of *A Non-Iterative Method for Design of Radio Frequency Energy Harvesters* (Izad et al., IEEE TCAS-I, 2024), Section II-B. The rectifier alone is swept against its input amplitude Va, and its first-harmonic input resistance and capacitance give the L-section in closed form (the same paper, Section III). The efficiency of a battery-loaded two-stage Dickson falls as 1.04 (Vo/2N)/Va, while its input capacitance, set mostly by overlap and junctions, rises with the width that a low Va needs. Va_opt is therefore taken where rectifier and network together are most efficient, at the amplitude where a network matched to the rectifier delivers exactly the power that the rectifier takes. At the chosen width the rectifier's own capacitance supplies most of the susceptance that the match needs, so the L-section is a series inductor and a small shunt capacitor. A shunt inductor would have to resonate that capacitance away at Q 35, which cost 3 percentage points at tt.
 
-The power-good monitor divides vstore by 6 with a stack of diode-connected devices, each in its own well, and compares the result with a zero-Vgs reference near 0.15 V in a self-biased hysteretic comparator. The reference's lower device is a base of 52 unit cells and four trim segments of 7, 15, 32 and 68 cells for a one-point trim. Each step in vref is about n kT/q times the log of the ratio between neighbouring widths, so the segments were chosen by a search (`design/trim_segments.py`) for the smallest largest ratio over a width range of 3.35 to 1. Each segment is larger than the sum of the smaller ones, so a higher code is always a wider device and a lower threshold. A start-up hold keeps pg low while the reference starts, though on a 500 V/s ramp at ss and 0 C it releases before the reference has settled (see Power-good on a falling store and on fast ramps). The comparator's bias comes from vref and is only picoamperes to about a nanoampere at ss and 0 C, too little to slew its nodes when the store collapses. A fall boost therefore raises the bias mostly while vstore falls: an 85 um MIM from vstore pulls a source node below vss, and a device with its gate on vref then draws up to C dV/dt from the bias node, about 14 nA at 1 V/ms. pg is low from the lowest supply at which any device conducts: with no tail current the comparator's mirror reads "below", and the output gate's pull-downs are ten times stronger than its pull-ups. The load switch (ten 210 um pfet_01v8_lvt sections at L = 2 um) is slew-limited by a MIM Miller capacitor, so that the inrush into the tag's 1 uF stays under 4 mA. While pg is high, a nanoampere string pulls the pass device's n-well about 0.3 V below vstore at ss and 0 C, which lowers the drop at 1 mA; while pg is low the n-well is tied to vstore, which keeps the off leakage low.
+The power-good monitor divides vstore by 6 with a stack of diode-connected devices, each in its own well, and compares the result with a zero-Vgs reference near 0.15 V in a self-biased hysteretic comparator. The reference's lower device is a base of 52 unit cells and four trim segments of 7, 15, 32 and 68 cells for a one-point trim. Each step in vref is about n kT/q times the log of the ratio between neighbouring widths, so the segments were chosen by a search (`design/trim_segments.py`) for the smallest largest ratio over a width range of 3.35 to 1. Each segment is larger than the sum of the smaller ones, so a higher code is always a wider device and a lower threshold. The part is trimmed at 27 C to the code whose rising trip lies nearest 0.903 V, 3 mV above the target, because the trimmed trip drifts mostly downwards away from 27 C (the datasheet gives the procedure). A start-up hold keeps pg low while the reference starts, though on a 500 V/s ramp at ss and 0 C it releases before the reference has settled (see Power-good on a falling store and on fast ramps). The comparator's bias comes from vref and is only picoamperes to about a nanoampere at ss and 0 C, too little to slew its nodes when the store collapses. A fall boost therefore raises the bias mostly while vstore falls: an 85 um MIM from vstore pulls a source node below vss, and a device with its gate on vref then draws up to C dV/dt from the bias node, about 14 nA at 1 V/ms. pg is low from the lowest supply at which any device conducts: with no tail current the comparator's mirror reads "below", and the output gate's pull-downs are ten times stronger than its pull-ups. The load switch (ten 210 um pfet_01v8_lvt sections at L = 2 um) is slew-limited by a MIM Miller capacitor, so that the inrush into the tag's 1 uF stays under 4 mA. While pg is high, a nanoampere string pulls the pass device's n-well about 0.3 V below vstore at ss and 0 C, which lowers the drop at 1 mA; while pg is low the n-well is tied to vstore, which keeps the off leakage low.
 
 ```
  antenna 50R   L-section (bench)   pad     core (vstore is the storage node)

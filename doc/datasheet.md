@@ -62,6 +62,8 @@ The trim code sets the width of the reference's lower device in unit cells, and 
 | 0110 | 99 | 895.5 | 1110 | 167 | 790.6 |
 | 0111 | 106 | 881.9 | 1111 | 174 | 782.6 |
 
+Trim each part once at 27 C: ramp the store slowly (0.5 V/s), read the rising trip at the untrimmed code, and walk the codes in width order to the code whose rising trip lies nearest 0.903 V. The target sits 3 mV above 0.90 V because the trimmed trip drifts mostly downwards away from 27 C: lower at 0 C in 86 of 90 mismatch samples (median 3.3 to 6.3 mV lower), and at 70 C by a median of -7.8 mV at ss_cold, -0.8 mV at tt and +3.1 mV at ff_hot (pgtrim bench aimed at 0.90 V, 30 samples at each corner, whole core extracted). The pgtrim bench trims this way.
+
 When the store collapses, for example when the battery is removed while the tag draws 1 mA from its 1 uF (about 1 V/ms), pg falls within 50 mV of the falling threshold: 20.1 mV above it at tt, 43.3 mV below it at ss_cold and 19.2 mV below it at ff_hot (pgfall bench, sign-off run below, extracted, untrimmed).
 
 ![Rising trip against ramp rate](datasheet/pg_ramp_rate.png)
