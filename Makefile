@@ -7,7 +7,7 @@ BLOCKS := rectifier comparator reference divider limiter loadswitch
 BESIDE := $(BLOCKS) top limiter_temperature
 JOBS ?= 8
 
-.PHONY: all packages harvest test model model-tables layout layout-plot wiring-cap limiter-temperature signoff check design sensitivity crossings pg-temperature pg-ramp-rate datasheet lock pending clean
+.PHONY: all packages harvest test model model-speed model-tables layout layout-plot wiring-cap limiter-temperature signoff check design sensitivity crossings pg-temperature pg-ramp-rate datasheet lock pending clean
 
 all: check
 
@@ -29,6 +29,10 @@ model:
 	iverilog -g2012 -o build/model/meeva_tb.vvp model/meeva.sv model/meeva_tb.sv
 	vvp -n build/model/meeva_tb.vvp +meeva_tables=model/tables/tt | tee build/model/meeva_tb.log
 	@grep -q '^meeva_tb: PASS' build/model/meeva_tb.log
+
+# Operating points that the model solves a second in Icarus, on a fixed sweep with the tables of tt (outside CI)
+model-speed:
+	$(PYTHON) -m meeva.modelspeed
 
 # Remake the committed tables of tt with the model bench on the extracted blocks (about 9 minutes)
 model-tables: layout

@@ -1,5 +1,5 @@
 Power-good threshold, hysteresis and edges
-.include ../blocks/harvester.spice
+.include ../blocks/monitor.spice
 
 * Drop gmin to 1e-15 S
 * The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
@@ -20,10 +20,10 @@ Power-good threshold, hysteresis and edges
 vsrc src 0 pwl 0 0.7 5m 0.7 {5m + tramp} {top} {10m + tramp} {top} {10m + 2 * tramp} 0.7
 rsrc src vstore 10
 
-* The whole core as drawn (its flat extraction, with the wiring between the blocks), untrimmed
-* code 0101; the antenna side is held to ground by the network with no RF
-rant rf 0 50
-xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 harvester
+* The monitor as drawn in the core (its flat extraction, with the wiring among its blocks),
+* untrimmed code 0101; the source holds the storage node, so the rectifier and limiter, which
+* would only load it with no RF, are left out
+xdut vstore vout pg trim3 trim2 trim1 trim0 0 monitor
 cstore vstore 0 100f
 rt3 trim3 0 100
 rt2 trim2 vstore 100

@@ -1,5 +1,5 @@
 Power-good trim at 27 C and drift over 0 to 70 C
-.include ../blocks/harvester.spice
+.include ../blocks/monitor.spice
 
 * Drop gmin to 1e-15 S
 * The reference runs on a few pA at ss and 0 C, where the default 1 pS on every
@@ -18,10 +18,9 @@ Power-good trim at 27 C and drift over 0 to 70 C
 vsrc src 0 pwl 0 {vstart} 2m {vstart} {2m + (vstop - vstart) / 0.5} {vstop}
 rsrc src vstore 10
 
-* The whole core as drawn, with the tag load; the antenna side is held to ground by the
-* network with no RF
-rant rf 0 50
-xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 harvester
+* The monitor as drawn in the core, with the tag load; the source holds the storage node, so
+* the rectifier and limiter, which would only load it with no RF, are left out
+xdut vstore vout pg trim3 trim2 trim1 trim0 0 monitor
 cstore vstore 0 100f
 rtag vout 0 1k
 ctag vout 0 1u
@@ -97,8 +96,10 @@ let search_limit = 6
 * trim target, and walks in width order until two neighbouring widths bracket it,
 * or the walk reaches the narrowest or widest code. A wider code trips lower. Each run
 * starts 0.2 V below its predicted trip, under the falling trip, so that pg starts low,
-* and stops 0.06 V above it. The runs at 0 and 70 C start 0.25 V below the trimmed trip
-* and stop 0.1 V above it. A run that finds no edge runs again over 0.45 to 1.45 V.
+* and stops 0.06 V above it. The runs at 0 and 70 C start 0.18 V below the trimmed trip
+* and stop 0.06 V above it: the trip moves at most 16 mV from 27 C and the hysteresis is
+* at most 127 mV in any sample (pg bench), so pg starts low. A run that finds no edge
+* runs again over 0.45 to 1.45 V.
 let code = untrimmed
 let last = untrimmed
 let phase = 0
@@ -117,8 +118,8 @@ while done = 0
   end
   if phase > 1
     let celsius = 70 * (phase - 2)
-    let low = vrise[best] - 0.25
-    let high = vrise[best] + 0.1
+    let low = vrise[best] - 0.18
+    let high = vrise[best] + 0.06
   end
   let bit3 = floor(code / 8)
   let bit2 = floor(code / 4) - 2 * bit3

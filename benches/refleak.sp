@@ -1,12 +1,12 @@
 Reference leakage margin
-.include ../blocks/harvester.spice
+.include ../blocks/monitor.spice
 
 * Storage node held at the nominal rising trip, 0.9 V
 vsrc src 0 0.9
 rsrc src vstore 10
-* Whole core as drawn, antenna side held to ground by the network with no RF
-rant rf 0 50
-xdut rf vstore vout pg trim3 trim2 trim1 trim0 0 harvester
+* The monitor as drawn in the core; the source holds the storage node, so the rectifier and
+* limiter, which would only load it with no RF, are left out
+xdut vstore vout pg trim3 trim2 trim1 trim0 0 monitor
 cstore vstore 0 100f
 rt3 trim3 0 100
 rt2 trim2 vstore 100

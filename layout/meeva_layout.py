@@ -1442,6 +1442,11 @@ PLACEMENT = {
     "divider": (343.48, 255.85, True),
 }
 TOP_CELL = "meeva"
+# The monitor as drawn in the core, for the benches that hold the storage node from a source
+# with no RF, where the rectifier and limiter only load that source: the same drawing less those
+# two blocks and rf
+MONITOR_CELL = "meeva_monitor"
+POWER_BLOCKS = ("rectifier", "limiter")
 # Sheet resistance of met3 and met4, 47 mohm a square (the kit's Magic technology file,
 # extract section)
 MET4_OHM_SQ = 0.047
@@ -1480,11 +1485,14 @@ def stack(d, x, y, bottom, top, size=320):
         d.rect("m3", Box(um(x) - 250, um(y) - 250, um(x) + 250, um(y) + 250))
 
 
-def draw_top(layout, cells):
-    d = Drawing(layout, TOP_CELL)
+def draw_top(layout, cells, monitor_only=False):
+    """The whole core, or with monitor_only the same drawing less the rectifier, the limiter, rf
+    and the rf pin: the monitor's blocks and every wire among them exactly where the core has them."""
+    d = Drawing(layout, MONITOR_CELL if monitor_only else TOP_CELL)
     placed = {name: Placed(*PLACEMENT[name]) for name in PLACEMENT}
     for name, where in placed.items():
-        d.cell.insert(db.CellInstArray(cells[name].cell_index(), where.trans()))
+        if not (monitor_only and name in POWER_BLOCKS):
+            d.cell.insert(db.CellInstArray(cells[name].cell_index(), where.trans()))
     rect, lim, sw, cmp, ref, div = (placed[name] for name in
                                     ("rectifier", "limiter", "loadswitch", "comparator", "reference", "divider"))
 
@@ -1504,7 +1512,8 @@ def draw_top(layout, cells):
     # The trunk's resistance end to end: from device 4's source along the widened bus to the
     # limiter's far end, which carries the clamp current, and on to the feed
     count = sum(piece.width / piece.height for piece in trunk)
-    print(f"  vstore trunk: {count:.1f} squares of met4, {MET4_OHM_SQ * count:.2f} ohm end to end")
+    if not monitor_only:
+        print(f"  vstore trunk: {count:.1f} squares of met4, {MET4_OHM_SQ * count:.2f} ohm end to end")
 
     # Rectifier ground: met4 straps over its substrate ring's right side, above and below the
     # trunk, joined under it on met3; each strap drops onto the ring every 8 um
@@ -1605,11 +1614,13 @@ def draw_top(layout, cells):
 
     # rf: straight up from the middle of the rectifier's feed, so that both pump columns see
     # the same path from the pin
-    x, y = (v / 1000 for v in rect.at(0.0, 90.12))
-    d.rect("m4", top_box(x - 2.0, y, x + 2.0, 206.72))
+    if not monitor_only:
+        x, y = (v / 1000 for v in rect.at(0.0, 90.12))
+        d.rect("m4", top_box(x - 2.0, y, x + 2.0, 206.72))
 
     # Core pins
-    d.port("m4", top_box(x - 2.0, 204.72, x + 2.0, 206.72), "rf")
+    if not monitor_only:
+        d.port("m4", top_box(x - 2.0, 204.72, x + 2.0, 206.72), "rf")
     d.port("m4", top_box(282.5, 110.0, 285.5, 113.0), "vstore")
     d.port("m3", top_box(x1, -6.0, x1 + 1.1, -5.0), "vout")
     d.port("m2", top_box(279.85, -6.0, 280.15, -5.0), "pg")
@@ -1665,6 +1676,26 @@ def write_top(folder):
     print(f"  {path}: {box.width / 1000:.2f} x {box.height / 1000:.2f} um, {area:.0f} um2")
     print(f"core: {area:.0f} um2 bounding box against the {CORE_BUDGET_UM2} um2 budget "
           f"({100 * area / CORE_BUDGET_UM2:.0f}%)")
+
+    # The monitor cell, in a layout of its own: the monitor's blocks and the core's wiring
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = {}
+    for name in BLOCKS:
+        if name in POWER_BLOCKS:
+            continue
+        with open(os.devnull, "w") as quiet:
+            saved, sys.stdout = sys.stdout, quiet
+            try:
+                drawing = Drawing(layout, name)
+                BLOCKS[name](drawing)
+            finally:
+                sys.stdout = saved
+        cells[name] = drawing.cell
+    draw_top(layout, cells, monitor_only=True)
+    path = os.path.join(folder, f"{MONITOR_CELL}.gds")
+    layout.write(path)
+    print(f"  {path}: the core's drawing less {' and '.join(POWER_BLOCKS)} and rf")
 
 
 def main(argv=None):

@@ -14,7 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = post.FREQUENCY
 PERIOD = 1 / FREQUENCY
 OMEGA = 2 * math.pi * FREQUENCY
-WINDOW_PERIODS = post.WINDOW_PERIODS
+# A rectifier point starts from its zero-drift pump levels, so its windows can be shorter than the
+# harvest bench's, which also settle the network: three windows of 30 periods after 8 of start-up
+POINT_WINDOW_PERIODS = 30
 
 # Storage voltages of the tables: the battery's range
 VSTORES = (0.9, 1.0, 1.1)
@@ -103,13 +105,13 @@ def rectifier_point(data):
     """Battery current, first-harmonic input conductance and capacitance, and settling of one run.
 
     data holds time, vrf, irf (into the rectifier) and ibat (from the battery source, so a charging
-    current is positive) over three windows of WINDOW_PERIODS periods.
+    current is positive) over three windows of POINT_WINDOW_PERIODS periods.
     """
     t = data["time"]
-    width = WINDOW_PERIODS * PERIOD
+    width = POINT_WINDOW_PERIODS * PERIOD
     if t[-1] - t[0] < 3 * width * (1 - 1e-3):
         raise BenchError(f"the run spans {(t[-1] - t[0]) * 1e9:.4g} ns, short of three windows of "
-                         f"{WINDOW_PERIODS} periods")
+                         f"{POINT_WINDOW_PERIODS} periods")
     windows = [(t[-1] - (3 - k) * width, t[-1] - (2 - k) * width) for k in range(3)]
     charge = [measure.window_mean(t, data["ibat"], *window) for window in windows]
     z = measure.input_impedance(t, data["vrf"], data["irf"], FREQUENCY, *windows[2])

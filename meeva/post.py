@@ -194,7 +194,8 @@ REFLEAK_END = "refleak junctions end"
 # or, in the whole core's flat extraction, by their number inside the core
 CORE_PATH = "xdut.xcore."
 REFERENCE_PATH = CORE_PATH + "xref."
-CORE_SUBCKT = "meeva"
+# The whole core, or the monitor as drawn in it, whichever the bench runs
+CORE_SUBCKTS = ("meeva", "meeva_monitor")
 
 
 def reference_instances(netlist):
@@ -204,9 +205,11 @@ def reference_instances(netlist):
     reference's when its drain or source is on vref or on one of the reference's own nets, which
     the extraction names xref_*. Every other block reaches vref only through gates.
     """
-    body = re.search(rf"(?ims)^\.subckt\s+{CORE_SUBCKT}\b.*?^\.ends\b", netlist)
+    body = None
+    for name in CORE_SUBCKTS:
+        body = body or re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b", netlist)
     if not body:
-        raise InputError(f"the netlist holds no subcircuit {CORE_SUBCKT}")
+        raise InputError(f"the netlist holds no subcircuit {' or '.join(CORE_SUBCKTS)}")
     lines = []
     for line in body[0].splitlines():
         if line.startswith("+") and lines:
@@ -224,7 +227,7 @@ def reference_instances(netlist):
         if any(net == "vref" or net.startswith("xref_") for net in (drain, source)):
             found.add(fields[0].lower())
     if not found:
-        raise InputError(f"no device of {CORE_SUBCKT} has a drain or source on the reference's nets")
+        raise InputError(f"no device of {body[0].split()[1]} has a drain or source on the reference's nets")
     return found
 
 
@@ -311,12 +314,13 @@ def refleak(environ):
     """Print the leakage margin of the run in $SIGNOFF_DIR."""
     folder = run_folder(environ)
     path = folder / "run.log"
-    # signoff writes the cells' netlists beside the deck; the whole core's is flat when drawn
+    # signoff writes the cells' netlists beside the deck; the core's or the monitor's is flat when drawn
     cells = folder / "cells.spice"
     flat = None
     if cells.is_file():
         netlist = _read_log(cells)
-        if re.search(rf"(?im)^\.subckt\s+{CORE_SUBCKT}\b", netlist) and not re.search(r"(?im)^x\S*\s.*\breference\s*$", netlist):
+        cores = "|".join(CORE_SUBCKTS)
+        if re.search(rf"(?im)^\.subckt\s+(?:{cores})\b", netlist) and not re.search(r"(?im)^x\S*\s.*\breference\s*$", netlist):
             flat = reference_instances(netlist)
     figures = refleak_figures(_read_log(path), flat)
     print(f"meeva.post: {path.name} holds {figures['reference_devices']} reference devices", file=sys.stderr)

@@ -113,8 +113,17 @@ module meeva_rectifier #(parameter int MAX_POINTS = 96, parameter int MAX_ROWS =
             if (row_count[r] < 3)
                 $fatal(1, "meeva model: rectifier.tab row at vstore %g V has %0d points; it needs 3 or more",
                        row_vstore[r], row_count[r]);
+        set_slopes();
         loaded = 1;
     endfunction
+
+    // Fritsch-Carlson slopes of the three columns at every point, set once the table is read
+    real ibat_slope[0:MAX_POINTS-1];
+    real g_slope[0:MAX_POINTS-1];
+    real c_slope[0:MAX_POINTS-1];
+
+    // The last look-up, set by at(): battery current, conductance and capacitance
+    real at_ibat, at_g, at_c;
 
     // Which column: 0 battery current, 1 conductance, 2 capacitance
     function automatic real column(input integer which, input integer k);
@@ -138,64 +147,160 @@ module meeva_rectifier #(parameter int MAX_POINTS = 96, parameter int MAX_ROWS =
         return 3.0 * (h0 + h1) / ((2.0 * h1 + h0) / d0 + (h1 + 2.0 * h0) / d1);
     endfunction
 
-    // Monotone cubic Hermite interpolation in Va within one row
-    function automatic real in_row(input integer which, input integer row, input real va);
-        integer first, last, k;
-        real h, t, m0, m1;
-        first = row_start[row];
-        last = first + row_count[row] - 1;
-        if (va <= va_tab[first]) return column(which, first);
-        if (va >= va_tab[last]) return column(which, last);
-        k = first;
-        while (va_tab[k+1] < va) k++;
-        h = va_tab[k+1] - va_tab[k];
-        t = (va - va_tab[k]) / h;
-        m0 = slope(which, first, row_count[row], k);
-        m1 = slope(which, first, row_count[row], k+1);
-        return (2*t*t*t - 3*t*t + 1) * column(which, k) + (t*t*t - 2*t*t + t) * h * m0
-             + (-2*t*t*t + 3*t*t) * column(which, k+1) + (t*t*t - t*t) * h * m1;
+    function automatic void set_slopes();
+        for (int r = 0; r < rows; r++)
+            for (int k = row_start[r]; k < row_start[r] + row_count[r]; k++) begin
+                ibat_slope[k] = slope(0, row_start[r], row_count[r], k);
+                g_slope[k] = slope(1, row_start[r], row_count[r], k);
+                c_slope[k] = slope(2, row_start[r], row_count[r], k);
+            end
     endfunction
 
-    // Linear in vstore between the two rows around it; the end row holds outside
-    function automatic real lookup(input integer which, input real va, input real vstore);
+    // Monotone cubic Hermite interpolation in Va within one row, all three columns, added with weight w
+    // to at_ibat, at_g and at_c
+    function automatic void add_row(input integer row, input real va, input real w);
+        integer first, last, k;
+        real h, t, h00, h10, h01, h11;
+        first = row_start[row];
+        last = first + row_count[row] - 1;
+        if (va <= va_tab[first]) begin
+            at_ibat += w * ibat_tab[first];
+            at_g += w * g_tab[first];
+            at_c += w * c_tab[first];
+        end else if (va >= va_tab[last]) begin
+            at_ibat += w * ibat_tab[last];
+            at_g += w * g_tab[last];
+            at_c += w * c_tab[last];
+        end else begin
+            k = first;
+            while (va_tab[k+1] < va) k++;
+            h = va_tab[k+1] - va_tab[k];
+            t = (va - va_tab[k]) / h;
+            h00 = (2.0*t - 3.0) * t * t + 1.0;
+            h10 = ((t - 2.0) * t + 1.0) * t * h;
+            h01 = (3.0 - 2.0*t) * t * t;
+            h11 = (t - 1.0) * t * t * h;
+            at_ibat += w * (h00 * ibat_tab[k] + h10 * ibat_slope[k] + h01 * ibat_tab[k+1] + h11 * ibat_slope[k+1]);
+            at_g += w * (h00 * g_tab[k] + h10 * g_slope[k] + h01 * g_tab[k+1] + h11 * g_slope[k+1]);
+            at_c += w * (h00 * c_tab[k] + h10 * c_slope[k] + h01 * c_tab[k+1] + h11 * c_slope[k+1]);
+        end
+    endfunction
+
+    // The row at or below vstore, the end rows outside
+    function automatic integer row_below(input real vstore);
+        integer r;
+        if (rows == 1 || vstore <= row_vstore[0]) return 0;
+        if (vstore >= row_vstore[rows-1]) return rows - 1;
+        r = 0;
+        while (row_vstore[r+1] < vstore) r++;
+        return r;
+    endfunction
+
+    // Look up all three columns at (va, vstore) into at_ibat, at_g and at_c: monotone cubic in Va within
+    // a row, linear in vstore between the two rows around it, the end row held outside
+    function automatic void at(input real va, input real vstore);
         integer r;
         real share;
         if (!loaded) load();
-        if (rows == 1 || vstore <= row_vstore[0]) return in_row(which, 0, va);
-        if (vstore >= row_vstore[rows-1]) return in_row(which, rows-1, va);
-        r = 0;
-        while (row_vstore[r+1] < vstore) r++;
-        share = (vstore - row_vstore[r]) / (row_vstore[r+1] - row_vstore[r]);
-        return (1.0 - share) * in_row(which, r, va) + share * in_row(which, r+1, va);
+        at_ibat = 0.0;
+        at_g = 0.0;
+        at_c = 0.0;
+        r = row_below(vstore);
+        if (rows == 1 || vstore <= row_vstore[0] || vstore >= row_vstore[rows-1]) add_row(r, va, 1.0);
+        else begin
+            share = (vstore - row_vstore[r]) / (row_vstore[r+1] - row_vstore[r]);
+            add_row(r, va, 1.0 - share);
+            add_row(r + 1, va, share);
+        end
+    endfunction
+
+    // The rows around one storage voltage and their weights, set by prepare() for a solve at that
+    // voltage, so that each trial Va then costs one search within each row
+    integer use_row0, use_row1;
+    real use_w0, use_w1;
+
+    function automatic void prepare(input real vstore);
+        if (!loaded) load();
+        use_row0 = row_below(vstore);
+        if (rows == 1 || vstore <= row_vstore[0] || vstore >= row_vstore[rows-1]) begin
+            use_row1 = use_row0;
+            use_w0 = 1.0;
+            use_w1 = 0.0;
+        end else begin
+            use_row1 = use_row0 + 1;
+            use_w1 = (vstore - row_vstore[use_row0]) / (row_vstore[use_row1] - row_vstore[use_row0]);
+            use_w0 = 1.0 - use_w1;
+        end
+    endfunction
+
+    // Conductance and capacitance alone at va, in the prepared rows, into at_g and at_c
+    function automatic void gc(input real va);
+        integer row, first, last, k;
+        real w, h, t, h00, h10, h01, h11;
+        at_g = 0.0;
+        at_c = 0.0;
+        for (int n = 0; n < 2; n++) begin
+            row = n == 0 ? use_row0 : use_row1;
+            w = n == 0 ? use_w0 : use_w1;
+            if (w != 0.0) begin
+                first = row_start[row];
+                last = first + row_count[row] - 1;
+                if (va <= va_tab[first]) begin
+                    at_g += w * g_tab[first];
+                    at_c += w * c_tab[first];
+                end else if (va >= va_tab[last]) begin
+                    at_g += w * g_tab[last];
+                    at_c += w * c_tab[last];
+                end else begin
+                    k = first;
+                    while (va_tab[k+1] < va) k++;
+                    h = va_tab[k+1] - va_tab[k];
+                    t = (va - va_tab[k]) / h;
+                    h00 = (2.0*t - 3.0) * t * t + 1.0;
+                    h10 = ((t - 2.0) * t + 1.0) * t * h;
+                    h01 = (3.0 - 2.0*t) * t * t;
+                    h11 = (t - 1.0) * t * t * h;
+                    at_g += w * (h00 * g_tab[k] + h10 * g_slope[k] + h01 * g_tab[k+1] + h11 * g_slope[k+1]);
+                    at_c += w * (h00 * c_tab[k] + h10 * c_slope[k] + h01 * c_tab[k+1] + h11 * c_slope[k+1]);
+                end
+            end
+        end
     endfunction
 
     function automatic real ibat(input real va, input real vstore);
-        return lookup(0, va, vstore);
+        at(va, vstore);
+        return at_ibat;
     endfunction
 
     function automatic real conductance(input real va, input real vstore);
-        return lookup(1, va, vstore);
+        at(va, vstore);
+        return at_g;
     endfunction
 
     function automatic real capacitance(input real va, input real vstore);
-        return lookup(2, va, vstore);
+        at(va, vstore);
+        return at_c;
     endfunction
 
-    // The Va span that every row covers
-    function automatic real va_low();
+    // The Va span that the rows around vstore both cover
+    function automatic real va_low(input real vstore);
+        integer r;
         real low;
         if (!loaded) load();
-        low = va_tab[row_start[0]];
-        for (int r = 1; r < rows; r++) if (va_tab[row_start[r]] > low) low = va_tab[row_start[r]];
+        r = row_below(vstore);
+        low = va_tab[row_start[r]];
+        if (r + 1 < rows && vstore > row_vstore[r] && va_tab[row_start[r+1]] > low) low = va_tab[row_start[r+1]];
         return low;
     endfunction
 
-    function automatic real va_high();
+    function automatic real va_high(input real vstore);
+        integer r;
         real high;
         if (!loaded) load();
-        high = va_tab[row_start[0] + row_count[0] - 1];
-        for (int r = 1; r < rows; r++)
-            if (va_tab[row_start[r] + row_count[r] - 1] < high) high = va_tab[row_start[r] + row_count[r] - 1];
+        r = row_below(vstore);
+        high = va_tab[row_start[r] + row_count[r] - 1];
+        if (r + 1 < rows && vstore > row_vstore[r] && va_tab[row_start[r+1] + row_count[r+1] - 1] < high)
+            high = va_tab[row_start[r+1] + row_count[r+1] - 1];
         return high;
     endfunction
 
@@ -227,21 +332,34 @@ module meeva_network #(
     localparam real PI = 3.14159265358979323846;
     localparam real OMEGA = 2.0 * PI * FREQUENCY;
 
-    // Complex arithmetic on (re, im) pairs, a part at a time
-    function automatic real div_re(input real are, aim, bre, bim);
-        return (are * bre + aim * bim) / (bre * bre + bim * bim);
-    endfunction
+    // The matching capacitor's admittance, Y_shunt = 1 / (1 / (omega C_match Q_C) + 1 / (j omega C_match))
+    localparam real ZSHUNT_RE = 1.0 / (OMEGA * CMATCH * Q_CAPACITOR);
+    localparam real ZSHUNT_IM = -1.0 / (OMEGA * CMATCH);
+    localparam real YSHUNT_RE = ZSHUNT_RE / (ZSHUNT_RE * ZSHUNT_RE + ZSHUNT_IM * ZSHUNT_IM);
+    localparam real YSHUNT_IM = -ZSHUNT_IM / (ZSHUNT_RE * ZSHUNT_RE + ZSHUNT_IM * ZSHUNT_IM);
 
-    function automatic real div_im(input real are, aim, bre, bim);
-        return (aim * bre - are * bim) / (bre * bre + bim * bim);
-    endfunction
+    // The network at one rectifier admittance, set by set_point()
+    real zrf_re, zrf_im;        // Z_rf = 1 / (G + j omega (C + C_pad)), pad and rectifier
+    real zb_re, zb_im;          // Z_b = j omega L_bond + Z_rf
+    real zm_re, zm_im;          // Z_match = 1 / (Y_shunt + 1 / Z_b)
+    real zin_re, zin_im;        // Z_in = omega L_match / Q_L + j omega L_match + Z_match, the antenna port
 
-    function automatic real mul_re(input real are, aim, bre, bim);
-        return are * bre - aim * bim;
-    endfunction
-
-    function automatic real mul_im(input real are, aim, bre, bim);
-        return are * bim + aim * bre;
+    function automatic void set_point(input real g, input real c);
+        real b, d, yre, yim;
+        b = OMEGA * (c + CPAD);
+        d = g * g + b * b;
+        zrf_re = g / d;
+        zrf_im = -b / d;
+        zb_re = zrf_re;
+        zb_im = zrf_im + OMEGA * LBOND;
+        d = zb_re * zb_re + zb_im * zb_im;
+        yre = zb_re / d + YSHUNT_RE;
+        yim = -zb_im / d + YSHUNT_IM;
+        d = yre * yre + yim * yim;
+        zm_re = yre / d;
+        zm_im = -yim / d;
+        zin_re = OMEGA * LMATCH / Q_INDUCTOR + zm_re;
+        zin_im = OMEGA * LMATCH + zm_im;
     endfunction
 
     // Peak open-circuit antenna voltage for an available power in dBm
@@ -249,60 +367,40 @@ module meeva_network #(
         return $sqrt(8.0 * R0 * 1e-3 * 10.0 ** (pav_dbm / 10.0));
     endfunction
 
-    // Z_rf = 1 / (G + j omega (C + C_pad)), pad and rectifier
-    function automatic real zrf_re(input real g, input real c);
-        return div_re(1.0, 0.0, g, OMEGA * (c + CPAD));
+    // rf amplitude for a peak source voltage vs: V_rf = V_s Z_in / (R0 + Z_in) x Z_match / Z_in x Z_rf / Z_b
+    //                                                 = V_s x |Z_match| / |R0 + Z_in| x |Z_rf| / |Z_b|
+    function automatic real amplitude(input real vs, input real g, input real c);
+        real b, d, rre, rim, bre, bim, yre, yim, mre, mim, nre, nim;
+        b = OMEGA * (c + CPAD);
+        d = g * g + b * b;
+        rre = g / d;
+        rim = -b / d;
+        bre = rre;
+        bim = rim + OMEGA * LBOND;
+        d = bre * bre + bim * bim;
+        yre = bre / d + YSHUNT_RE;
+        yim = -bim / d + YSHUNT_IM;
+        d = yre * yre + yim * yim;
+        mre = yre / d;
+        mim = -yim / d;
+        nre = R0 + OMEGA * LMATCH / Q_INDUCTOR + mre;
+        nim = OMEGA * LMATCH + mim;
+        return vs * $sqrt((mre * mre + mim * mim) * (rre * rre + rim * rim) / ((nre * nre + nim * nim) * (bre * bre + bim * bim)));
     endfunction
 
-    function automatic real zrf_im(input real g, input real c);
-        return div_im(1.0, 0.0, g, OMEGA * (c + CPAD));
-    endfunction
-
-    // Z_match = 1 / (Y_shunt + 1 / (j omega L_bond + Z_rf)), with Z_shunt = 1 / (omega C_match Q_C) + 1 / (j omega C_match)
-    function automatic real zmatch_re(input real g, input real c);
-        return div_re(1.0, 0.0, ymatch_re(g, c), ymatch_im(g, c));
-    endfunction
-
-    function automatic real zmatch_im(input real g, input real c);
-        return div_im(1.0, 0.0, ymatch_re(g, c), ymatch_im(g, c));
-    endfunction
-
-    function automatic real ymatch_re(input real g, input real c);
-        return div_re(1.0, 0.0, zrf_re(g, c), zrf_im(g, c) + OMEGA * LBOND)
-             + div_re(1.0, 0.0, 1.0 / (OMEGA * CMATCH * Q_CAPACITOR), -1.0 / (OMEGA * CMATCH));
-    endfunction
-
-    function automatic real ymatch_im(input real g, input real c);
-        return div_im(1.0, 0.0, zrf_re(g, c), zrf_im(g, c) + OMEGA * LBOND)
-             + div_im(1.0, 0.0, 1.0 / (OMEGA * CMATCH * Q_CAPACITOR), -1.0 / (OMEGA * CMATCH));
-    endfunction
-
-    // Z_in = omega L_match / Q_L + j omega L_match + Z_match, the antenna port
-    function automatic real zin_re(input real g, input real c);
-        return OMEGA * LMATCH / Q_INDUCTOR + zmatch_re(g, c);
-    endfunction
-
-    function automatic real zin_im(input real g, input real c);
-        return OMEGA * LMATCH + zmatch_im(g, c);
-    endfunction
-
-    // rf amplitude: V_rf = V_s Z_in / (R0 + Z_in) x Z_match / Z_in x Z_rf / (j omega L_bond + Z_rf)
-    //             = V_s Z_match / (R0 + Z_in) x Z_rf / (j omega L_bond + Z_rf), with V_s real
     function automatic real rf_amplitude(input real pav_dbm, input real g, input real c);
-        real a_re, a_im, b_re, b_im;
-        a_re = div_re(zmatch_re(g, c), zmatch_im(g, c), R0 + zin_re(g, c), zin_im(g, c));
-        a_im = div_im(zmatch_re(g, c), zmatch_im(g, c), R0 + zin_re(g, c), zin_im(g, c));
-        b_re = div_re(zrf_re(g, c), zrf_im(g, c), zrf_re(g, c), zrf_im(g, c) + OMEGA * LBOND);
-        b_im = div_im(zrf_re(g, c), zrf_im(g, c), zrf_re(g, c), zrf_im(g, c) + OMEGA * LBOND);
-        return source_peak(pav_dbm) * $sqrt(mul_re(a_re, a_im, b_re, b_im) ** 2 + mul_im(a_re, a_im, b_re, b_im) ** 2);
+        return amplitude(source_peak(pav_dbm), g, c);
     endfunction
 
     // Return loss at the antenna port, in dB
     function automatic real return_loss_db(input real g, input real c);
-        real gre, gim;
-        gre = div_re(zin_re(g, c) - R0, zin_im(g, c), zin_re(g, c) + R0, zin_im(g, c));
-        gim = div_im(zin_re(g, c) - R0, zin_im(g, c), zin_re(g, c) + R0, zin_im(g, c));
-        return -10.0 * $log10(gre * gre + gim * gim);
+        real nre, nim, dre, dim;
+        set_point(g, c);
+        nre = zin_re - R0;
+        nim = zin_im;
+        dre = zin_re + R0;
+        dim = zin_im;
+        return -10.0 * $log10((nre * nre + nim * nim) / (dre * dre + dim * dim));
     endfunction
 
 endmodule
@@ -504,8 +602,10 @@ endmodule
 
 
 // Harvester core
-// Va solves V_rf(Y_rect(Va)) = Va by bisection over the table's Va span. Past either end of the span,
-// Va holds at that end and in_range falls.
+// Va solves V_rf(Y_rect(Va)) = Va over the Va span of the table's rows around vstore, by regula falsi
+// with the Illinois halving of a stale end, from the same bracket every time, so that the same inputs
+// give the same outputs whatever came before. Past either end of the span, Va holds at that end and
+// in_range falls.
 module meeva #(
     parameter real LMATCH = 21.5e-9,
     parameter real CMATCH = 0.015e-12,
@@ -513,7 +613,8 @@ module meeva #(
     parameter real Q_CAPACITOR = 200.0,
     parameter real LBOND = 1e-9,
     parameter real CPAD = 200e-15,
-    parameter int HALVINGS = 40
+    parameter real TOLERANCE_V = 1e-9,  // the bracket's width at which Va is taken
+    parameter int MAX_STEPS = 60        // regula falsi steps, a limit that a smooth table never reaches
 ) (
     input real pav_dbm,          // available power at the antenna
     input real vstore,           // storage (battery) voltage
@@ -530,6 +631,8 @@ module meeva #(
 );
 
     real ilimiter, imonitor;
+    real irect = 0.0;            // the rectifier's current into the battery at the operating point
+    integer solves = 0;          // operating points solved, for benchmarks
 
     meeva_rectifier rectifier ();
     meeva_network #(.LMATCH(LMATCH), .CMATCH(CMATCH), .Q_INDUCTOR(Q_INDUCTOR), .Q_CAPACITOR(Q_CAPACITOR),
@@ -537,43 +640,75 @@ module meeva #(
     meeva_limiter limiter (.vstore(vstore), .current(ilimiter));
     meeva_monitor monitor (.vstore(vstore), .trim(trim), .pg(pg), .vout(vout), .current(imonitor));
 
-    // Mismatch between the network's rf amplitude and the trial Va
-    function automatic real excess(input real pav, input real vs, input real trial);
-        return network.rf_amplitude(pav, rectifier.conductance(trial, vs), rectifier.capacitance(trial, vs)) - trial;
+    // Mismatch between the network's rf amplitude and the trial Va, for a peak source voltage vs
+    // rectifier.prepare(vstore) first
+    function automatic real excess(input real vs, input real trial);
+        rectifier.gc(trial);
+        return network.amplitude(vs, rectifier.at_g, rectifier.at_c) - trial;
     endfunction
 
-    // Solve again on every input change, and once at time 0 for inputs set at their declaration
-    always @(pav_dbm or vstore or ilimiter or imonitor) operating_point();
+    // Solve again when the RF or the storage voltage moves, and once at time 0 for inputs set at their
+    // declaration; the limiter's and monitor's currents only change the net current
+    always @(pav_dbm or vstore) operating_point();
     initial #0 operating_point();
+    always @(irect or ilimiter or imonitor) icharge = irect - ilimiter - imonitor;
 
     function automatic void operating_point();
-        real low, high, middle, g, c;
+        real vs, low, high, flow, fhigh, x, fx;
+        integer side, steps;
         bit covered;
-        low = rectifier.va_low();
-        high = rectifier.va_high();
+        solves++;
+        vs = network.source_peak(pav_dbm);
+        low = rectifier.va_low(vstore);
+        high = rectifier.va_high(vstore);
         covered = vstore >= rectifier.vstore_low() && vstore <= rectifier.vstore_high();
-        if (excess(pav_dbm, vstore, low) <= 0.0) begin
-            middle = low;
+        rectifier.prepare(vstore);
+        flow = excess(vs, low);
+        fhigh = excess(vs, high);
+        if (flow <= 0.0) begin
+            x = low;
             covered = 0;
-        end else if (excess(pav_dbm, vstore, high) >= 0.0) begin
-            middle = high;
+        end else if (fhigh >= 0.0) begin
+            x = high;
             covered = 0;
         end else begin
-            repeat (HALVINGS) begin
-                middle = 0.5 * (low + high);
-                if (excess(pav_dbm, vstore, middle) > 0.0) low = middle;
-                else high = middle;
+            // Regula falsi on the bracket; after two steps on the same side, the stale end's excess
+            // is halved (Illinois), so that both ends close in
+            side = 0;
+            steps = 0;
+            while (high - low > TOLERANCE_V && steps < MAX_STEPS) begin
+                x = (low * fhigh - high * flow) / (fhigh - flow);
+                if (!(x > low && x < high)) x = 0.5 * (low + high);
+                fx = excess(vs, x);
+                steps++;
+                if (fx > 0.0) begin
+                    low = x;
+                    flow = fx;
+                    if (side == 1) fhigh = 0.5 * fhigh;
+                    side = 1;
+                end else if (fx < 0.0) begin
+                    high = x;
+                    fhigh = fx;
+                    if (side == -1) flow = 0.5 * flow;
+                    side = -1;
+                end else begin
+                    low = x;
+                    high = x;
+                end
             end
-            middle = 0.5 * (low + high);
+            if (high - low > TOLERANCE_V)
+                $display("meeva model: Va not within %g V after %0d steps at %g dBm, %g V; the bracket's middle stands",
+                         TOLERANCE_V, MAX_STEPS, pav_dbm, vstore);
+            x = 0.5 * (low + high);
         end
-        g = rectifier.conductance(middle, vstore);
-        c = rectifier.capacitance(middle, vstore);
-        zin_re = network.zin_re(g, c);
-        zin_im = network.zin_im(g, c);
-        va = middle;
-        rin = g > 0.0 ? 1.0 / g : 1.0e308;
-        cin = c;
-        icharge = rectifier.ibat(middle, vstore) - ilimiter - imonitor;
+        rectifier.at(x, vstore);
+        network.set_point(rectifier.at_g, rectifier.at_c);
+        zin_re = network.zin_re;
+        zin_im = network.zin_im;
+        va = x;
+        rin = rectifier.at_g > 0.0 ? 1.0 / rectifier.at_g : 1.0e308;
+        cin = rectifier.at_c;
+        irect = rectifier.at_ibat;
         in_range = covered;
     endfunction
 

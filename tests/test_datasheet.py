@@ -67,8 +67,9 @@ def test_spec_limits_follow_the_include(tmp_path):
         '[[spec]]\nname = "eff"\nfigure = "h.eff"\nmin = 33\ncorners = ["tt"]\n\n'
         '[[spec]]\nname = "rise"\nfigure = "p.v"\nmin = 0.78\nmax = 1.02\n')
     limits = datasheet.spec_limits(tmp_path, "core")
-    assert limits["eff"] == {"limit": "at least 33", "where": "tt", "stretch": False}
+    assert limits["eff"] == {"limit": "at least 33", "where": "tt", "stretch": False, "bench": "h"}
     assert limits["rise"]["limit"] == "at least 0.78, at most 1.02"
+    assert limits["rise"]["bench"] == "p"
     assert limits["rise"]["where"] == "every corner"
     with pytest.raises(datasheet.DatasheetError, match="can't be read"):
         datasheet.spec_limits(tmp_path, "missing")
@@ -79,3 +80,14 @@ def test_stretch_note():
     assert found["name"] == "icharge_m15dbm_stretch" and found["verdict"] == "missed"
     entry = datasheet.row_entry("meeva", {"name": found["name"], "status": "stretch missed", "text": found["text"]}, {})
     assert entry["value"] == "-0.058 uA" and entry["where"] == "tt pav_dbm=-15"
+
+
+def test_view_of_follows_the_bench():
+    assert datasheet.view_of("meeva", "clamp_10dbm", "clamp") == "extracted whole core"
+    assert datasheet.view_of("meeva", "pg_hysteresis", "pg") == "extracted monitor as drawn in the core"
+    assert datasheet.view_of("meeva", "switch_drop", "switch") == "extracted blocks"
+    assert datasheet.view_of("meeva", "model_agreement", "model") == "model against the extracted whole core"
+    assert datasheet.view_of("top", "top_eff_0dbm", "harvest") == "extracted whole core"
+    assert datasheet.view_of("divider", "divider_ratio", "divider_ratio") == "extracted block"
+    with pytest.raises(datasheet.DatasheetError, match="names no bench"):
+        datasheet.view_of("meeva", "pg_hysteresis")

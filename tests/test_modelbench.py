@@ -52,7 +52,7 @@ def test_rectifier_point_sees_settling():
     data = synthetic_point(g=1e-3, c=1e-12, i_step=-5e-5, tau=tau)
     found = mb.rectifier_point(data)
     t = data["time"]
-    last = t >= t[-1] - 100 * mb.PERIOD
+    last = t >= t[-1] - mb.POINT_WINDOW_PERIODS * mb.PERIOD
     tail = np.exp(-(t[last] - t[0]) / tau)
     offset = 5e-5 * np.sum(0.5 * (tail[1:] + tail[:-1]) * np.diff(t[last])) / (t[last][-1] - t[last][0])
     assert found["unsettled_a"] == pytest.approx(offset, rel=1e-3)
@@ -61,7 +61,7 @@ def test_rectifier_point_sees_settling():
 
 def test_rectifier_point_short_run_fails():
     with pytest.raises(mb.BenchError, match="short of three windows"):
-        mb.rectifier_point(synthetic_point(g=1e-3, c=1e-12, periods=250))
+        mb.rectifier_point(synthetic_point(g=1e-3, c=1e-12, periods=3 * mb.POINT_WINDOW_PERIODS - 5))
 
 
 # Logs

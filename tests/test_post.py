@@ -450,6 +450,12 @@ def test_reference_instances_by_nets():
     assert post.reference_instances(CELLS.read_text()) == {"x1", "x2", "x3"}
 
 
+def test_reference_instances_in_the_monitor_cell():
+    # The monitor as drawn in the core is flat in the same way, under its own name
+    monitor = CELLS.read_text().replace(".subckt meeva rf", ".subckt meeva_monitor").replace(".ends meeva", ".ends meeva_monitor")
+    assert post.reference_instances(monitor) == {"x1", "x2", "x3"}
+
+
 def test_refleak_flat_known_answer():
     # Thin devices x1 and x2 draw 3+1+2 = 6 pA, lvt x3 injects 5 pA, the deep n-well 6 pA; x4 and x5 are not the reference's
     flat = post.reference_instances(CELLS.read_text())
@@ -470,7 +476,8 @@ def test_refleak_main_reads_the_flat_netlist(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text, message", [
-    (CELLS.read_text().replace(".subckt meeva", ".subckt other"), "no subcircuit meeva"),
+    (CELLS.read_text().replace(".subckt meeva", ".subckt other"), "no subcircuit meeva or meeva_monitor"),
+    (CELLS.read_text().replace(".subckt meeva", ".subckt meeva_other"), "no subcircuit meeva or meeva_monitor"),
     (CELLS.read_text().replace("vref", "vnet").replace("xref_seg3", "net3"), "no device"),
     (CELLS.read_text().replace("X4 xcmp_tail vref xcmp_a vstore sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=4 l=4",
                                "X4 xcmp_tail vref"), "too few fields"),

@@ -28,9 +28,10 @@ set pump3 = n3
 .endc
 .include ../pump_search.spice
 
-* Run from the levels found: 8 periods of start-up, then 301 periods for three windows of 100
+* Run from the levels found: 8 periods of start-up, then 91 periods for three windows of 30
+* (meeva.modelbench, POINT_WINDOW_PERIODS)
 .control
-tran 40p 337.704918n 8.74316940n 40p
+tran 40p 108.196721n 8.74316940n 40p
 set wr_singlescale
 set wr_vecnames
 let vrf = v(rf)

@@ -76,9 +76,10 @@ The open rows, with their reasons, are listed in `signoff/pending`, which CI pri
 
 ### Views
 
-Every row is judged on extracted netlists, in one of three views:
+Every row is judged on extracted netlists, in one of four views:
 
-- The whole core as drawn, the flat extraction of the top cell `meeva` with the wiring between the blocks, inside the wrapper `blocks/harvester.spice` with the well junctions: every row of `signoff/meeva.toml` whose bench runs the harvester (harvest, clamp, idle, pg, pgtrim, pgramp, pgfall, pgrate, startup and refleak), the whole-core harvest run and the start-up hold of the model bench, and the row of `signoff/top.toml`.
+- The whole core as drawn, the flat extraction of the top cell `meeva` with the wiring between the blocks, inside the wrapper `blocks/harvester.spice` with the well junctions: every row of `signoff/meeva.toml` whose bench runs the harvester (harvest, clamp, idle, pgramp, pgfall, pgrate and startup), the whole-core harvest run and the start-up hold of the model bench, and the row of `signoff/top.toml`.
+- The monitor as drawn in the core, the flat extraction of the cell `meeva_monitor`, inside the wrapper `blocks/monitor.spice` with the same well junctions: the rows of the pg, pgtrim and refleak benches. `make layout` draws this cell from the top cell's own code with the rectifier, the limiter and rf left out, so the reference, divider, comparator and load switch and every wire among them lie exactly where the core has them. These benches hold the storage node from a source through 10 ohm with no RF, where the rectifier and limiter would only load that source, and the cell has 544 devices against the core's 670, at about half the simulation time (a pg run at tt took 4.1 s of ngspice on the monitor against 9.3 s on the whole core).
 - Each block's own extraction: the limiter's loop (clamp_loop) and the load switch's rows (switch) in `signoff/meeva.toml`, each block's own row in `signoff/BLOCK.toml`, and the model bench's tables (the rectifier alone, the limiter and the monitor's blocks on a battery, the reference's trim), whose runs draw on DC currents and a single block, where the wiring between blocks adds no current.
 - The schematic limiter with its resistor's temperature coefficient beside the other blocks' extractions: the rows of `signoff/limiter_temperature.toml` (Limiter resistor over temperature, below).
 
