@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S5
      - The monitor's well diodes were planned for the top level only, so the pg, trim and start-up benches would judge the monitor without them.
      - wrong figure on ref_startup and startup_pg_low
-     - The wells of the reference's upper device, the divider and the comparator's ready device are in the simulation wrapper ``blocks/harvester.spice`` beside the drawn core's LVS schematic, with the rectifier's and the load switch's; the pg, trim, ramp, start-up and leakage benches run the whole harvester. The kit's pw2dn has a series resistance of a few picoohms that leaves ngspice's matrix singular on nanoampere nodes, so those p-wells use the kit's model less that resistance (``blocks/wells.spice``).
+     - The wells of the reference's upper device, the divider and the comparator's ready device are in the simulation wrapper ``blocks/harvester.spice`` beside the drawn core's LVS schematic, with the rectifier's and the load switch's; the ramp and start-up benches run the whole harvester, and the pg, trim and leakage benches, which hold the storage node from a source with no RF, run the monitor as drawn in the core with the same well lines (``blocks/monitor.spice``). The kit's pw2dn has a series resistance of a few picoohms that leaves ngspice's matrix singular on nanoampere nodes, so those p-wells use the kit's model less that resistance (``blocks/wells.spice``).
      - pg, pgtrim, pgramp, startup and refleak at every corner
    * - D1
      - The thirteen harvest runs alone cost 152 CPU minutes, so with the model bench and its fault a clean-clone run took 331 CPU minutes, about 170 minutes on a 2-core machine against CI's 120.

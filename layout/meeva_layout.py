@@ -1653,13 +1653,12 @@ def write(names, folder):
         write_top(folder)
 
 
-def write_top(folder):
-    """Draw every block again into one layout and the top cell over them."""
+def quiet_blocks(names):
+    """A new layout with the named blocks drawn into it again, their own printing silenced."""
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {}
-    print(f"drawing {TOP_CELL}")
-    for name in BLOCKS:
+    for name in names:
         with open(os.devnull, "w") as quiet:
             saved, sys.stdout = sys.stdout, quiet
             try:
@@ -1668,6 +1667,13 @@ def write_top(folder):
             finally:
                 sys.stdout = saved
         cells[name] = drawing.cell
+    return layout, cells
+
+
+def write_top(folder):
+    """Draw every block again into one layout and the top cell over them."""
+    print(f"drawing {TOP_CELL}")
+    layout, cells = quiet_blocks(BLOCKS)
     top = draw_top(layout, cells)
     box = top.bbox()
     area = box.width * box.height / 1e6
@@ -1678,20 +1684,7 @@ def write_top(folder):
           f"({100 * area / CORE_BUDGET_UM2:.0f}%)")
 
     # The monitor cell, in a layout of its own: the monitor's blocks and the core's wiring
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cells = {}
-    for name in BLOCKS:
-        if name in POWER_BLOCKS:
-            continue
-        with open(os.devnull, "w") as quiet:
-            saved, sys.stdout = sys.stdout, quiet
-            try:
-                drawing = Drawing(layout, name)
-                BLOCKS[name](drawing)
-            finally:
-                sys.stdout = saved
-        cells[name] = drawing.cell
+    layout, cells = quiet_blocks([name for name in BLOCKS if name not in POWER_BLOCKS])
     draw_top(layout, cells, monitor_only=True)
     path = os.path.join(folder, f"{MONITOR_CELL}.gds")
     layout.write(path)

@@ -22,55 +22,57 @@ The power-good monitor divides vstore by 6 with a stack of diode-connected devic
 
 ## Results
 
-Every figure below comes from the extracted view: all six blocks drawn, each simulated from Magic's capacitance extraction of its layout, with the kit's well diodes at the drawn areas. They were made by the whole sign-off run of `make check` on a clean clone of commit f60cc4d (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`, and `signoff run signoff/BLOCK.toml` for the blocks' own rows). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner, while the trimmed row on every sample uses 10.
+Every figure below comes from extracted netlists: the whole core as drawn, the monitor as drawn in it, or a block's own extraction, each from Magic's capacitance extraction of the layout with the kit's well diodes at the drawn areas (Views, below, says which row uses which). They were made by the whole sign-off run of `make check` on a clean clone of commit 2a4596a (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`, and `signoff run signoff/BLOCK.toml` and `signoff/top.toml` for the blocks' and the top's own rows). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner, while the trimmed row on every sample uses 10.
 
 | Row | Limit | Worst | Where | View and run | Status |
 |---|---|---|---|---|---|
-| Efficiency at 0 dBm, 1.0 V battery, tt | at least 33% | 28.04% | tt | extracted, sign-off run | out of reach, open |
-| Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.09% | ss_cold, 0.9 V | extracted, sign-off run | met |
-| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.205 uA | ff_hot | extracted, sign-off run | out of reach, open |
-| Input return loss at 0 dBm, every corner | at least 6 dB | 16.9 dB | ss_cold, 1.1 V | extracted, sign-off run | met |
-| Storage node at +10 dBm, 1 nF and 1 Mohm, from 1.6 V, every corner | at most 1.95 V | 1.720 V | ss_cold | extracted, sign-off run | met |
-| Limiter loop phase margin, 0.1 to 5 mA, every corner | at least 45 deg | 90.0 deg | tt | extracted, sign-off run | met |
-| Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.813 to 1.009 V | high end at ff_hot | extracted, sign-off run | met |
-| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 59.7 mV | ss_cold | extracted, sign-off run | met |
-| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 21.7 mV | ss_cold, sample 3 | extracted, sign-off run | met |
-| Reference settling after battery connection, every corner | at most 2 ms | 9.51 ms | ss_cold | extracted, sign-off run | out of reach, open |
-| Battery current with no RF, 1.0 V, tt | at most 300 nA | 28.4 nA | tt | extracted, sign-off run | met |
-| Model against transistors, efficiency at 0 dBm, 1.0 V battery, every corner | within 3 pp | 0.80 pp | ff_hot | model against extracted, sign-off run | met |
-| Stretch: efficiency at 0 dBm, tt | at least 40% | 28.04% | tt | extracted, sign-off run | missed |
-| Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.029 uA | tt | extracted, sign-off run | missed |
-| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.034% | ff_hot, 0.9 V | extracted, sign-off run | met |
-| Own: charging current still to settle at -10 dBm | at most 40 nA | 5.03 nA | tt | extracted, sign-off run | met |
-| Own: charging current still to settle at -15 dBm, tt | at most 10 nA | 0.15 nA | tt | extracted, sign-off run | met |
-| Own: charging current at -10 dBm above minus the no-RF current | at least -2 nA | +1.1 nA | ss_cold | extracted, sign-off run | met |
-| Own: charging current at -15 dBm above minus the no-RF current, tt | at least -2 nA | -0.7 nA | tt | extracted, sign-off run | met |
-| Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 282.8 nA | ff_hot | extracted, sign-off run | met |
-| Own: power-good edges over one slow rise and fall | exactly 2 | 2 | every corner | extracted, sign-off run | met |
-| Own: power-good high after a 0.85 V battery is connected | at most 1 us | 0 us | every corner | extracted, sign-off run | met |
-| Own: highest pg below the falling threshold, store rising from 0 V | at most 0.1 V | 0.052 V | ss_cold | extracted, sign-off run | met |
-| Own: highest vout below the falling threshold, store rising from 0 V | at most 0.1 V | 0.002 V | ss_cold | extracted, sign-off run | met |
-| Own: rising trip on a 50 V/s ramp from 0 V | 0.78 to 1.02 V | 0.998 V | ss_cold | extracted, sign-off run | met |
-| Own: rising trip on a 500 V/s ramp from 0 V | 0.78 to 1.02 V | 1.307 V | ss_cold | extracted, sign-off run | missed, open |
-| Own: rising edges on each ramp from 0 V, 50 and 500 V/s | exactly 1 | 2 | ss_cold, 500 V/s | extracted, sign-off run | missed, open |
-| Own: store below the falling threshold when pg falls, battery removed, 1 mA from 1 uF | at most 50 mV | 43.3 mV | ss_cold | extracted, sign-off run | met |
-| Own: trimmed rising threshold, 3 sigma over 30 samples | at most 30 mV | 25.8 mV | ss_cold | extracted, sign-off run | met |
-| Own: reference peak above its final value at battery connection | at most 1.5 mV | 68.1 mV | ff_hot | extracted, sign-off run | missed, open |
-| Own: reference leakage margin, leak for 10 mV over junction leakage at 70 C | at least 10 | 0.0069 | ss_cold | extracted, sign-off run | missed, open |
-| Own: load switch turn-on | at least 0.25 ms | 0.72 ms | ff_hot | extracted, sign-off run | met |
-| Own: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | extracted, sign-off run | met |
-| Own: load switch inrush into 1 uF | at most 4 mA | 3.04 mA | ff_hot | extracted, sign-off run | met |
-| Own: load switch off leakage, pg low | at most 0.3 uA | 0.271 uA | ff_hot | extracted, sign-off run | met |
+| Efficiency at 0 dBm, 1.0 V battery, tt | at least 33% | 28.04% | tt | whole core, sign-off run | out of reach, open |
+| Efficiency at 0 dBm, 0.9 to 1.1 V battery, every corner | at least 24% | 25.07% | ss_cold, 0.9 V | whole core, sign-off run | met |
+| Charging current at -10 dBm, 1.0 V battery, every corner | at least 2 uA | -0.198 uA | ff_hot | whole core, sign-off run | out of reach, open |
+| Input return loss at 0 dBm, every corner | at least 6 dB | 17.0 dB | ss_cold, 1.1 V | whole core, sign-off run | met |
+| Storage node at +10 dBm, 1 nF and 1 Mohm, from 1.6 V, every corner | at most 1.95 V | 1.720 V | ss_cold | whole core, sign-off run | met |
+| Limiter loop phase margin, 0.1 to 5 mA, every corner | at least 45 deg | 90.0 deg | tt | limiter block, sign-off run | met |
+| Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.800 to 0.995 V | low end at ss_cold | monitor as drawn, sign-off run | met |
+| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 62.3 mV | ss_cold | monitor as drawn, sign-off run | met |
+| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 15.9 mV | ff_hot, sample 7 | monitor as drawn, sign-off run | met |
+| Reference settling after battery connection, every corner | at most 2 ms | 9.65 ms | ss_cold | whole core, sign-off run | out of reach, open |
+| Battery current with no RF, 1.0 V, tt | at most 300 nA | 28.4 nA | tt | whole core, sign-off run | met |
+| Model against transistors, efficiency at 0 dBm, 1.0 V battery, every corner | within 3 pp | 0.81 pp | ff_hot | model against the whole core, sign-off run | met |
+| Stretch: efficiency at 0 dBm, tt | at least 40% | 28.04% | tt | whole core, sign-off run | missed |
+| Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.029 uA | tt | whole core, sign-off run | missed |
+| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.013% | ss_cold, 0.9 V | whole core, sign-off run | met |
+| Own: charging current still to settle at -10 dBm | at most 40 nA | 1.16 nA | ss_cold | whole core, sign-off run | met |
+| Own: charging current still to settle at -15 dBm, tt | at most 10 nA | 0.27 nA | tt | whole core, sign-off run | met |
+| Own: charging current at -10 dBm above minus the no-RF current | at least -2 nA | +0.7 nA | ss_cold | whole core, sign-off run | met |
+| Own: charging current at -15 dBm above minus the no-RF current, tt | at least -2 nA | -0.8 nA | tt | whole core, sign-off run | met |
+| Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 282.8 nA | ff_hot | whole core, sign-off run | met |
+| Own: power-good edges over one slow rise and fall | exactly 2 | 2 | every corner | monitor as drawn, sign-off run | met |
+| Own: power-good high after a 0.85 V battery is connected | at most 1 us | 0 us | every corner | whole core, sign-off run | met |
+| Own: highest pg below the falling threshold, store rising from 0 V | at most 0.1 V | 0.048 V | ss_cold | whole core, sign-off run | met |
+| Own: highest vout below the falling threshold, store rising from 0 V | at most 0.1 V | 0.002 V | ss_cold | whole core, sign-off run | met |
+| Own: rising trip on a 50 V/s ramp from 0 V | 0.78 to 1.02 V | 0.998 V | ss_cold | whole core, sign-off run | met |
+| Own: rising trip on a 500 V/s ramp from 0 V | 0.78 to 1.02 V | 1.307 V | ss_cold | whole core, sign-off run | missed, open |
+| Own: rising edges on each ramp from 0 V, 50 and 500 V/s | exactly 1 | 2 | ss_cold, 500 V/s | whole core, sign-off run | missed, open |
+| Own: store below the falling threshold when pg falls, battery removed, 1 mA from 1 uF | at most 50 mV | 43.2 mV | ss_cold | whole core, sign-off run | met |
+| Own: trimmed rising threshold, 3 sigma over 30 samples | at most 30 mV | 25.7 mV | ff_hot | monitor as drawn, sign-off run | met |
+| Own: reference peak above its final value at battery connection | at most 1.5 mV | 46.6 mV | tt | whole core, sign-off run | missed, open |
+| Own: reference leakage margin, leak for 10 mV over junction leakage at 70 C | at least 10 | 0.0069 | ss_cold | monitor as drawn, sign-off run | missed, open |
+| Own: load switch turn-on | at least 0.25 ms | 0.72 ms | ff_hot | load switch block, sign-off run | met |
+| Own: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | load switch block, sign-off run | met |
+| Own: load switch inrush into 1 uF | at most 4 mA | 3.04 mA | ff_hot | load switch block, sign-off run | met |
+| Own: load switch off leakage, pg low | at most 0.3 uA | 0.271 uA | ff_hot | load switch block, sign-off run | met |
 | Own: storage node at +10 dBm, pull-down at its temperature | at most 1.95 V | 1.715 V | ss_cold | schematic limiter with the resistor's coefficient, other blocks extracted, limiter_temperature sign-off run | met |
 | Own: limiter loop phase margin, pull-down at its temperature | at least 45 deg | 90.0 deg | ss_cold | the same | met |
 | Own: limiter current at 1.0 V, pull-down at its temperature | at most 0.2 uA | 0.083 uA | ff_hot | the same | met |
-| Block: rectifier alone at the matched 0.87 V amplitude | at least 26% | 27.9% | ss_cold, 0.9 V | extracted, rectifier sign-off run | met |
-| Block: comparator hysteresis at vdiv | at least 8.3 mV | 11.5 mV | ss_cold | extracted, comparator sign-off run | met |
-| Block: largest trim step, referred to vstore | at most 30 mV | 29.09 mV | ff_hot | extracted, reference sign-off run | met |
-| Block: trim range at 27 C, referred to vstore | at least 240 mV | 241.6 mV | ff_hot | extracted, reference sign-off run | met |
-| Block: divider ratio error against 6 | at most 1% | 0.37% | ss_cold, 0.9 V | extracted, divider sign-off run | met |
-| Block: limiter current at 1.0 V | at most 0.2 uA | 0.095 uA | ff_hot | extracted, limiter sign-off run | met |
-| Block: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | extracted, loadswitch sign-off run | met |
+| Top: efficiency of the whole extracted harvester at 0 dBm, 1.0 V, tt | at least 26% | 28.04% | tt | whole core, top sign-off run | met |
+| Top: share of that run's charging current still to settle | at most 2% | 0.005% | tt | whole core, top sign-off run | met |
+| Block: rectifier alone at the matched 0.87 V amplitude | at least 26% | 27.9% | ss_cold, 0.9 V | rectifier block, rectifier sign-off run | met |
+| Block: comparator hysteresis at vdiv | at least 8.3 mV | 11.5 mV | ss_cold | comparator block, comparator sign-off run | met |
+| Block: largest trim step, referred to vstore | at most 30 mV | 29.09 mV | ff_hot | reference block, reference sign-off run | met |
+| Block: trim range at 27 C, referred to vstore | at least 240 mV | 241.6 mV | ff_hot | reference block, reference sign-off run | met |
+| Block: divider ratio error against 6 | at most 1% | 0.37% | ss_cold, 0.9 V | divider block, divider sign-off run | met |
+| Block: limiter current at 1.0 V | at most 0.2 uA | 0.095 uA | ff_hot | limiter block, limiter sign-off run | met |
+| Block: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | load switch block, loadswitch sign-off run | met |
 
 The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. Three locked rows carry out_of_reach, each with three recorded attempts under `doc/attempts/`, and the sign-off prints them as unmet with their figures. eff_0dbm_typ: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). icharge_m10dbm: the network matched at 0 dBm leaves the rectifier near 0.49 V at -10 dBm, below conduction, and no L-section at this width gives it more than about 0.61 V (Sensitivity, below). ref_startup: the reference runs on a few pA at ss and 0 C, which also sets its leakage margin and the 500 V/s ramp case, where pg first pulses and then rises late (below). The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
 
@@ -79,21 +81,21 @@ The open rows, with their reasons, are listed in `signoff/pending`, which CI pri
 Every row is judged on extracted netlists, in one of four views:
 
 - The whole core as drawn, the flat extraction of the top cell `meeva` with the wiring between the blocks, inside the wrapper `blocks/harvester.spice` with the well junctions: every row of `signoff/meeva.toml` whose bench runs the harvester (harvest, clamp, idle, pgramp, pgfall, pgrate and startup), the whole-core harvest run and the start-up hold of the model bench, and the row of `signoff/top.toml`.
-- The monitor as drawn in the core, the flat extraction of the cell `meeva_monitor`, inside the wrapper `blocks/monitor.spice` with the same well junctions: the rows of the pg, pgtrim and refleak benches. `make layout` draws this cell from the top cell's own code with the rectifier, the limiter and rf left out, so the reference, divider, comparator and load switch and every wire among them lie exactly where the core has them. These benches hold the storage node from a source through 10 ohm with no RF, where the rectifier and limiter would only load that source, and the cell has 544 devices against the core's 670, at about half the simulation time (a pg run at tt took 4.1 s of ngspice on the monitor against 9.3 s on the whole core).
+- The monitor as drawn in the core, the flat extraction of the cell `meeva_monitor`, inside the wrapper `blocks/monitor.spice` with the same well junctions: the rows of the pg, pgtrim and refleak benches. `make layout` draws this cell from the top cell's own code with the rectifier, the limiter and rf left out, so the reference, divider, comparator and load switch and every wire among them lie exactly where the core has them. These benches hold the storage node from a source through 10 ohm with no RF, where the rectifier and limiter would only load that source, and the cell's netlist has 527 devices against the core's 670, which cuts the simulation time: the pg deck at tt took 5.1 s of ngspice on the monitor cell against 9.3 s on the whole core (hand reruns of the sign-off's decks, one at a time).
 - Each block's own extraction: the limiter's loop (clamp_loop) and the load switch's rows (switch) in `signoff/meeva.toml`, each block's own row in `signoff/BLOCK.toml`, and the model bench's tables (the rectifier alone, the limiter and the monitor's blocks on a battery, the reference's trim), whose runs draw on DC currents and a single block, where the wiring between blocks adds no current.
 - The schematic limiter with its resistor's temperature coefficient beside the other blocks' extractions: the rows of `signoff/limiter_temperature.toml` (Limiter resistor over temperature, below).
 
-Moving the harvester's benches from the separately extracted blocks to the whole drawn core moved their figures little, as runs of the same benches on both views show (signoff sim, untrimmed, no mismatch): at ss_cold the rising trip on the 50 V/s ramp went from 0.99786 to 0.99800 V and on the 500 V/s ramp stayed at 1.3067 V; at tt the slow rising trip went from 0.9107 to 0.9111 V, the hysteresis from 87.1 to 87.8 mV, the reference's leakage margin from 0.09047 to 0.09045, and the efficiency at 0 dBm with a 1.0 V battery read 28.04% on both.
+Moving the harvester's benches from the separately extracted blocks to the whole drawn core moved their figures little, as runs of the same benches on both views show (signoff sim, untrimmed, no mismatch): at ss_cold the rising trip on the 50 V/s ramp went from 0.99786 to 0.99800 V and on the 500 V/s ramp stayed at 1.3067 V; at tt the slow rising trip went from 0.9107 to 0.9111 V, the hysteresis from 87.1 to 87.8 mV, the reference's leakage margin from 0.09047 to 0.09045, and the efficiency at 0 dBm with a 1.0 V battery read 28.04% on both. On the monitor cell the same pg and refleak runs at tt read 0.9107 V, 87.35 mV and 0.09047 (sign-off run of 2a4596a). The mismatch rows move more, because each netlist draws its own values from the same seeds: the trimmed threshold at 3 sigma read 25.8 mV at ss_cold on the separate blocks, 31.67 mV on the whole core (with the trim then aimed at 0.90 V, Power-good monitor in `doc/failures.md`) and 18.7 mV on the monitor cell, where ff_hot is now the worst corner at 25.7 mV.
 
 ### Power-good on a falling store and on fast ramps
 
-When the battery is removed while the tag draws 1 mA from its 1 uF, vstore and vout fall together at about 1 V/ms, and pg must fall before the tag browns out. The pgfall bench opens a bench switch in the battery's path once the monitor has settled, with the tag's 1 kohm and 1 uF on vout, and reads vstore where pg falls. The same deck finds the falling threshold on a 0.5 V/s ramp. A negative lag means that pg fell above that threshold. Figures from the sign-off run of f60cc4d, extracted, untrimmed, no mismatch:
+When the battery is removed while the tag draws 1 mA from its 1 uF, vstore and vout fall together at about 1 V/ms, and pg must fall before the tag browns out. The pgfall bench opens a bench switch in the battery's path once the monitor has settled, with the tag's 1 kohm and 1 uF on vout, and reads vstore where pg falls. The same deck finds the falling threshold on a 0.5 V/s ramp. A negative lag means that pg fell above that threshold. Figures from the sign-off run of 2a4596a, whole core as drawn, untrimmed, no mismatch:
 
 | Corner | Battery (V) | vstore falls at (V/ms) | Falling threshold, 0.5 V/s (V) | vstore at pg fall (V) | Lag (mV), at most 50 |
 |---|---|---|---|---|---|
-| tt | 1.0 | 0.94 | 0.824 | 0.844 | -20.1 |
-| ss_cold | 0.9 | 0.84 | 0.820 | 0.776 | 43.3 |
-| ff_hot | 1.1 | 1.04 | 0.815 | 0.796 | 19.2 |
+| tt | 1.0 | 0.94 | 0.824 | 0.843 | -19.1 |
+| ss_cold | 0.9 | 0.84 | 0.819 | 0.776 | 43.2 |
+| ff_hot | 1.1 | 1.04 | 0.815 | 0.796 | 18.6 |
 
 Before the fall boost, pg fell 60 us late at ff_hot, 525 us late at tt, and never at ss_cold, where it followed vstore down to 0.02 V (`doc/failures.md`, Power-good monitor). The boost draws current only while the store falls, but its device also conducts a little at rest, which raised the core's no-RF current at ff_hot from 208 to 282.8 nA.
 
@@ -111,9 +113,9 @@ On a store that charges from 0 V, the rising trip depends on the ramp rate at ss
 
 ![Rising trip against ramp rate at ss_cold](doc/datasheet/pg_ramp_rate.png)
 
-*Rising trip against ramp rate, ss_cold, the whole core as drawn, extracted (`make pg-ramp-rate` on the commit that drew the whole core, named in Results).*
+*Rising trip against ramp rate, ss_cold, the whole core as drawn, extracted (`make pg-ramp-rate` once the whole core was drawn, on the code of f87e0b0; the pgrate bench and the core's drawing are unchanged since, by a klayout LayoutDiff of the GDS).*
 
-The trip leaves the 0.78 to 1.02 V window above about 60 V/s at ss_cold. The 50 V/s row keeps 22 mV of margin, against 2 mV before the fall boost and the smaller comparator mirror (1.018 V in the sign-off run of c432d27). At 500 V/s pg first pulses high for 41 us at 1.029 V while vref is still rising out of its start-up, falls when vref overshoots above vdiv, and rises for good at 1.306 V. The start-up hold releases before the slow reference has settled there, so the 500 V/s row and the own row that asks for one rising edge stay open with ref_startup. At tt and ff_hot every ramp gives one edge, at 0.996 and 0.942 V at 500 V/s. A tag whose store can charge faster than about 50 V/s at low temperature should filter pg for longer than the 41 us pulse found here.
+The trip leaves the 0.78 to 1.02 V window above about 60 V/s at ss_cold. The 50 V/s row keeps 22 mV of margin, against 2 mV before the fall boost and the smaller comparator mirror (1.018 V in the sign-off run of c432d27). At 500 V/s pg first pulses high for 44 us at 1.030 V while vref is still rising out of its start-up, falls at 1.052 V when vref overshoots above vdiv, and rises for good at 1.307 V (hand run of the pgrate deck on the whole core). The start-up hold releases before the slow reference has settled there, so the 500 V/s row and the own row that asks for one rising edge stay open with ref_startup. At tt and ff_hot every ramp gives one edge, at 0.996 and 0.942 V at 500 V/s. A tag whose store can charge faster than about 50 V/s at low temperature should filter pg for longer than the 41 us pulse found here.
 
 ### Low-power figures
 
@@ -127,9 +129,11 @@ The limiter's 15 Mohm pull-down is the kit's res_xhigh_po, whose body ngspice si
 
 ## Model and datasheet
 
-`model/meeva.sv` is a real-number SystemVerilog model for the tag's top-level simulations, and [the datasheet](doc/datasheet.md) gives its ports, its tables, every row with its worst figure, and the main curves. The model tabulates the rectifier alone against its input amplitude and the storage voltage, and solves the L-section, bond wire and pad for the amplitude that each available power gives, because a table against available power would interpolate across the efficiency peak at 0 dBm. The model bench (`model` in `signoff/meeva.toml`) makes the tables at each corner on the extracted blocks, runs the whole core once at 0 dBm and 1.0 V, and prints the model's error in efficiency. Each rectifier-alone point, like the harvest bench, starts from the zero-drift levels of its pump nodes. The bench takes 12.6 CPU minutes a corner, about 7 minutes with its two ngspice runs at a time (signoff sim at tt). `make model` runs the model's self-checking testbench in Icarus on the tables of tt kept in `model/tables/tt`.
+`model/meeva.sv` is a real-number SystemVerilog model for the tag's top-level simulations, and [the datasheet](doc/datasheet.md) gives its ports, its tables, every row with its worst figure, and the main curves. The model tabulates the rectifier alone against its input amplitude and the storage voltage, and solves the L-section, bond wire and pad for the amplitude that each available power gives, because a table against available power would interpolate across the efficiency peak at 0 dBm. The model bench (`model` in `signoff/meeva.toml`) makes the tables at each corner on the extracted blocks, runs the whole core once at 0 dBm and 1.0 V, and prints the model's error in efficiency. Each rectifier-alone point, like the harvest bench, starts from the zero-drift levels of its pump nodes, and then measures over three windows of 30 periods. The bench takes 11.5 CPU minutes at tt, 6.0 minutes with its two ngspice runs at a time (signoff sim at tt on commit 2a4596a, model_agreement 0.484 pp). `make model` runs the model's self-checking testbench in Icarus on the tables of tt kept in `model/tables/tt`.
 
-The planted fault for the model, `tests/faults/core_limiter_on_rf.patch`, ties the limiter to rf in the core's netlist. The rectifier-alone tables cannot see it, so the whole core falls about 20 points below the model (8.0% at tt, 18.4 to 22.0 pp at the three corners in the sign-off run of f60cc4d) and model_agreement fails.
+The model solves each operating point by regula falsi (with the Illinois halving of a stale end) over the table's Va span, from the same bracket every time, so that the same inputs give the same outputs whatever came before; the network's impedances are worked out in one pass and the table's slopes once, when it is read. `make model-speed` times a fixed sweep (0.5 dB steps from -20 to +10 dBm at five storage voltages, 3050 input changes) in Icarus against a run of no steps. One operating point took 10.8 ms (93 a second) with the earlier solver, 40 bisections over network functions that recomputed every impedance, and takes 0.27 ms now (3707 a second), both on this machine with the tables of tt. That is still above the 0.1 ms that a tag's own simulation at 1 us steps needs, an open item in `signoff/pending` (model_speed).
+
+The planted fault for the model, `tests/faults/core_limiter_on_rf.patch`, ties the limiter to rf in the core's netlist. The rectifier-alone tables cannot see it, so the whole core falls about 20 points below the model (18.9 to 22.2 pp at the three corners in the sign-off run of 2a4596a) and model_agreement fails.
 
 ## Signals
 
@@ -213,7 +217,7 @@ Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with 
 
 Magic extracts the MOS devices with their drain and source areas, the MIMs with their met3 bottom plates, and the wiring. It extracts no junction diode, and it counts every well as a linear area capacitance of 120 aF/um2 (deep n-well to substrate, p-well over deep n-well, n-well). The simulation wrapper `blocks/harvester.spice`, which the benches instantiate around the core, therefore keeps the kit's well diodes at the drawn areas (`blocks/wells.spice`, one subcircuit a block, which `make layout` prints the areas for), reached by the core's inner nets as the schematic names them, and it cancels Magic's linear part over the same areas with a negative capacitor, so that each junction is counted once and with its bias. `tests/test_wells.py` checks every diode and cancelled area against the figures that the layout script prints. The small n-wells on vstore and the comparator's n-well on tail have no kit diode and keep Magic's linear capacitance alone. Because the cancellations meet Magic's capacitance only in the extracted view, a run with `--schematic` counts the wells wrongly and is not used for figures.
 
-At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 2.08 mA at ss_cold, 2.82 mA at tt and 4.31 mA at ff_hot in the sign-off runs of c432d27 and f60cc4d on the extracted core (1.80 to 4.05 mA in the earlier runs of 2 us at a 20 ps step, whose windows began at 1 us). They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks are placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
+At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 2.10 mA at ss_cold, 2.82 mA at tt and 4.35 mA at ff_hot in the sign-off run of 2a4596a on the whole core as drawn (2.08, 2.82 and 4.31 mA on the separately extracted blocks, sign-off runs of c432d27 and f60cc4d) (1.80 to 4.05 mA in the earlier runs of 2 us at a 20 ps step, whose windows began at 1 us). They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks are placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
 
 ![The core as drawn](doc/layout.png)
 
@@ -277,6 +281,7 @@ A higher transformation raises the -10 dBm amplitude but drives the rectifier de
 |---|---|
 | Leaf blocks, one subcircuit a file, the LVS schematics | `blocks/rectifier.spice`, `blocks/limiter.spice`, `blocks/reference.spice`, `blocks/divider.spice`, `blocks/comparator.spice`, `blocks/loadswitch.spice` |
 | The whole core, the top's LVS schematic of the six blocks, and the simulation wrapper with the well junctions that the benches instantiate | `blocks/meeva.spice`, `blocks/harvester.spice` |
+| The monitor as drawn in the core (the core's drawing less the rectifier, limiter and rf), its LVS schematic and its simulation wrapper, which the pg, pgtrim and refleak benches instantiate | `blocks/meeva_monitor.spice`, `blocks/monitor.spice` |
 | Well junctions at the drawn areas, one subcircuit a block, and the kit's diodes less their picoohm series resistance for nanoampere nodes, the deep n-well one with a continuous forward charge for the pump nodes | `blocks/wells.spice` |
 | Layout script and the picture of the core | `layout/meeva_layout.py`, `layout/plot_layout.py`, `doc/layout.png` |
 | Each drawn block's configuration, and the whole core's | `signoff/rectifier.toml`, `signoff/comparator.toml`, `signoff/reference.toml`, `signoff/divider.toml`, `signoff/limiter.toml`, `signoff/loadswitch.toml`, `signoff/top.toml` |
@@ -293,6 +298,7 @@ A higher transformation raises the -10 dBm amplitude but drives the rectifier de
 | Records of the three attempts at each row out of reach | `doc/attempts/` |
 | Design review and failures | `doc/design_review.rst`, `doc/failures.md` |
 | Real-number model, its testbench and the tables of tt | `model/meeva.sv`, `model/meeva_tb.sv`, `model/meeva_eval.sv`, `model/tables/tt/` |
+| Model speed benchmark (`make model-speed`, outside CI) | `model/meeva_speed.sv`, `meeva/modelspeed.py` |
 | Model bench and its block decks | `meeva/modelbench.py`, `benches/model/` |
 | Datasheet, its curves and their script | `doc/datasheet.md`, `doc/datasheet/`, `meeva/datasheet.py` |
 | Tests | `tests/` |
@@ -313,21 +319,22 @@ Run the tests, the model's testbench, the whole sign-off (each block's own confi
 make check
 ```
 
-On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit f60cc4d took 22.3 minutes (1338 s) of wall time and 135.6 CPU minutes (133.6 user and 2.0 system), drawing and extraction included, and ended in SIGNOFF OPEN with every failing item in `signoff/pending`. A second clean-clone run, of commit 656bdad (documents, the open items' texts, and two helpers shared in the layout script and the model bench, with the drawn geometry unchanged), gave the same figures and verdict in 24.3 minutes (1460 s) and 147.5 CPU minutes (145.5 user and 2.0 system). A third, of commit 36f3ce6 (the trim search's step to the neighbouring width written once, with the same codes, errors and run counts), gave the same figures and verdict in 20.8 minutes (1247 s) and 127.5 CPU minutes (125.7 user and 1.8 system). On a machine with 2 cores that is 64 to 74 minutes of simulation, inside CI's 120 and under the budget of 180 CPU minutes. Earlier clean-clone runs took 138.5 to 165.0 CPU minutes (commits c432d27, fa4f456 and 5f5c619, `doc/failures.md`, CI time) on the same machine, whose speed varies by 15 to 20% between runs. Since then the trimmed row at 3 sigma has tripled the pgtrim runs to 30 samples a corner. The blocks' six configurations and the limiter's temperature rows ran side by side in under 3 minutes, the core's rows took 12 minutes (707 s) and the model's fault 7 minutes (408 s). The slowest single ngspice deck was the harvest bench at ff_hot, 0 dBm, with a 0.9 V battery, 166 s under full load. The table gives each bench's ngspice runs and their summed run time in that run (from the first to the last file written in each run folder), one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
+On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit 2a4596a took 28.9 minutes (1734 s) of wall time and 173.2 CPU minutes (170.9 user and 2.3 system), drawing and extraction included, and ended in SIGNOFF OPEN with every failing item in `signoff/pending`. On a machine with 2 cores that is about 87 minutes of simulation, inside CI's 120 and under the budget of 180 CPU minutes, with little room: the next addition to CI has to pay for itself. The run before it, of 9a42e19, where every harvester bench ran the whole core, took 31.5 minutes and 194.6 CPU minutes, over the budget (`doc/failures.md`, CI time, says what brought it back). Earlier clean-clone runs of the separately extracted blocks took 127.5 to 165.0 CPU minutes (commits c432d27 to 36f3ce6) on the same machine, whose speed varies by 15 to 20% between runs. In the run of 2a4596a the blocks' seven configurations and the limiter's temperature rows ran side by side, the core's rows took 18 minutes (1090 s) and the model's fault 7 minutes (405 s). The slowest single ngspice deck was the harvest bench at ff_hot, 0 dBm, with a 0.9 V battery, 376 s under full load. The table gives each bench's ngspice runs and their summed run time in that run (from the first to the last file written in each run folder), one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
 
 | Bench | Configuration | Runs | Summed run time (min) |
 |---|---|---|---|
-| model (rectifier tables, monitor runs and one whole-core harvest a corner) | meeva | 129 | 33.8 |
-| model under the planted fault | meeva | 129 | 36.2 |
-| harvest | meeva | 13 | 27.6 |
-| pgtrim (30 samples a corner) | meeva | 90 | 14.6 |
-| clamp | meeva | 3 | 6.9 |
-| pg | meeva | 93 | 6.4 |
-| rectifier_va | rectifier | 9 | 4.9 |
-| clamp | limiter_temperature | 2 | 4.7 |
-| refleak | meeva | 3 | 3.2 |
-| pgramp, pgfall, startup, switch, idle, clamp_loop | meeva | 17 | 3.6 |
-| the other blocks' benches and the limiter's loop and leakage | comparator, reference, divider, limiter, loadswitch, limiter_temperature | 25 | 2.5 |
-| all | | 513 | 144.4 |
+| harvest | meeva | 13 | 57.2 |
+| model (rectifier tables, monitor runs and one whole-core harvest a corner) | meeva | 129 | 40.9 |
+| model under the planted fault | meeva | 129 | 36.0 |
+| pgtrim (30 samples a corner, monitor cell) | meeva | 90 | 20.0 |
+| clamp | meeva | 3 | 13.2 |
+| pg (monitor cell) | meeva | 93 | 10.1 |
+| clamp | limiter_temperature | 2 | 5.6 |
+| rectifier_va | rectifier | 9 | 5.1 |
+| refleak (monitor cell) | meeva | 3 | 4.5 |
+| harvest | top | 1 | 3.0 |
+| pgramp, pgfall, startup, switch, idle, clamp_loop | meeva | 17 | 6.6 |
+| the other blocks' benches and the limiter's loop and leakage | comparator, reference, divider, limiter, loadswitch, limiter_temperature | 25 | 3.0 |
+| all | | 514 | 205.2 |
 
 Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes). `make model-tables` remakes the model's tables of tt (about 7 minutes), `make limiter-temperature` writes the limiter's netlists with the pull-down's temperature coefficient (seconds, and part of `make signoff`), `make pg-temperature` runs the power-good sweep from 0 to 70 C at each process corner (about 2 minutes), `make pg-ramp-rate` runs the rising trip against ramp rate at ss_cold and redraws its curve (under a minute), and `make datasheet` redraws the datasheet's curves and rows from the last sign-off and pg-temperature runs.

@@ -101,7 +101,7 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 
 - With pump tiles of 42 um instead of 60 um, the idle bench at ff_hot did not finish in 10 minutes, and a rectifier-alone run at Va 0.55 V ran for over 15 minutes. With no RF, n2 is held by nanoamperes, and the kit's pw2dn on device 3's p-well has the same picoohm series resistance as in the monitor. It is now well_pw2dn too, and idle at ff_hot runs in seconds (202 nA, signoff sim, schematic).
 - The reference's largest trim step was 30.35 mV referred to vstore at ff_hot, against 30 mV, between codes 0 and 1, where seg0 added 8 units to a base of 56 (reference_trim bench, signoff run of the reference configuration, extracted; 30.34 mV on the schematic). Each step is about n kT/q times the log of the ratio between neighbouring widths, so it grows with absolute temperature, and binary segments over a fixed base put the largest ratio at the first code. The range of 3.14 to 1 also covered only about plus and minus 114 mV at 27 C. `design/trim_segments.py` now searches the base and the four segments in whole units for the smallest largest ratio over at least 3.34 to 1 within the 176 units, and takes a base of 52 with segments of 7, 15, 32 and 68 (largest ratio 68/59 = 1.136, range 3.35 to 1). Each segment exceeds the sum of the smaller ones, so the codes stay in width order. The search also spreads each segment over the array point-symmetric about its centre. The largest step is now 29.09 mV at ff_hot (25.73 mV at tt, 23.41 mV at ss_cold) and the range at 27 C at least 241.6 mV (reference_trim bench, sign-off run of the reference configuration on f60cc4d, extracted). The trimmed error at 3 sigma over 30 samples is at most 25.8 mV at ss_cold (pg_rise_trimmed_3sigma, the same run).
-- On the whole core as drawn, the trimmed threshold at 3 sigma over 30 samples read 31.67 mV at ss_cold against 30 mV (pg_rise_trimmed_3sigma, the project's CI run of 6b0fd56, extracted; 25.8 mV on the separately extracted blocks). The flat netlist draws other mismatch values from the same seeds, and the row had no margin for that: at ss and 27 C a step between codes is up to 39 mV with mismatch (codes 0011 and 0100, samples 12 and 29), so the trim leaves up to 19 mV at 27 C, and the trimmed trip drifts up to 11 mV lower at 0 C and 16 mV lower at 70 C. A statistic of mean plus 3 sigma over a residual spread so evenly reads above its largest sample (27.1 mV). The drift lies below the 27 C value at 0 C in 86 of 90 samples at the three corners, so the trim now aims at 0.903 V at 27 C, and the error is still measured from 0.90 V. The row reads 26.40 mV at ss_cold, 20.06 mV at tt and 26.33 mV at ff_hot (was 23.49 mV there), and the every-sample row at most 17.65 mV (pgtrim, signoff sim at each corner, whole core extracted). The margin stays small; the architecture's fallback, geometric segments behind a static decoder, would halve the largest step.
+- On the whole core as drawn, the trimmed threshold at 3 sigma over 30 samples read 31.67 mV at ss_cold against 30 mV (pg_rise_trimmed_3sigma, the project's CI run of 6b0fd56, extracted; 25.8 mV on the separately extracted blocks). The flat netlist draws other mismatch values from the same seeds, and the row had no margin for that: at ss and 27 C a step between codes is up to 39 mV with mismatch (codes 0011 and 0100, samples 12 and 29), so the trim leaves up to 19 mV at 27 C, and the trimmed trip drifts up to 11 mV lower at 0 C and 16 mV lower at 70 C. A statistic of mean plus 3 sigma over a residual spread so evenly reads above its largest sample (27.1 mV). The drift lies below the 27 C value at 0 C in 86 of 90 samples at the three corners, so the trim now aims at 0.903 V at 27 C, and the error is still measured from 0.90 V. The row then read 26.40 mV at ss_cold, 20.06 mV at tt and 26.33 mV at ff_hot (was 23.49 mV there), and the every-sample row at most 17.65 mV (pgtrim, signoff sim at each corner, whole core extracted). The trim benches now run the monitor as drawn in the core (CI time, below), whose netlist draws other samples again: 16.91, 18.72 and 25.72 mV at tt, ss_cold and ff_hot, largest sample 26.37 mV at ff_hot (sign-off run of 2a4596a). The margin stays small and moves with the samples by several millivolts; the architecture's fallback, geometric segments behind a static decoder, would halve the largest step.
 - The first drawn reference failed DRC (li.3, and Magic's licon.9 with psdm.5a) because each row's substrate strip sat 0.205 um from the gate contacts of the row below (signoff run of the reference configuration, drc). The strips moved 40 nm away from that row and their li was narrowed to 0.18 um.
 - The first drawn comparator read a hysteresis of 19.2 mV at vdiv at tt against 14.7 mV on the schematic (comparator_trip bench at 1 V/s, signoff run of the comparator configuration, extracted). Its hysteresis unit was drawn as two 1 um fingers, one in each row of the input pair, and the narrow-width shift of the lvt pfet alone gives 18.9 mV (hand run, schematic, tt). The unit is one 2 um finger again, with a dummy of its size in the other row.
 - The drawn comparator chattered at its falling edge on slow ramps at ss_cold, with 8 edges at 0.25 V/s and 12 at 0.1 V/s against 4 (comparator_trip bench, hand runs, extracted). Long parallel met2 tracks in the order of first use coupled pgb to nbias by 7 fF and pg to below by 15 fF, so each pg edge kicked the bias of the second stage while its output sat at the first inverter's threshold. The rows are right-aligned to shorten the logic tracks, and rail tracks separate nbias, sense and vref from the logic nets, which leaves under 0.01 fF from pgb to nbias. The bench gives 4 edges at 0.02 V/s at every corner.
@@ -147,6 +147,17 @@ A clean-clone `.ci/run` of commit 4629665 took 49 minutes and 331 CPU minutes on
 | Fewer rectifier points in the model tables | 11 Va points a storage voltage | not taken | Dropping 0.55 and 0.65 V left model_agreement at tt unchanged but moved the model's charging current at -8 dBm by 5% (tables of tt, Icarus). |
 
 The clean-clone run of c432d27 took 29.7 minutes and 138.5 CPU minutes, and later ones of fa4f456 and 5f5c619, with the same figures, 34.7 minutes and 159.8 CPU minutes and 35.3 minutes and 165.0 CPU minutes. The run of f60cc4d, with 30 trim-search samples a corner for the trimmed row at 3 sigma (90 pgtrim runs in place of 30), took 22.3 minutes and 135.6 CPU minutes (README, Running it).
+
+Drawing the whole core put every harvester bench on its flat extraction, and the clean-clone run of 9a42e19 took 31.5 minutes and 194.6 CPU minutes, over the budget of 180. The power-good, trim and leakage benches had run the four monitor blocks alone, and now ran 670 devices in place of 527: a pg run at tt took 9.3 s of ngspice against 4.1 s, with the same 976 time points and about the same iterations, all of the difference in the devices' load time (hand reruns of the decks, ngspice rusage). The model bench's rectifier points took 13.2 s each, of which the zero-drift search of 4 to 8 runs of 70 ns is the larger part. Each lever below was measured, and none dropped a row, corner or sample.
+
+| Lever | Before | After | What it moved |
+|---|---|---|---|
+| The pg, pgtrim and refleak benches on the monitor as drawn in the core (`meeva_monitor`, the top cell's own drawing less the rectifier, limiter and rf), since they hold the storage node from a source with no RF | 9.3 s of ngspice for a pg run at tt on the whole core | 5.1 s | At tt the rising trip read 0.9107 V against 0.9111 V, the hysteresis 87.35 against 87.8 mV and the leakage margin 0.09047 against 0.09045 (signoff sim). The mismatch rows draw other samples (Power-good monitor, above). |
+| Model bench: rectifier points measured over three windows of 30 periods after 8 of start-up, in place of 100, once their zero-drift search has run | 338 ns a point after the search, 13.2 s of ngspice for one point alone (hand rerun) | 108 ns a point, 11.2 s on average beside another run (signoff sim at tt) | model_agreement 0.484 pp at tt in both (signoff sim); the bench took 11.5 CPU minutes at tt. |
+| Trim search at 0 and 70 C from 0.18 V below to 0.06 V above the trimmed trip, in place of 0.25 V below and 0.1 V above | 0.35 V of ramp at 0.5 V/s | 0.24 V | The largest hysteresis of any sample is 127 mV and the trimmed trip moves at most 16 mV from 27 C, so pg still starts low; no run needed the wide window. |
+| Model solved by regula falsi on slopes set once, with the network's impedances in one pass, in place of 40 bisections over functions that recomputed them | 10.8 ms a point in Icarus (make model-speed) | 0.27 ms | The model's testbench took 21 s and now under a second, at each corner of the model bench and its fault and in make model; its figures are the same to the printed digit. |
+
+The clean-clone run of 2a4596a took 28.9 minutes and 173.2 CPU minutes (README, Running it).
 
 ## Measurements
 
