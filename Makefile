@@ -7,7 +7,7 @@ BLOCKS := rectifier comparator reference divider limiter loadswitch
 BESIDE := $(BLOCKS) top limiter_temperature
 JOBS ?= 8
 
-.PHONY: all packages harvest test model model-speed model-tables layout layout-plot wiring-cap limiter-temperature signoff check design sensitivity crossings pg-temperature pg-ramp-rate datasheet lock pending clean
+.PHONY: all packages harvest test model model-speed model-clamp model-tables layout layout-plot wiring-cap limiter-temperature signoff check design sensitivity crossings pg-temperature pg-ramp-rate datasheet lock pending clean
 
 all: check
 
@@ -23,16 +23,24 @@ harvest: packages layout
 test: packages
 	$(PYTHON) -m pytest -v tests
 
-# Run the model's self-checking testbench in Icarus on the committed tables of tt
+# Run the model's self-checking testbench and a tag's own testbench in Icarus on the committed tables of tt
 model:
 	@mkdir -p build/model
-	iverilog -g2012 -o build/model/meeva_tb.vvp model/meeva.sv model/meeva_tb.sv
+	iverilog -g2012 -grelative-include -o build/model/meeva_tb.vvp model/meeva.sv model/meeva_tb.sv
 	vvp -n build/model/meeva_tb.vvp +meeva_tables=model/tables/tt | tee build/model/meeva_tb.log
 	@grep -q '^meeva_tb: PASS' build/model/meeva_tb.log
+	iverilog -g2012 -grelative-include -o build/model/meeva_tag_tb.vvp model/meeva.sv model/meeva_tag_tb.sv
+	vvp -n build/model/meeva_tag_tb.vvp +meeva_tables=model/tables/tt | tee build/model/meeva_tag_tb.log
+	@grep -q '^meeva_tag_tb: PASS' build/model/meeva_tag_tb.log
 
 # Operating points that the model solves a second in Icarus, on a fixed sweep with the tables of tt (outside CI)
 model-speed:
 	$(PYTHON) -m meeva.modelspeed
+
+# The model's clamp against the transistors' at each corner, each on its own corner's tables (outside CI)
+model-clamp: layout
+	rm -rf build/model-clamp
+	$(PYTHON) -m meeva.modelclamp --out build/model-clamp
 
 # Remake the committed tables of tt with the model bench on the extracted blocks (about 9 minutes)
 model-tables: layout

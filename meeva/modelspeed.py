@@ -1,16 +1,16 @@
 """Speed of the real-number model in Icarus: operating points solved per second.
 
 Compiles model/meeva.sv with the benchmark model/meeva_speed.sv, runs it once with no steps and
-once with a fixed number of steps, and times both runs from outside. The difference is the time
-spent solving, which excludes compiling, start-up and reading the tables. The benchmark prints
+once with a fixed number of steps, and takes the CPU time of each run. The difference is the time
+spent solving, which excludes compiling, start-up, reading the tables and the model's own set-up. The benchmark prints
 how many operating points the model solved, since one input change may cause more than one.
 """
 
 import argparse
 import re
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,11 +40,18 @@ def rate(solves, seconds, baseline_seconds):
     return solves / spent, 1e3 * spent / solves
 
 
+def cpu_seconds():
+    """User and system time of the children that have ended, so that other load on the machine
+    does not count."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def run(vvp, tables, steps):
-    start = time.perf_counter()
+    start = cpu_seconds()
     done = subprocess.run(["vvp", "-n", str(vvp), f"+meeva_tables={tables}", f"+steps={steps}"],
                           capture_output=True, text=True)
-    seconds = time.perf_counter() - start
+    seconds = cpu_seconds() - start
     if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
         raise SpeedError(f"vvp failed with steps={steps}:\n{done.stdout}{done.stderr}")
     return done.stdout, seconds
@@ -52,7 +59,7 @@ def run(vvp, tables, steps):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--steps", type=int, default=3050, help="input changes in the timed run")
+    parser.add_argument("--steps", type=int, default=30500, help="input changes in the timed run")
     parser.add_argument("--tables", default=str(ROOT / "model" / "tables" / "tt"))
     parser.add_argument("--out", default=str(ROOT / "build" / "model-speed"))
     args = parser.parse_args(argv)
@@ -73,7 +80,7 @@ def main(argv=None):
         print(f"meeva.modelspeed: {error}", file=sys.stderr)
         return 1
     print(f"meeva.modelspeed: {args.steps} steps, {solves} solves in {seconds - base_seconds:.3f} s "
-          f"(run {seconds:.3f} s less {base_seconds:.3f} s with no steps)")
+          f"of CPU (run {seconds:.3f} s less {base_seconds:.3f} s with no steps)")
     print(f"meeva.modelspeed: {per_second:.0f} solves per second, {ms:.4f} ms per solve")
     return 0
 

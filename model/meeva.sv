@@ -45,7 +45,8 @@ endpackage
 // Rectifier alone
 // Between Va points the monotone cubic of Fritsch and Carlson keeps a rising current rising, which a
 // plain cubic through the knee near conduction does not.
-module meeva_rectifier #(parameter int MAX_POINTS = 96, parameter int MAX_ROWS = 8) ();
+module meeva_rectifier #(parameter int MAX_POINTS = 96, parameter int MAX_ROWS = 8,
+                        parameter real VA_PER_VSTORE = 0.25) ();
 
     real va_tab[0:MAX_POINTS-1];
     real ibat_tab[0:MAX_POINTS-1];
@@ -156,36 +157,6 @@ module meeva_rectifier #(parameter int MAX_POINTS = 96, parameter int MAX_ROWS =
             end
     endfunction
 
-    // Monotone cubic Hermite interpolation in Va within one row, all three columns, added with weight w
-    // to at_ibat, at_g and at_c
-    function automatic void add_row(input integer row, input real va, input real w);
-        integer first, last, k;
-        real h, t, h00, h10, h01, h11;
-        first = row_start[row];
-        last = first + row_count[row] - 1;
-        if (va <= va_tab[first]) begin
-            at_ibat += w * ibat_tab[first];
-            at_g += w * g_tab[first];
-            at_c += w * c_tab[first];
-        end else if (va >= va_tab[last]) begin
-            at_ibat += w * ibat_tab[last];
-            at_g += w * g_tab[last];
-            at_c += w * c_tab[last];
-        end else begin
-            k = first;
-            while (va_tab[k+1] < va) k++;
-            h = va_tab[k+1] - va_tab[k];
-            t = (va - va_tab[k]) / h;
-            h00 = (2.0*t - 3.0) * t * t + 1.0;
-            h10 = ((t - 2.0) * t + 1.0) * t * h;
-            h01 = (3.0 - 2.0*t) * t * t;
-            h11 = (t - 1.0) * t * t * h;
-            at_ibat += w * (h00 * ibat_tab[k] + h10 * ibat_slope[k] + h01 * ibat_tab[k+1] + h11 * ibat_slope[k+1]);
-            at_g += w * (h00 * g_tab[k] + h10 * g_slope[k] + h01 * g_tab[k+1] + h11 * g_slope[k+1]);
-            at_c += w * (h00 * c_tab[k] + h10 * c_slope[k] + h01 * c_tab[k+1] + h11 * c_slope[k+1]);
-        end
-    endfunction
-
     // The row at or below vstore, the end rows outside
     function automatic integer row_below(input real vstore);
         integer r;
@@ -196,28 +167,14 @@ module meeva_rectifier #(parameter int MAX_POINTS = 96, parameter int MAX_ROWS =
         return r;
     endfunction
 
-    // Look up all three columns at (va, vstore) into at_ibat, at_g and at_c: monotone cubic in Va within
-    // a row, linear in vstore between the two rows around it, the end row held outside
-    function automatic void at(input real va, input real vstore);
-        integer r;
-        real share;
-        if (!loaded) load();
-        at_ibat = 0.0;
-        at_g = 0.0;
-        at_c = 0.0;
-        r = row_below(vstore);
-        if (rows == 1 || vstore <= row_vstore[0] || vstore >= row_vstore[rows-1]) add_row(r, va, 1.0);
-        else begin
-            share = (vstore - row_vstore[r]) / (row_vstore[r+1] - row_vstore[r]);
-            add_row(r, va, 1.0 - share);
-            add_row(r + 1, va, share);
-        end
-    endfunction
-
-    // The rows around one storage voltage and their weights, set by prepare() for a solve at that
-    // voltage, so that each trial Va then costs one search within each row
+    // The rows around one storage voltage, their weights and their Va shifts, set by prepare(). A
+    // Dickson of N stages delivers a given current at Vo = 2N (Va - Vd), so a row taken at another
+    // storage voltage is read at Va less the difference over 2N (VA_PER_VSTORE, 1/4 for two stages),
+    // and the two rows around vstore are weighted linearly; the end row holds outside them.
     integer use_row0, use_row1;
-    real use_w0, use_w1;
+    real use_w0, use_w1, use_shift0, use_shift1;
+    real use_low, use_high;      // the Va span that both rows cover, each at its shift
+    integer hint0 = 0, hint1 = 0;  // where the last search in each row ended, to start the next
 
     function automatic void prepare(input real vstore);
         if (!loaded) load();
@@ -231,40 +188,70 @@ module meeva_rectifier #(parameter int MAX_POINTS = 96, parameter int MAX_ROWS =
             use_w1 = (vstore - row_vstore[use_row0]) / (row_vstore[use_row1] - row_vstore[use_row0]);
             use_w0 = 1.0 - use_w1;
         end
+        use_shift0 = VA_PER_VSTORE * (vstore - row_vstore[use_row0]);
+        use_shift1 = VA_PER_VSTORE * (vstore - row_vstore[use_row1]);
+        use_low = va_tab[row_start[use_row0]] + use_shift0;
+        use_high = va_tab[row_start[use_row0] + row_count[use_row0] - 1] + use_shift0;
+        if (use_w1 != 0.0) begin
+            if (va_tab[row_start[use_row1]] + use_shift1 > use_low) use_low = va_tab[row_start[use_row1]] + use_shift1;
+            if (va_tab[row_start[use_row1] + row_count[use_row1] - 1] + use_shift1 < use_high)
+                use_high = va_tab[row_start[use_row1] + row_count[use_row1] - 1] + use_shift1;
+        end
     endfunction
 
-    // Conductance and capacitance alone at va, in the prepared rows, into at_g and at_c
-    function automatic void gc(input real va);
+    // Monotone cubic Hermite interpolation in Va within each prepared row, weighted: at_g and at_c,
+    // and at_ibat too when all is set
+    function automatic void from_rows(input real va, input bit all);
         integer row, first, last, k;
-        real w, h, t, h00, h10, h01, h11;
+        real w, x, h, t, h00, h10, h01, h11;
+        at_ibat = 0.0;
         at_g = 0.0;
         at_c = 0.0;
         for (int n = 0; n < 2; n++) begin
             row = n == 0 ? use_row0 : use_row1;
             w = n == 0 ? use_w0 : use_w1;
+            x = va - (n == 0 ? use_shift0 : use_shift1);
             if (w != 0.0) begin
                 first = row_start[row];
                 last = first + row_count[row] - 1;
-                if (va <= va_tab[first]) begin
-                    at_g += w * g_tab[first];
-                    at_c += w * c_tab[first];
-                end else if (va >= va_tab[last]) begin
-                    at_g += w * g_tab[last];
-                    at_c += w * c_tab[last];
+                if (x <= va_tab[first] || x >= va_tab[last]) begin
+                    k = x <= va_tab[first] ? first : last;
+                    at_g += w * g_tab[k];
+                    at_c += w * c_tab[k];
+                    if (all) at_ibat += w * ibat_tab[k];
                 end else begin
-                    k = first;
-                    while (va_tab[k+1] < va) k++;
+                    // Search from where the last one in this row ended; the interval found is the same
+                    k = n == 0 ? hint0 : hint1;
+                    if (k < first || k >= last) k = first;
+                    while (va_tab[k+1] < x) k++;
+                    while (va_tab[k] > x) k--;
+                    if (n == 0) hint0 = k;
+                    else hint1 = k;
                     h = va_tab[k+1] - va_tab[k];
-                    t = (va - va_tab[k]) / h;
+                    t = (x - va_tab[k]) / h;
                     h00 = (2.0*t - 3.0) * t * t + 1.0;
                     h10 = ((t - 2.0) * t + 1.0) * t * h;
                     h01 = (3.0 - 2.0*t) * t * t;
                     h11 = (t - 1.0) * t * t * h;
                     at_g += w * (h00 * g_tab[k] + h10 * g_slope[k] + h01 * g_tab[k+1] + h11 * g_slope[k+1]);
                     at_c += w * (h00 * c_tab[k] + h10 * c_slope[k] + h01 * c_tab[k+1] + h11 * c_slope[k+1]);
+                    if (all)
+                        at_ibat += w * (h00 * ibat_tab[k] + h10 * ibat_slope[k] + h01 * ibat_tab[k+1]
+                                        + h11 * ibat_slope[k+1]);
                 end
             end
         end
+    endfunction
+
+    // Conductance and capacitance alone at va in the prepared rows, for the solver's trials
+    function automatic void gc(input real va);
+        from_rows(va, 0);
+    endfunction
+
+    // All three columns at (va, vstore) into at_ibat, at_g and at_c
+    function automatic void at(input real va, input real vstore);
+        prepare(vstore);
+        from_rows(va, 1);
     endfunction
 
     function automatic real ibat(input real va, input real vstore);
@@ -282,26 +269,15 @@ module meeva_rectifier #(parameter int MAX_POINTS = 96, parameter int MAX_ROWS =
         return at_c;
     endfunction
 
-    // The Va span that the rows around vstore both cover
+    // The Va span that the rows around vstore both cover, each at its shift
     function automatic real va_low(input real vstore);
-        integer r;
-        real low;
-        if (!loaded) load();
-        r = row_below(vstore);
-        low = va_tab[row_start[r]];
-        if (r + 1 < rows && vstore > row_vstore[r] && va_tab[row_start[r+1]] > low) low = va_tab[row_start[r+1]];
-        return low;
+        prepare(vstore);
+        return use_low;
     endfunction
 
     function automatic real va_high(input real vstore);
-        integer r;
-        real high;
-        if (!loaded) load();
-        r = row_below(vstore);
-        high = va_tab[row_start[r] + row_count[r] - 1];
-        if (r + 1 < rows && vstore > row_vstore[r] && va_tab[row_start[r+1] + row_count[r+1] - 1] < high)
-            high = va_tab[row_start[r+1] + row_count[r+1] - 1];
-        return high;
+        prepare(vstore);
+        return use_high;
     endfunction
 
     function automatic real vstore_low();
@@ -468,7 +444,7 @@ endmodule
 
 // Shunt limiter
 module meeva_limiter (input real vstore, output real current);
-    meeva_supply_current #(.TABLE("limiter.tab")) supply (.vstore(vstore), .current(current));
+    meeva_supply_current #(.TABLE("limiter.tab"), .MAX_POINTS(256)) supply (.vstore(vstore), .current(current));
 endmodule
 
 
@@ -602,10 +578,11 @@ endmodule
 
 
 // Harvester core
-// Va solves V_rf(Y_rect(Va)) = Va over the Va span of the table's rows around vstore, by regula falsi
-// with the Illinois halving of a stale end, from the same bracket every time, so that the same inputs
-// give the same outputs whatever came before. Past either end of the span, Va holds at that end and
-// in_range falls.
+// Va solves V_rf(Y_rect(Va)) = Va within the Va span of the table's rows around vstore, by regula falsi
+// with the Illinois halving of a stale end, from a bracket around an estimate taken from a grid of
+// solutions over available power and storage voltage. The estimate depends on the inputs alone, so
+// the same inputs give the same outputs whatever came before. Past either end of the span, Va holds at
+// that end and in_range falls.
 module meeva #(
     parameter real LMATCH = 21.5e-9,
     parameter real CMATCH = 0.015e-12,
@@ -613,7 +590,7 @@ module meeva #(
     parameter real Q_CAPACITOR = 200.0,
     parameter real LBOND = 1e-9,
     parameter real CPAD = 200e-15,
-    parameter real TOLERANCE_V = 1e-9,  // the bracket's width at which Va is taken
+    parameter real TOLERANCE_V = 1e-9,  // Va is taken once the network and the trial agree this closely
     parameter int MAX_STEPS = 60        // regula falsi steps, a limit that a smooth table never reaches
 ) (
     input real pav_dbm,          // available power at the antenna
@@ -653,55 +630,150 @@ module meeva #(
     initial #0 operating_point();
     always @(irect or ilimiter or imonitor) icharge = irect - ilimiter - imonitor;
 
-    function automatic void operating_point();
-        real vs, low, high, flow, fhigh, x, fx;
-        integer side, steps;
-        bit covered;
-        solves++;
-        vs = network.source_peak(pav_dbm);
-        low = rectifier.va_low(vstore);
-        high = rectifier.va_high(vstore);
-        covered = vstore >= rectifier.vstore_low() && vstore <= rectifier.vstore_high();
-        rectifier.prepare(vstore);
-        flow = excess(vs, low);
-        fhigh = excess(vs, high);
-        if (flow <= 0.0) begin
-            x = low;
-            covered = 0;
-        end else if (fhigh >= 0.0) begin
-            x = high;
-            covered = 0;
-        end else begin
-            // Regula falsi on the bracket; after two steps on the same side, the stale end's excess
-            // is halved (Illinois), so that both ends close in
-            side = 0;
-            steps = 0;
-            while (high - low > TOLERANCE_V && steps < MAX_STEPS) begin
-                x = (low * fhigh - high * flow) / (fhigh - flow);
-                if (!(x > low && x < high)) x = 0.5 * (low + high);
-                fx = excess(vs, x);
-                steps++;
-                if (fx > 0.0) begin
-                    low = x;
-                    flow = fx;
-                    if (side == 1) fhigh = 0.5 * fhigh;
-                    side = 1;
-                end else if (fx < 0.0) begin
-                    high = x;
-                    fhigh = fx;
-                    if (side == -1) flow = 0.5 * flow;
-                    side = -1;
-                end else begin
-                    low = x;
-                    high = x;
+    // A grid of solved amplitudes over available power and storage voltage, made once the tables are
+    // read; each solve then starts from the grid's bilinear estimate, a function of its inputs alone,
+    // so that the same inputs still give the same outputs
+    localparam real GRID_PAV_LOW = -40.0;
+    localparam real GRID_PAV_STEP = 1.0;
+    localparam int GRID_PAVS = 61;
+    localparam real GRID_VSTORE_STEP = 0.05;
+    localparam int GRID_MAX_VSTORES = 64;
+    localparam real GUESS_STEP_V = 5e-4;    // the first bracket either side of the estimate
+    real grid_va[0:GRID_PAVS*GRID_MAX_VSTORES-1];
+    real grid_vstore_low;
+    integer grid_vstores = 0;
+
+    // Made at the first solve, so that every solve starts from the grid
+    function automatic void build_grid();
+        integer vstores;
+        grid_vstore_low = rectifier.vstore_low();
+        vstores = $rtoi((rectifier.vstore_high() - grid_vstore_low) / GRID_VSTORE_STEP + 0.5) + 1;
+        if (vstores > GRID_MAX_VSTORES) vstores = GRID_MAX_VSTORES;
+        if (vstores < 2) vstores = 2;
+        for (int j = 0; j < vstores; j++)
+            for (int k = 0; k < GRID_PAVS; k++)
+                grid_va[j * GRID_PAVS + k] = solve_va(GRID_PAV_LOW + k * GRID_PAV_STEP,
+                                                      grid_vstore_low + j * GRID_VSTORE_STEP, -1.0);
+        grid_vstores = vstores;
+    endfunction
+
+    function automatic real estimate(input real pav, input real vs_store);
+        real p, q, a, b;
+        integer k, j;
+        if (grid_vstores == 0) build_grid();
+        p = (pav - GRID_PAV_LOW) / GRID_PAV_STEP;
+        q = (vs_store - grid_vstore_low) / GRID_VSTORE_STEP;
+        if (p < 0.0 || q < 0.0 || p > GRID_PAVS - 1 || q > grid_vstores - 1) return -1.0;
+        k = $rtoi(p);
+        j = $rtoi(q);
+        if (k > GRID_PAVS - 2) k = GRID_PAVS - 2;
+        if (j > grid_vstores - 2) j = grid_vstores - 2;
+        a = p - k;
+        b = q - j;
+        return (1.0 - b) * ((1.0 - a) * grid_va[j * GRID_PAVS + k] + a * grid_va[j * GRID_PAVS + k + 1])
+             + b * ((1.0 - a) * grid_va[(j + 1) * GRID_PAVS + k] + a * grid_va[(j + 1) * GRID_PAVS + k + 1]);
+    endfunction
+
+    // Va at one available power and storage voltage: a bracket around the guess (or the whole span,
+    // for a guess below zero or one that brackets nothing within a few widenings), closed by regula
+    // falsi with the Illinois halving of a stale end
+    function automatic real solve_va(input real pav, input real vs_store, input real guess);
+        real vs, low, high, flow, fhigh, x, fx, step, span_low, span_high;
+        integer side, steps, widen;
+        bit bracketed;
+        vs = network.source_peak(pav);
+        rectifier.prepare(vs_store);
+        span_low = rectifier.use_low;
+        span_high = rectifier.use_high;
+        bracketed = 0;
+        if (guess > span_low && guess < span_high) begin
+            x = guess;
+            fx = excess(vs, x);
+            step = GUESS_STEP_V;
+            widen = 0;
+            if (fx > 0.0) begin
+                low = x;
+                flow = fx;
+                while (!bracketed && widen < 4) begin
+                    high = low + step < span_high ? low + step : span_high;
+                    fhigh = excess(vs, high);
+                    if (fhigh <= 0.0) bracketed = 1;
+                    else begin
+                        low = high;
+                        flow = fhigh;
+                        step = 4.0 * step;
+                        widen++;
+                    end
+                end
+            end else begin
+                high = x;
+                fhigh = fx;
+                while (!bracketed && widen < 4) begin
+                    low = high - step > span_low ? high - step : span_low;
+                    flow = excess(vs, low);
+                    if (flow > 0.0) bracketed = 1;
+                    else begin
+                        high = low;
+                        fhigh = flow;
+                        step = 4.0 * step;
+                        widen++;
+                    end
                 end
             end
-            if (high - low > TOLERANCE_V)
-                $display("meeva model: Va not within %g V after %0d steps at %g dBm, %g V; the bracket's middle stands",
-                         TOLERANCE_V, MAX_STEPS, pav_dbm, vstore);
-            x = 0.5 * (low + high);
+            if (!bracketed) begin
+                if (flow > 0.0) begin
+                    high = span_high;
+                    fhigh = excess(vs, high);
+                end else begin
+                    low = span_low;
+                    flow = excess(vs, low);
+                end
+            end
+        end else begin
+            low = span_low;
+            high = span_high;
+            flow = excess(vs, low);
+            fhigh = excess(vs, high);
         end
-        rectifier.at(x, vstore);
+        if (flow <= 0.0) return low;
+        if (fhigh >= 0.0) return high;
+        side = 0;
+        steps = 0;
+        if (flow <= TOLERANCE_V) return low;
+        if (-fhigh <= TOLERANCE_V) return high;
+        while (high - low > TOLERANCE_V && steps < MAX_STEPS) begin
+            x = (low * fhigh - high * flow) / (fhigh - flow);
+            if (!(x > low && x < high)) x = 0.5 * (low + high);
+            fx = excess(vs, x);
+            steps++;
+            // Done once the network and the trial agree within the tolerance
+            if (fx <= TOLERANCE_V && fx >= -TOLERANCE_V) return x;
+            if (fx > 0.0) begin
+                low = x;
+                flow = fx;
+                if (side == 1) fhigh = 0.5 * fhigh;
+                side = 1;
+            end else if (fx < 0.0) begin
+                high = x;
+                fhigh = fx;
+                if (side == -1) flow = 0.5 * flow;
+                side = -1;
+            end else begin
+                low = x;
+                high = x;
+            end
+        end
+        if (high - low > TOLERANCE_V)
+            $display("meeva model: Va not within %g V after %0d steps at %g dBm, %g V; the bracket's middle stands",
+                     TOLERANCE_V, MAX_STEPS, pav, vs_store);
+        return 0.5 * (low + high);
+    endfunction
+
+    function automatic void operating_point();
+        real x;
+        solves++;
+        x = solve_va(pav_dbm, vstore, estimate(pav_dbm, vstore));
+        rectifier.from_rows(x, 1);
         network.set_point(rectifier.at_g, rectifier.at_c);
         zin_re = network.zin_re;
         zin_im = network.zin_im;
@@ -709,7 +781,8 @@ module meeva #(
         rin = rectifier.at_g > 0.0 ? 1.0 / rectifier.at_g : 1.0e308;
         cin = rectifier.at_c;
         irect = rectifier.at_ibat;
-        in_range = covered;
+        in_range = vstore >= rectifier.vstore_low() && vstore <= rectifier.vstore_high()
+                   && x > rectifier.use_low && x < rectifier.use_high;
     endfunction
 
 endmodule

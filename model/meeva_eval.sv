@@ -44,13 +44,13 @@ module meeva_eval #(
         vstore = point_vstore;
         #1 report(1, "model_point");
 
-        // Curves at the table's storage voltages
+        // Curves at the battery's storage voltages
         fd = $fopen(curve, "w");
         if (fd == 0) $fatal(1, "meeva_eval: can't write %s", curve);
         $fdisplay(fd, "# meeva model curve: tag pav_dbm vstore_v icharge_a eff_pct va_v rin_ohm cin_f return_loss_db in_range");
-        levels[0] = dut.rectifier.vstore_low();
-        levels[2] = dut.rectifier.vstore_high();
-        levels[1] = 0.5 * (levels[0] + levels[2]);
+        levels[0] = 0.9;
+        levels[1] = 1.0;
+        levels[2] = 1.1;
         for (int r = 0; r < 3; r++) begin
             count = $rtoi((high - low) / step + 0.5);
             for (int k = 0; k <= count; k++) begin

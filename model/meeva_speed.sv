@@ -16,14 +16,15 @@ module meeva_speed;
     meeva dut (.pav_dbm(pav_dbm), .vstore(vstore), .trim(trim), .icharge(icharge), .va(va), .rin(rin),
                .cin(cin), .zin_re(zin_re), .zin_im(zin_im), .in_range(in_range), .pg(pg), .vout(vout));
 
-    // Steps of 0.5 dB from -20 to +10 dBm at each of five storage voltages, 0.9 to 1.1 V, over and over
+    // Steps of 0.37 dB from -20 to +10 dBm at each of five storage voltages from 0.912 to 1.076 V, over
+    // and over; the odd steps keep the inputs off any round grid
     initial begin
         if (!$value$plusargs("steps=%d", steps)) $fatal(1, "meeva_speed: give the number of steps, +steps=N");
         if (steps < 0) $fatal(1, "meeva_speed: +steps=%0d is negative", steps);
         #1;
         for (int k = 0; k < steps; k++) begin
-            pav_dbm = -20.0 + 0.5 * (k % 61);
-            vstore = 0.9 + 0.05 * ((k / 61) % 5);
+            pav_dbm = -20.0 + 0.37 * (k % 82);
+            vstore = 0.912 + 0.041 * ((k / 82) % 5);
             #1;
         end
         $display("meeva_speed: %0d steps, %0d solves", steps, dut.solves);

@@ -10,44 +10,11 @@ module meeva_tb;
     real pav_dbm = -100.0;
     real vstore = 0.0;
     logic [3:0] trim = 4'b0101;
-    real icharge, va, rin, cin, zin_re, zin_im, vout;
-    logic in_range, pg;
-    integer errors = 0;
-    integer rises = 0, falls = 0;
-    real rise_at = 0.0, fall_at = 0.0;
-
-    meeva dut (.pav_dbm(pav_dbm), .vstore(vstore), .trim(trim), .icharge(icharge), .va(va), .rin(rin),
-               .cin(cin), .zin_re(zin_re), .zin_im(zin_im), .in_range(in_range), .pg(pg), .vout(vout));
-
-    task automatic fail(input string what);
-        errors++;
-        $display("meeva_tb: FAIL at %0t ns: %s", $time, what);
-    endtask
-
-    function automatic bit finite(input real x);
-        return x == x && x < 1.0e308 && x > -1.0e308;
-    endfunction
+    localparam string TB = "meeva_tb";
+`include "meeva_checks.svh"
 
     // Check outputs whenever one moves
-    task automatic check_known(input string when);
-        if ($isunknown(pg)) fail({"pg is unknown ", when});
-        if ($isunknown(in_range)) fail({"in_range is unknown ", when});
-        if (!finite(icharge) || !finite(va) || !finite(cin) || !finite(zin_re) || !finite(zin_im) || !finite(vout))
-            fail({"an output is not a finite number ", when});
-    endtask
-
     always @(pg or in_range or icharge or va or vout) if ($time > 0) check_known("after a change");
-
-    // Count pg edges
-    always @(posedge pg) begin
-        rises++;
-        rise_at = vstore;
-    end
-
-    always @(negedge pg) begin
-        falls++;
-        fall_at = vstore;
-    end
 
     function automatic real hold_ns();
         return dut.monitor.hold_s * 1e9;

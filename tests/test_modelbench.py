@@ -259,7 +259,7 @@ def test_model_solve_moves_with_power(tmp_path):
 def test_model_testbench_passes_on_linear_tables(tmp_path):
     tables = linear_tables(tmp_path / "tables")
     binary = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(TESTBENCH)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-grelative-include", "-o", str(binary), str(MODEL), str(TESTBENCH)], check=True)
     done = subprocess.run(["vvp", "-n", str(binary), f"+meeva_tables={tables}"], capture_output=True, text=True)
     assert done.returncode == 0 and "meeva_tb: PASS" in done.stdout, done.stdout
 
@@ -272,7 +272,7 @@ def test_model_testbench_fails_on_a_falling_current(tmp_path):
     text = [line if not line.startswith("point 1.0 0.6") else "point 1.0 0.6 -1.0e-4 4.801e-03 8e-13" for line in text]
     (tables / "rectifier.tab").write_text("\n".join(text) + "\n")
     binary = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(TESTBENCH)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-grelative-include", "-o", str(binary), str(MODEL), str(TESTBENCH)], check=True)
     done = subprocess.run(["vvp", "-n", str(binary), f"+meeva_tables={tables}"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "the charging current falls" in done.stdout
@@ -375,3 +375,50 @@ def test_monitor_table_writes_vref_in_width_order():
     volts = [float(line.split()[2]) for line in text.splitlines() if line.startswith("vref ")]
     assert volts == sorted(volts, reverse=True)
     assert "# 0:52 2:59 4:67" in text
+
+
+# Limiter sweep
+
+def test_limiter_currents_known_answer():
+    data = {"vs": np.array([0.5, 0.51, 0.52]), "ilimiter": np.array([1e-11, 2e-11, 4e-11])}
+    assert mb.limiter_currents(data) == {0.5: 1e-11, 0.51: 2e-11, 0.52: 4e-11}
+
+
+@pytest.mark.parametrize("vs, current, message", [
+    ([0.5, 0.5, 0.52], [1e-11, 2e-11, 4e-11], "does not rise"),
+    ([0.52, 0.51, 0.5], [1e-11, 2e-11, 4e-11], "does not rise"),
+    ([0.5, 0.51, 0.52], [1e-11, float("nan"), 4e-11], "not finite"),
+    ([0.5], [1e-11], "holds 1 points"),
+])
+def test_limiter_currents_refuses_bad_sweeps(vs, current, message):
+    with pytest.raises(mb.BenchError, match=message):
+        mb.limiter_currents({"vs": np.array(vs), "ilimiter": np.array(current)})
+
+
+# Rows at other storage voltages, read at Va shifted by a quarter of the difference
+
+@needs_icarus
+def test_rows_are_read_at_the_shifted_amplitude(tmp_path):
+    # Each row holds the same curve of u = Va - vstore / 4, knots at u = 0, 0.1, 0.2, 0.3. At 1.2 V,
+    # halfway between the rows at 1.0 and 1.4 V, Va = 0.5 V reads both rows at their knot u = 0.2,
+    # so the battery current is that knot's 4e-5 A exactly; unshifted rows would read u = 0.25 and
+    # 0.15, and a shift of the wrong sign u = 0.15 and 0.25 again, or 0.3 and 0.1 (5e-5 A)
+    tables = linear_tables(tmp_path / "tables")
+    lines = ["# shifted test table"]
+    for vstore in (1.0, 1.4):
+        for u in (0.0, 0.1, 0.2, 0.3):
+            lines.append(f"point {vstore} {u + vstore / 4:.4f} {1e-3 * u * u:.9e} {1e-3 + 1e-2 * u:.9e} 0.8e-12")
+    (tables / "rectifier.tab").write_text("\n".join(lines) + "\n")
+    probe = tmp_path / "probe.sv"
+    probe.write_text("module probe;\n    meeva_rectifier rectifier ();\n    initial begin\n"
+                     "        #1 rectifier.at(0.5, 1.2);\n        $display(\"ibat %.9e\", rectifier.at_ibat);\n"
+                     "        rectifier.at(0.5, 1.0);\n        $display(\"ibat %.9e\", rectifier.at_ibat);\n"
+                     "    end\nendmodule\n")
+    binary = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "probe", "-o", str(binary), str(MODEL), str(probe)], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+meeva_tables={tables}"], capture_output=True, text=True)
+    found = [float(value) for value in re.findall(r"ibat (\S+)", done.stdout)]
+    assert len(found) == 2, done.stdout
+    assert found[0] == pytest.approx(4e-5, rel=1e-9)
+    # On the row itself no shift applies: Va 0.5 V at 1.0 V is u = 0.25, between the knots
+    assert 2.5e-5 < found[1] < 1e-4 and found[1] != pytest.approx(4e-5, rel=1e-3)

@@ -131,7 +131,17 @@ The limiter's 15 Mohm pull-down is the kit's res_xhigh_po, whose body ngspice si
 
 `model/meeva.sv` is a real-number SystemVerilog model for the tag's top-level simulations, and [the datasheet](doc/datasheet.md) gives its ports, its tables, every row with its worst figure, and the main curves. The model tabulates the rectifier alone against its input amplitude and the storage voltage, and solves the L-section, bond wire and pad for the amplitude that each available power gives, because a table against available power would interpolate across the efficiency peak at 0 dBm. The model bench (`model` in `signoff/meeva.toml`) makes the tables at each corner on the extracted blocks, runs the whole core once at 0 dBm and 1.0 V, and prints the model's error in efficiency. Each rectifier-alone point, like the harvest bench, starts from the zero-drift levels of its pump nodes, and then measures over three windows of 30 periods. The bench takes 11.5 CPU minutes at tt, 6.0 minutes with its two ngspice runs at a time (signoff sim at tt on commit 2a4596a, model_agreement 0.484 pp). `make model` runs the model's self-checking testbench in Icarus on the tables of tt kept in `model/tables/tt`.
 
-The model solves each operating point by regula falsi (with the Illinois halving of a stale end) over the table's Va span, from the same bracket every time, so that the same inputs give the same outputs whatever came before; the network's impedances are worked out in one pass and the table's slopes once, when it is read. `make model-speed` times a fixed sweep (0.5 dB steps from -20 to +10 dBm at five storage voltages, 3050 input changes) in Icarus against a run of no steps. One operating point took 10.8 ms (93 a second) with the earlier solver, 40 bisections over network functions that recomputed every impedance, and takes 0.27 ms now (3707 a second), both on this machine with the tables of tt. That is still above the 0.1 ms that a tag's own simulation at 1 us steps needs, an open item in `signoff/pending` (model_speed).
+The model covers the storage voltage from the power-on level to the clamp: the rectifier's rows at 0.5, 1.0, 1.4 and 1.8 V, read between rows at Va shifted by a quarter of the difference in storage voltage (a two-stage Dickson), and the limiter's DC current from 0.5 to 2.1 V (`benches/model/limiter_iv.sp`). The rows cost no more than the three rows 0.1 V apart that they replace: the model bench took 11.5 CPU minutes at tt on both (signoff sim), and model_agreement read 0.484 pp at tt on both. `make model-clamp` (outside CI) compares the model's clamp with the transistors' at every corner, each on its own corner's tables, with the battery replaced by 1 nF and 1 Mohm from 1.6 V at +10 dBm:
+
+| Corner | Transistors (V) | Model (V) | Model less transistors (mV), within 50 |
+|---|---|---|---|
+| tt | 1.6095 | 1.6035 | -6.0 |
+| ss_cold | 1.7199 | 1.7163 | -3.6 |
+| ff_hot | 1.4595 | 1.4526 | -6.9 |
+
+*`make model-clamp` on the code committed with this table: the clamp bench on the whole core as drawn, extracted, and the model on tables that the model bench made at the same corner; Va at the clamp is 1.23 to 1.36 V, inside the tables.*
+
+The model solves each operating point by regula falsi (with the Illinois halving of a stale end) from a bracket around an estimate read from a grid of solutions over available power and storage voltage, made at the first solve; the estimate depends on the inputs alone, so the same inputs give the same outputs whatever came before. The network's impedances are worked out in one pass and the table's slopes once, when it is read. `make model-speed` takes the CPU time of a fixed sweep in Icarus (0.37 dB steps from -20 to +10 dBm at five storage voltages from 0.912 to 1.076 V, 30500 input changes) against a run of no steps. One operating point took 10.5 ms (95 a second, 3050 steps on the tables of tt before the storage range) with the earlier solver, 40 bisections over network functions that recomputed every impedance each time; 0.41 to 0.44 ms with regula falsi from the whole span (commit 2a4596a, about ten evaluations of table and network a point); and now 0.17 to 0.19 ms (about 5500 a second, four evaluations a point, the tables of tt), with the grid taking about half a second at the first solve. Each evaluation costs about 30 us of Icarus. That is still above the 0.1 ms that a tag's own simulation at 1 us steps needs, an open item in `signoff/pending` (model_speed). A tag's own testbench, `model/meeva_tag_tb.sv`, runs in `make model` on the tables of tt (Model, in the datasheet).
 
 The planted fault for the model, `tests/faults/core_limiter_on_rf.patch`, ties the limiter to rf in the core's netlist. The rectifier-alone tables cannot see it, so the whole core falls about 20 points below the model (18.9 to 22.2 pp at the three corners in the sign-off run of 2a4596a) and model_agreement fails.
 
@@ -297,7 +307,8 @@ A higher transformation raises the -10 dBm amplitude but drives the rectifier de
 | The limiter's rows with the pull-down's temperature coefficient, and the script that writes its netlists | `signoff/limiter_temperature.toml`, `meeva/resistor_tc.py` |
 | Records of the three attempts at each row out of reach | `doc/attempts/` |
 | Design review and failures | `doc/design_review.rst`, `doc/failures.md` |
-| Real-number model, its testbench and the tables of tt | `model/meeva.sv`, `model/meeva_tb.sv`, `model/meeva_eval.sv`, `model/tables/tt/` |
+| Real-number model, its testbench, a tag's own testbench and the tables of tt | `model/meeva.sv`, `model/meeva_tb.sv`, `model/meeva_tag_tb.sv`, `model/meeva_eval.sv`, `model/tables/tt/` |
+| The model's clamp against the transistors' (`make model-clamp`, outside CI) | `model/meeva_clamp_tb.sv`, `meeva/modelclamp.py` |
 | Model speed benchmark (`make model-speed`, outside CI) | `model/meeva_speed.sv`, `meeva/modelspeed.py` |
 | Model bench and its block decks | `meeva/modelbench.py`, `benches/model/` |
 | Datasheet, its curves and their script | `doc/datasheet.md`, `doc/datasheet/`, `meeva/datasheet.py` |
@@ -337,4 +348,4 @@ On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit 2a4596
 | the other blocks' benches and the limiter's loop and leakage | comparator, reference, divider, limiter, loadswitch, limiter_temperature | 25 | 3.0 |
 | all | | 514 | 205.2 |
 
-Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes). `make model-tables` remakes the model's tables of tt (about 7 minutes), `make limiter-temperature` writes the limiter's netlists with the pull-down's temperature coefficient (seconds, and part of `make signoff`), `make pg-temperature` runs the power-good sweep from 0 to 70 C at each process corner (about 2 minutes), `make pg-ramp-rate` runs the rising trip against ramp rate at ss_cold and redraws its curve (under a minute), and `make datasheet` redraws the datasheet's curves and rows from the last sign-off and pg-temperature runs.
+Three targets run outside CI and rewrite their results: `make design` (the design sweep, about 15 minutes on 8 cores), `make sensitivity` (the -10 dBm attempts, about 15 minutes) and `make crossings` (about 10 minutes). `make model-tables` remakes the model's tables of tt (about 7 minutes), `make model-clamp` compares the model's clamp with the transistors' at the three corners (about 8 minutes on 8 cores), `make model-speed` times the model in Icarus (about 20 s), `make limiter-temperature` writes the limiter's netlists with the pull-down's temperature coefficient (seconds, and part of `make signoff`), `make pg-temperature` runs the power-good sweep from 0 to 70 C at each process corner (about 2 minutes), `make pg-ramp-rate` runs the rising trip against ramp rate at ss_cold and redraws its curve (under a minute), and `make datasheet` redraws the datasheet's curves and rows from the last sign-off and pg-temperature runs.

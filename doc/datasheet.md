@@ -167,15 +167,15 @@ vvp tag.vvp +meeva_tables=model/tables/tt
 | va | output real | Rectifier input amplitude (V) |
 | rin, cin | output real | Rectifier first-harmonic input resistance (ohm) and capacitance (F) |
 | zin_re, zin_im | output real | Antenna-port impedance (ohm) |
-| in_range | output logic | Low when Va or vstore lies outside the tables, where the end values hold |
+| in_range | output logic | Low when vstore lies outside the rectifier's rows (0.5 to 1.8 V) or Va at the end of their span, where the end values hold |
 | pg | output logic | Power good |
 | vout | output real | Switched tag supply, vstore while pg is high |
 
-The rectifier's table holds its battery current and first-harmonic input admittance against Va at 0.9, 1.0 and 1.1 V, from runs of the rectifier alone driven through 1 ohm. The model solves the L-section, bond wire and pad for the Va at which the network delivers what the rectifier takes, by 40 halvings, so no table point sits at any particular available power. Between Va points it interpolates by monotone cubics, and between storage voltages linearly.
+The rectifier's table holds its battery current and first-harmonic input admittance against Va at storage voltages of 0.5, 1.0, 1.4 and 1.8 V, from runs of the rectifier alone driven through 1 ohm: eleven Va points from 0.5 to 1.15 V at 1.0 V, five from 0.5 to 1.0 V at 0.5 V, and from near conduction to 1.65 V at 1.4 and 1.8 V, where only high power drives the rectifier. Between Va points the model interpolates by monotone cubics. Between storage voltages it weights the two rows around vstore linearly, each read at Va shifted by a quarter of the difference in storage voltage, because a two-stage Dickson delivers a given current at Vo = 4 (Va - Vd); with rows 0.4 V apart this stays within 0.07 points of efficiency of rows 0.1 V apart at 0.9 and 1.1 V and 0 dBm, where unshifted rows were 0.37 points off (tables of tt). The limiter's table is its DC current from 0.5 to 2.1 V in 10 mV steps, so the model clamps the store where the limiter takes what the rectifier delivers. The monitor's current is tabulated from 0.9 to 1.1 V and held beyond, where it is nanoamperes against the rectifier's and limiter's currents. The model solves the L-section, bond wire and pad for the Va at which the network delivers what the rectifier takes, so no table point sits at any particular available power: regula falsi, with the Illinois halving of a stale end, from a bracket around an estimate read from a grid of solutions (1 dB by 50 mV, made at the first solve), until the network and the trial agree within 1 nV. The estimate depends on the inputs alone, so the same inputs give the same outputs.
 
 pg follows the monitor's own runs at the same corner: the rising and falling trips at code 0101, vref at each code (a code scales both trips by its vref over that of 0101), and the start-up hold from a battery connection to pg's rise. The monitor counts as unpowered below 0.5 V, which is the model's own setting and not a measured figure. pg is then low, and the hold starts again on the next rise. The model leaves out the load switch's drop and every time constant but the start-up hold.
 
-The tables come from the model bench (`python3 -m meeva.modelbench`, bench `model` in `signoff/meeva.toml`). At each corner it runs the rectifier alone at 11 Va points from 0.5 to 1.15 V and at rest for each storage voltage, the limiter and monitor on a battery, the power-good sweep, the trim codes and the start-up hold, all on the extracted blocks, and writes the tables into its run folder. Each rectifier point starts from the zero-drift levels of its pump nodes, as the harvest bench does. It then runs the whole core once at 0 dBm and 1.0 V, evaluates the model at the same point, and prints the difference in efficiency as eff_error_pp. In the sign-off run named above, the model read 27.56%, 26.65% and 28.59% against the transistors' 28.04%, 26.86% and 29.39% at tt, ss_cold and ff_hot, within 0.48, 0.21 and 0.80 points. With the planted fault, which ties the limiter to rf in the core's netlist, the difference grew to 18.4 to 22.0 points. The tables for tt are kept in `model/tables/tt` (made by `make model-tables`). Below 0.5 V the rectifier's current is tens of picoamperes, so the model takes the operating point with no RF there and interpolates up to the 0.5 V point. At -10 dBm, where the network gives 0.48 to 0.50 V, it reads -0.0078, -0.0058 and -0.143 uA at tt, ss_cold and ff_hot, against the transistors' settled -0.015, -0.008 and -0.205 uA, so below about -8 dBm it overstates the charging current by up to 62 nA.
+The tables come from the model bench (`python3 -m meeva.modelbench`, bench `model` in `signoff/meeva.toml`). At each corner it runs the rectifier alone at the 29 points above and at rest for each row, the limiter's DC sweep, the monitor on a battery, the power-good sweep, the trim codes and the start-up hold, all on the extracted blocks, and writes the tables into its run folder. Each rectifier point starts from the zero-drift levels of its pump nodes, as the harvest bench does. It then runs the whole core once at 0 dBm and 1.0 V, evaluates the model at the same point, and prints the difference in efficiency as eff_error_pp. In the sign-off run named above, the model read 27.56%, 26.65% and 28.59% against the transistors' 28.04%, 26.86% and 29.39% at tt, ss_cold and ff_hot, within 0.48, 0.21 and 0.80 points. With the planted fault, which ties the limiter to rf in the core's netlist, the difference grew to 18.4 to 22.0 points. The tables for tt are kept in `model/tables/tt` (made by `make model-tables`). Below 0.5 V the rectifier's current is tens of picoamperes, so the model takes the operating point with no RF there and interpolates up to the 0.5 V point. At -10 dBm, where the network gives 0.48 to 0.50 V, it reads -0.0078, -0.0058 and -0.143 uA at tt, ss_cold and ff_hot, against the transistors' settled -0.015, -0.008 and -0.205 uA, so below about -8 dBm it overstates the charging current by up to 62 nA.
 
 | Table | Record | Meaning |
 |---|---|---|
@@ -188,4 +188,6 @@ The tables come from the model bench (`python3 -m meeva.modelbench`, bench `mode
 
 A missing table, a garbled or non-finite record, an out-of-order row or a missing code stops the simulation with a message that names the table and line.
 
-The model's own testbench (`model/meeva_tb.sv`, `make model`) checks that no output is unknown after power-up, that pg rises and falls once on a slow sweep at the table's trips, that the charging current never falls as available power rises, and that pg and the charging current return to their values after the storage node and RF are removed and restored. The model bench runs it on each corner's tables as well.
+At +10 dBm, with the battery replaced by 1 nF and 1 Mohm from 1.6 V, the model holds the store within 7 mV of the transistors at every corner (`make model-clamp`, outside CI: each corner's tables from the model bench, the clamp bench on the whole core as drawn, and the model on those tables in `model/meeva_clamp_tb.sv`; results in the README). `make model-speed` times the model in Icarus: one operating point takes about 0.18 ms (README, Model and datasheet), and making the grid takes about half a second at the first solve.
+
+The model's own testbench (`model/meeva_tb.sv`, `make model`) checks that no output is unknown after power-up, that pg rises and falls once on a slow sweep at the table's trips, that the charging current never falls as available power rises, and that pg and the charging current return to their values after the storage node and RF are removed and restored. The model bench runs it on each corner's tables as well. A tag's own testbench (`model/meeva_tag_tb.sv`, in `make model` on the tables of tt, 1 ns time unit, the start-up hold counted in ns of simulated time) charges a 1 uF store from 0 V at 0 dBm by forward Euler in 10 us steps, with the tag drawing 0.1 mA from vout once pg is high, then raises the RF to +10 dBm and drops it to -20 dBm. It fails on any unknown or non-finite output, checks that pg rises once, within one step above the rising trip, and falls once, within one step below the falling trip, and that the store stays at or under 1.95 V at +10 dBm. On the tables of tt the store settles at 1.473 V at 0 dBm and peaks at 1.599 V at +10 dBm.
