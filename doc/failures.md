@@ -159,7 +159,7 @@ Drawing the whole core put every harvester bench on its flat extraction, and the
 | Trim search at 0 and 70 C from 0.18 V below to 0.06 V above the trimmed trip, in place of 0.25 V below and 0.1 V above | 0.35 V of ramp at 0.5 V/s | 0.24 V | The largest hysteresis of any sample is 127 mV and the trimmed trip moves at most 16 mV from 27 C, so pg still starts low; no run needed the wide window. |
 | Model solved by regula falsi on slopes set once, with the network's impedances in one pass, in place of 40 bisections over functions that recomputed them | 10.8 ms a point in Icarus (make model-speed) | 0.27 ms | The model's testbench took 21 s and now under a second, at each corner of the model bench and its fault and in make model; its figures are the same to the printed digit. |
 
-The clean-clone run of 2a4596a took 28.9 minutes and 173.2 CPU minutes (README, Running it).
+The clean-clone run of 2a4596a took 28.9 minutes and 173.2 CPU minutes, and that of 7e481c3, with the model's storage range at the same table cost, 24.8 minutes and 157.9 CPU minutes (README, Running it).
 
 ## Measurements
 
