@@ -196,6 +196,7 @@ CORE_PATH = "xdut.xcore."
 REFERENCE_PATH = CORE_PATH + "xref."
 # The whole core, or the monitor as drawn in it, whichever the bench runs
 CORE_SUBCKTS = ("meeva", "meeva_monitor")
+CORE_NAME = rf"(?:{'|'.join(CORE_SUBCKTS)})\b"
 
 
 def reference_instances(netlist):
@@ -205,9 +206,7 @@ def reference_instances(netlist):
     reference's when its drain or source is on vref or on one of the reference's own nets, which
     the extraction names xref_*. Every other block reaches vref only through gates.
     """
-    body = None
-    for name in CORE_SUBCKTS:
-        body = body or re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b", netlist)
+    body = re.search(rf"(?ims)^\.subckt\s+{CORE_NAME}.*?^\.ends\b", netlist)
     if not body:
         raise InputError(f"the netlist holds no subcircuit {' or '.join(CORE_SUBCKTS)}")
     lines = []
@@ -319,8 +318,7 @@ def refleak(environ):
     flat = None
     if cells.is_file():
         netlist = _read_log(cells)
-        cores = "|".join(CORE_SUBCKTS)
-        if re.search(rf"(?im)^\.subckt\s+(?:{cores})\b", netlist) and not re.search(r"(?im)^x\S*\s.*\breference\s*$", netlist):
+        if re.search(rf"(?im)^\.subckt\s+{CORE_NAME}", netlist) and not re.search(r"(?im)^x\S*\s.*\breference\s*$", netlist):
             flat = reference_instances(netlist)
     figures = refleak_figures(_read_log(path), flat)
     print(f"meeva.post: {path.name} holds {figures['reference_devices']} reference devices", file=sys.stderr)

@@ -254,32 +254,6 @@ module meeva_rectifier #(parameter int MAX_POINTS = 96, parameter int MAX_ROWS =
         from_rows(va, 1);
     endfunction
 
-    function automatic real ibat(input real va, input real vstore);
-        at(va, vstore);
-        return at_ibat;
-    endfunction
-
-    function automatic real conductance(input real va, input real vstore);
-        at(va, vstore);
-        return at_g;
-    endfunction
-
-    function automatic real capacitance(input real va, input real vstore);
-        at(va, vstore);
-        return at_c;
-    endfunction
-
-    // The Va span that the rows around vstore both cover, each at its shift
-    function automatic real va_low(input real vstore);
-        prepare(vstore);
-        return use_low;
-    endfunction
-
-    function automatic real va_high(input real vstore);
-        prepare(vstore);
-        return use_high;
-    endfunction
-
     function automatic real vstore_low();
         if (!loaded) load();
         return row_vstore[0];
@@ -346,26 +320,9 @@ module meeva_network #(
     // rf amplitude for a peak source voltage vs: V_rf = V_s Z_in / (R0 + Z_in) x Z_match / Z_in x Z_rf / Z_b
     //                                                 = V_s x |Z_match| / |R0 + Z_in| x |Z_rf| / |Z_b|
     function automatic real amplitude(input real vs, input real g, input real c);
-        real b, d, rre, rim, bre, bim, yre, yim, mre, mim, nre, nim;
-        b = OMEGA * (c + CPAD);
-        d = g * g + b * b;
-        rre = g / d;
-        rim = -b / d;
-        bre = rre;
-        bim = rim + OMEGA * LBOND;
-        d = bre * bre + bim * bim;
-        yre = bre / d + YSHUNT_RE;
-        yim = -bim / d + YSHUNT_IM;
-        d = yre * yre + yim * yim;
-        mre = yre / d;
-        mim = -yim / d;
-        nre = R0 + OMEGA * LMATCH / Q_INDUCTOR + mre;
-        nim = OMEGA * LMATCH + mim;
-        return vs * $sqrt((mre * mre + mim * mim) * (rre * rre + rim * rim) / ((nre * nre + nim * nim) * (bre * bre + bim * bim)));
-    endfunction
-
-    function automatic real rf_amplitude(input real pav_dbm, input real g, input real c);
-        return amplitude(source_peak(pav_dbm), g, c);
+        set_point(g, c);
+        return vs * $sqrt((zm_re * zm_re + zm_im * zm_im) * (zrf_re * zrf_re + zrf_im * zrf_im)
+                          / (((R0 + zin_re) * (R0 + zin_re) + zin_im * zin_im) * (zb_re * zb_re + zb_im * zb_im)));
     endfunction
 
     // Return loss at the antenna port, in dB

@@ -141,7 +141,7 @@ The model covers the storage voltage from the power-on level to the clamp: the r
 
 *`make model-clamp` on the code committed with this table: the clamp bench on the whole core as drawn, extracted, and the model on tables that the model bench made at the same corner; Va at the clamp is 1.23 to 1.36 V, inside the tables.*
 
-The model solves each operating point by regula falsi (with the Illinois halving of a stale end) from a bracket around an estimate read from a grid of solutions over available power and storage voltage, made at the first solve; the estimate depends on the inputs alone, so the same inputs give the same outputs whatever came before. The network's impedances are worked out in one pass and the table's slopes once, when it is read. `make model-speed` takes the CPU time of a fixed sweep in Icarus (0.37 dB steps from -20 to +10 dBm at five storage voltages from 0.912 to 1.076 V, 30500 input changes) against a run of no steps. One operating point took 10.5 ms (95 a second, 3050 steps on the tables of tt before the storage range) with the earlier solver, 40 bisections over network functions that recomputed every impedance each time; 0.41 to 0.44 ms with regula falsi from the whole span (commit 2a4596a, about ten evaluations of table and network a point); and now 0.17 to 0.19 ms (about 5500 a second, four evaluations a point, the tables of tt), with the grid taking about half a second at the first solve. Each evaluation costs about 30 us of Icarus. That is still above the 0.1 ms that a tag's own simulation at 1 us steps needs, an open item in `signoff/pending` (model_speed). A tag's own testbench, `model/meeva_tag_tb.sv`, runs in `make model` on the tables of tt (Model, in the datasheet).
+The model solves each operating point by regula falsi (with the Illinois halving of a stale end) from a bracket around an estimate read from a grid of solutions over available power and storage voltage, made at the first solve; the estimate depends on the inputs alone, so the same inputs give the same outputs whatever came before. The network's impedances are worked out in one pass and the table's slopes once, when it is read. `make model-speed` takes the CPU time of a fixed sweep in Icarus (0.37 dB steps from -20 to +10 dBm at five storage voltages from 0.912 to 1.076 V, 30500 input changes) against a run of no steps. One operating point took 10.5 ms (95 a second, 3050 steps on the tables of tt before the storage range) with the earlier solver, 40 bisections over network functions that recomputed every impedance each time; 0.41 to 0.44 ms with regula falsi from the whole span (commit 2a4596a, about ten evaluations of table and network a point); and now 0.17 to 0.20 ms (about 5500 a second, four evaluations a point, the tables of tt), with the grid taking about half a second at the first solve. Each evaluation costs about 30 us of Icarus. That is still above the 0.1 ms that a tag's own simulation at 1 us steps needs, an open item in `signoff/pending` (model_speed). A tag's own testbench, `model/meeva_tag_tb.sv`, runs in `make model` on the tables of tt (Model, in the datasheet).
 
 The planted fault for the model, `tests/faults/core_limiter_on_rf.patch`, ties the limiter to rf in the core's netlist. The rectifier-alone tables cannot see it, so the whole core falls about 20 points below the model (18.9 to 22.2 pp at the three corners in the sign-off run of 2a4596a) and model_agreement fails.
 

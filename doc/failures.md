@@ -135,7 +135,7 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - With vstore set at its declaration and never changed, the first model kept pg low forever, because its power-on detector woke only on a change of vstore (a testbench with fixed inputs, Icarus). The detector and the operating point are now also evaluated once at time 0, and `tests/cases/model/constant_inputs_tb.sv` holds the case.
 - The model's table reader first used `continue` and SystemVerilog strings for `$fgets`, which the Debian package of Icarus (12.0) rejects, while the 13.0 build on this machine takes them. It now reads lines into a packed vector and skips blank lines without `continue`, and compiles with both.
 - A tag's own testbench (1 uF store at 0 dBm, 0.1 mA once pg is high, then +10 dBm and -20 dBm) saw the store rise to 3.7 V in 20 ms (Icarus, tables of tt). The rectifier's and limiter's tables ended at 1.1 V, so above it the rectifier's current held at its last row's value and the limiter's at 25 nA, and nothing clamped; on the same testbench with its +10 dBm phase, the store reached 30.8 V. The tables now run from 0.5 to 1.8 V for the rectifier and to 2.1 V for the limiter (a DC sweep of the limiter alone, which matched the battery runs within 0.5% at 0.9 to 1.1 V), and rows 0.4 V apart are read at Va shifted by a quarter of the difference in storage voltage, which keeps the table's cost. The store now peaks at 1.599 V at +10 dBm on that testbench, and the model's clamp lies 3.6 to 6.9 mV below the transistors' at the three corners (make model-clamp).
-- One operating point took 10.5 ms in Icarus (make model-speed), about 60 s for 6000 points. The network's functions called one another for each real and imaginary part, so each trial recomputed every impedance many times, the solver took 40 halvings of the whole Va span, and each look-up recomputed the table's slopes. The network is now worked out in one pass, the slopes once when the table is read, and the solver takes regula falsi from a bracket around an estimate from a grid of solutions: 0.17 to 0.19 ms, with about four evaluations of table and network a point at about 30 us each in Icarus. The 0.1 ms that a tag's simulation at 1 us steps needs is not reached and stays open (model_speed); warm starts from the last solution would halve the evaluations but make the outputs depend on the path, which the model's testbench forbids (the same inputs must give the same outputs after RF and the store are removed and restored).
+- One operating point took 10.5 ms in Icarus (make model-speed), about 60 s for 6000 points. The network's functions called one another for each real and imaginary part, so each trial recomputed every impedance many times, the solver took 40 halvings of the whole Va span, and each look-up recomputed the table's slopes. The network is now worked out in one pass, the slopes once when the table is read, and the solver takes regula falsi from a bracket around an estimate from a grid of solutions: 0.17 to 0.20 ms, with about four evaluations of table and network a point at about 30 us each in Icarus. The 0.1 ms that a tag's simulation at 1 us steps needs is not reached and stays open (model_speed); warm starts from the last solution would halve the evaluations but make the outputs depend on the path, which the model's testbench forbids (the same inputs must give the same outputs after RF and the store are removed and restored).
 
 ## CI time
 
