@@ -1,9 +1,8 @@
 Comparator trip points and hysteresis at vdiv
-.include ../blocks/wells.spice
 
 * Drop gmin to 1e-15 S
 * The comparator and its start-up hold run on picoamperes at ss and 0 C, where the
-* default 1 pS on every junction would swamp the ready node and vref's 10 Mohm.
+* default 1 pS on every junction would swamp the hold's wait node and vref's 10 Mohm.
 .option gmin=1e-15
 
 * Integrate with gear
@@ -30,9 +29,8 @@ vdivsrc divsrc 0 pwl 0 {low} {hold} {low} {hold + tramp} {high} {hold + 2 * tram
 rdiv divsrc vdiv 10meg
 cdiv vdiv 0 5f
 
-* Comparator with its ready device's wells at the drawn areas
+* Comparator
 xcmp vstore vdiv vref pg 0 comparator
-xwells xcmp.ready vstore 0 comparator_wells
 
 * Load switch's gate input and the pg wire
 cpg pg 0 10f

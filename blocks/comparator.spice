@@ -67,15 +67,25 @@ xp2d sense nbias vstore vstore sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.
 xcs sense vstore sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Start-up hold
-* A zero-Vgs device in its own p-well, a copy of the upper reference device, charges
-* the ready node. Its current follows the reference current over corners, so pg is
-* held low until vref has settled: about 1 ms at tt against 0.2 ms for vref.
-* The gate capacitor keeps the drain junction from lifting ready on a fast edge.
-xrc vstore ready ready ready sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* A fast rise of the store lifts wait through xwc, and pg is held low until xws, biased from vref
+* like the comparator, has drawn wait down through the detector's threshold. No latch holds the
+* hold's state, so every fast rise arms it again, whatever the monitor did before. A slow rise,
+* which the reference follows, leaves wait near vss.
+* 10 x 10 um lifts wait by about 80% of a step from rest against the wiring on wait (about 40 fF).
+xwc wait vstore sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 9 / 1 um: 0.14 ms at tt and 1.3 ms at ss and 0 C from a step, and released by 0.52 V on a
+* 50 V/s ramp at ss and 0 C. While the store falls, xws conducts from its other end and holds
+* wait near -0.15 V, so that the store's return lifts wait from there.
+xws wait vref vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* Detector, threshold near 0.42 V
+xw1p ready wait vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw1n ready wait vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Gate capacitor on ready
+* It keeps ready low for the nanoseconds before xw1n turns on. Without it ready followed a
+* contact's edge to 0.46 V at tt and pg pulsed high for 60 ns.
 xrcap vss ready vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xri1 notready ready vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xri2 notready ready vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrl ready notready vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Output inverters
 xo1n above sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

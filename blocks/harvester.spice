@@ -18,9 +18,6 @@ xrefwells xcore.vref vss reference_wells
 * Divider, six p-wells in a shared deep n-well
 xdivwells vstore xcore.vdiv xcore.xdiv.tap2 xcore.xdiv.tap3 xcore.xdiv.tap4 xcore.xdiv.tap5 vss divider_wells
 
-* Comparator's ready device, p-well on ready in a deep n-well on vstore
-xcmpwells xcore.xcmp.ready vstore vss comparator_wells
-
 * Load switch n-well under the pass device
 xswwells xcore.xsw.well vss loadswitch_wells
 .ends harvester

@@ -9,6 +9,5 @@
 xcore vstore vout pg trim3 trim2 trim1 trim0 vss meeva_monitor
 xrefwells xcore.vref vss reference_wells
 xdivwells vstore xcore.vdiv xcore.xdiv.tap2 xcore.xdiv.tap3 xcore.xdiv.tap4 xcore.xdiv.tap5 vss divider_wells
-xcmpwells xcore.xcmp.ready vstore vss comparator_wells
 xswwells xcore.xsw.well vss loadswitch_wells
 .ends monitor

@@ -100,15 +100,6 @@ xdn vss vref well_ps2dn area=222.9 perim=60.9
 cxdn vref vss {-120e-18 * 247.9}
 .ends reference_wells
 
-* Comparator wells at the drawn areas (make layout prints them)
-* The ready device's p-well on ready sits in a deep n-well on vstore.
-.subckt comparator_wells ready vstore vss
-xpw ready vstore well_pw2dn area=140.0 perim=47.9
-xdn vss vstore sky130_fd_pr__model__parasitic__diode_ps2dn area=193.5 perim=56.1
-cxpw ready vstore {-120e-18 * 140.0}
-cxdn vstore vss {-120e-18 * 216.6}
-.ends comparator_wells
-
 * Load switch n-well at the drawn area (make layout prints it)
 * The pass device's n-well is on well, so that it can be biased forward while the switch is on.
 * The kit's models have no n-well to substrate diode, so its deep n-well junction stands in.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. A second reading of the plan added three cases (C1 to C3), a second round after the first build added S1 to S5, and a third round after the drawn core added D1 to D7. Each finding below names the failing case, its severity, what was done and the test or run that covers it. A finding whose row is still unmet is listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan alone. A second reading of the plan added three cases (C1 to C3), a second round after the first build added S1 to S5, and a third round after the drawn core added D1 to D7. D8 came from a run of the drawn core. Each finding below names the failing case, its severity, what was done and the test or run that covers it. A finding whose row is still unmet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - C1
      - A fast battery step to just below the rising threshold lets vdiv pass vref while vref is still settling, so pg latches high.
      - degrades function
-     - The comparator holds pg low until a ready latch, charged by a copy of the reference's upper device, has come up after vref. The startup bench runs a second monitor on a 0.85 V battery, inside the hysteresis band at every corner.
+     - The comparator holds pg low after every fast rise of the store until a node lifted by the rise has been drawn down by a device biased from vref. The startup bench runs a second monitor on a 0.85 V battery, inside the hysteresis band at every corner.
      - startup prints pg_high_ms; own row startup_pg_low
    * - C2
      - Two successive 100-cycle windows cannot see a pump time constant of 20 us, so an unsettled run reads as settled.
@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S1
      - The reference's own capacitance on vref, about 330 fF, with the upper p-well's 80 fF, sets a settling floor near 2 ms at ss_cold even with every comparator gate off vref.
      - blocks ref_startup
-     - Measured with the monitor's wells: 5.6 ms at ss_cold, 0.68 ms at tt, 0.035 ms at ff_hot. No active start-up was built: an ideal one released 3 mV below the final value still needs 1.4 ms at ss_cold (hand runs), and a release that close is inside the mismatch of any replica. Faster lower units add 12 to 35 mV of drift. The row stays open with three recorded attempts (``doc/failures.md``), and the fast-ramp case of the start-up hold with it.
+     - Measured with the monitor's wells: 5.6 ms at ss_cold, 0.68 ms at tt, 0.035 ms at ff_hot. No active start-up was built: an ideal one released 3 mV below the final value still needs 1.4 ms at ss_cold (hand runs), and a release that close is inside the mismatch of any replica. Faster lower units add 12 to 35 mV of drift. The row stays open with three recorded attempts (``doc/failures.md``), and the 500 V/s ramp's rising trip with it.
      - startup at every corner (settle_ms, pg_high_ms, vref_overshoot_mv); pgramp (vrise_500_v)
    * - S2
      - The met3 bottom plates of the pump tiles sit on n1 and n3, about 55 fF a 60 um tile, as large as the rectifier's own input capacitance, and were not simulated.
@@ -100,7 +100,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S5
      - The monitor's well diodes were planned for the top level only, so the pg, trim and start-up benches would judge the monitor without them.
      - wrong figure on ref_startup and startup_pg_low
-     - The wells of the reference's upper device, the divider and the comparator's ready device are in the simulation wrapper ``blocks/harvester.spice`` beside the drawn core's LVS schematic, with the rectifier's and the load switch's; the ramp and start-up benches run the whole harvester, and the pg, trim and leakage benches, which hold the storage node from a source with no RF, run the monitor as drawn in the core with the same well lines (``blocks/monitor.spice``). The kit's pw2dn has a series resistance of a few picoohms that leaves ngspice's matrix singular on nanoampere nodes, so those p-wells use the kit's model less that resistance (``blocks/wells.spice``).
+     - The wells of the reference's upper device and the divider are in the simulation wrapper ``blocks/harvester.spice`` beside the drawn core's LVS schematic, with the rectifier's and the load switch's; the ramp and start-up benches run the whole harvester, and the pg, trim and leakage benches, which hold the storage node from a source with no RF, run the monitor as drawn in the core with the same well lines (``blocks/monitor.spice``). The kit's pw2dn has a series resistance of a few picoohms that leaves ngspice's matrix singular on nanoampere nodes, so those p-wells use the kit's model less that resistance (``blocks/wells.spice``).
      - pg, pgtrim, pgramp, startup and refleak at every corner
    * - D1
      - The thirteen harvest runs alone cost 152 CPU minutes, so with the model bench and its fault a clean-clone run took 331 CPU minutes, about 170 minutes on a 2-core machine against CI's 120.
@@ -137,3 +137,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - process risk
      - Not built yet: the option's clamp bench will print its forward well-junction current, and device 6 gets its own deep n-well if that figure needs it.
      - the option's clamp bench at every corner, when built
+   * - D8
+     - A battery contact closing after an outage lifts ready through its coupling, the keeper latches it, and pg pulses.
+     - degrades function
+     - A hold without a latch, rearmed by every fast rise.
+     - reconnect; own row reconnect_one_rise

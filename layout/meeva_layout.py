@@ -658,7 +658,7 @@ def rows_of_comparator():
     small_pfets = [
         ("tap", n, "vstore"),
         ("mos", p, 0.42, 1, 1, "ready", ["vstore", "notready"]),     # xri2
-        ("mos", p, 0.42, 1, 1, "notready", ["vstore", "ready"]),     # xrl
+        ("mos", p, 0.42, 2, 1, "wait", ["vstore", "ready"]),         # xw1p
         ("mos", p, 0.42, 1, 1, "sense", ["vstore", "above"]),        # xo1p
         ("mos", p, 0.42, 1, 1, "above", ["vstore", "below"]),        # xo2p
         ("mos", p, 0.42, 1, 1, "below", ["vstore", "gmid"]),         # xg1p
@@ -728,6 +728,14 @@ def rows_of_comparator():
         tap_vss,
     ]
 
+    # Place the hold's sink and detector nfets in a row of their own below the rest
+    hold_nfets = [
+        tap_vss,
+        ("mos", n, 4.5, 1, 2, "vref", ["wait", "vss", "wait"]),  # xws
+        ("mos", n, 1, 0.5, 1, "wait", ["vss", "ready"]),         # xw1n
+        tap_vss,
+    ]
+
     # Order each group's tracks top to bottom, None for an empty track
     # pg and vref run between vss tracks, because the nets beside them follow the storage
     # node while pg is held low by picoamperes. 12 fF from pg to below and 12 fF to pgb lifted
@@ -736,7 +744,7 @@ def rows_of_comparator():
     # delays the trip.
     rows = [
         ("small_pfets", "vstore", small_pfets,
-         ["ready", "notready", "vstore", "sense", "vstore", "above", "below", "vss", "pg", "vss"],
+         ["wait", "ready", "notready", "vstore", "sense", "vstore", "above", "below", "vss", "pg", "vss"],
          ["vss", "pg", "vss", "pgb", "below", "above", "gmid", "ready", "notready", "vstore"]),
         ("mirror_row", "vstore", mirror_row,
          ["nbias"],
@@ -753,13 +761,17 @@ def rows_of_comparator():
         ("small_nfets", None, small_nfets,
          ["ready", "notready", "vss", "sense", "vss", "above", "below", "vss", "pg", "vss", "sfall"],
          ["vss", "pg", "vss", "pgb", "below", "above", "notready", "sfall"]),
+        ("hold_nfets", None, hold_nfets,
+         ["vss", "vref", "vss", "wait"],
+         ["wait", "vss", "ready"]),
     ]
     return rows
 
 
 # Order the spines left to right, vss repeated to shield vref and pg, with gaps beside outa, outb and sense
 SPINE_ORDER = ["vref", "vss", "vdiv", "tail", None, "outb", None, "outa", None, "sense", None, "hdrain", "hdump",
-               "nbias", "sfall", "vstore", "ready", "notready", "above", "below", "pgb", "gmid", "vss", "pg", "vss"]
+               "nbias", "sfall", "vstore", "ready", "notready", "above", "below", "pgb", "wait", "vss", "pg", "vss",
+               "gmid"]
 
 
 def comparator_mim(d, wiring, x, y, side, net, suffix):
@@ -820,28 +832,14 @@ def draw_comparator(d):
         d.rect("nwell", box)
         well_boxes[net] = box
 
-    # Place the ready device in its own p-well over a deep n-well on vstore
-    gate_y = cursor - 3000
-    wiring.group("ready_gates", ["ready"], gate_y, -TRACK_PITCH)
-    y = gate_y - 600 - 530 - um(10)
-    wiring.group("ready_columns", ["ready", "vstore"], y - 700, -TRACK_PITCH)
-    tap = Box(widest - 12000, y, widest - 12000 + TAP_WIDTH, y + um(10))
-    wiring.drop("ready_columns", "ready", tap_strip(d, tap, "p"))
-    device = Mos(d, tap.x2 + TAP_GAP, y, "n", 10, 0.5, nf=10, lvt=True)
-    wiring.drop("ready_gates", "ready", device.gate_m1)
-    for index, column in enumerate(device.columns):
-        wiring.drop("ready_columns", "vstore" if index % 2 else "ready", column)
-    lowest = wiring.track("ready_columns", "vstore")["y"]
-    hole = Box(tap.x1 - 600, lowest - 560, device.diff.x2 + 600, gate_y + 560)
-    deep, tie = isolated_pwell(d, hole)
-    tie_right = tie[3]
-    wiring.drop("ready_columns", "vstore", Box(tie_right.cx - 115, lowest, tie_right.cx + 115, lowest))
-
-    # Place the sense bootstrap MIM below the ready device, bottom plate on vstore
-    # The top plate's met3 landing sits 2.2 um above the capm, because unrelated met3
+    # Place the hold and sense bootstrap MIMs side by side below the rows, bottom plates on vstore
+    # Their bottoms line up, so that the two landings lie on tracks of their own and the two vstore
+    # tabs on one. Each top plate's met3 landing sits 2.2 um above its capm, because unrelated met3
     # must keep 1.34 um from a MIM (capm.11) and 1.2 um from its bottom plate.
-    right = max(widest, deep.x2 + 400)
-    tab = comparator_mim(d, wiring, right - 1000 - um(4), deep.y1 - 400 - 1500 - 2200 - um(4), 4, "sense", "")
+    right = widest
+    bottom = cursor - 2200 - um(10)
+    tab = comparator_mim(d, wiring, right - 1000 - um(4) - 2000 - um(10), bottom, 10, "wait", "_wait")
+    comparator_mim(d, wiring, right - 1000 - um(4), bottom, 4, "sense", "")
 
     # Place the fall boost and vdiv coupling MIMs below, bottom plates on vstore
     # Each top plate's landing sits 2.2 um over its capm and 3 um under the MIM above, so that
@@ -857,9 +855,6 @@ def draw_comparator(d):
     # Well areas for the simulation wrapper's junction diodes
     for net, box in well_boxes.items():
         well_figures(f"n-well on {net}", box)
-    well_figures("p-well on ready", hole)
-    well_figures("deep n-well on vstore", deep)
-    well_figures("deep n-well with its n-well ring", deep.grow(400))
 
 
 # Reference
@@ -1540,7 +1535,9 @@ def draw_top(layout, cells, monitor_only=False):
     tie_x, tie_y = (v / 1000 for v in sw.at(89.44, 24.9))
     stack(d, tie_x, tie_y, "m1", "m4")
     d.rect("m4", top_box(tie_x - 0.3, -2.0, tie_x + 0.3, tie_y + 0.2))
-    spine = cmp.box(67.985, -231.0, 68.355, -228.875)
+    # The comparator's vss spine ends at its bottom edge
+    bottom = cells["comparator"].bbox().bottom / 1000
+    spine = cmp.box(67.985, -231.0, 68.355, bottom)
     d.rect("m3", spine)
     d.via(Box(spine.x1 - 15, um(-3.0), spine.x2 + 15, um(-2.0)), "m3", "m4")
 

@@ -12,7 +12,7 @@ from pathlib import Path
 CONFIGS = ("meeva", "top", "rectifier", "comparator", "reference", "divider", "limiter", "loadswitch", "limiter_temperature")
 # The view that each bench of signoff/meeva.toml runs (README, Views): the whole core as drawn, the
 # monitor as drawn in it, or one block's own extraction
-CORE_BENCHES = ("harvest", "clamp", "idle", "pgramp", "pgfall", "startup")
+CORE_BENCHES = ("harvest", "clamp", "idle", "pgramp", "pgfall", "startup", "reconnect")
 MONITOR_BENCHES = ("pg", "pgtrim", "refleak")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}

@@ -26,8 +26,6 @@ DIODES = {
     ("divider_wells", "xpw2"): "p-well on vdiv",
     ("divider_wells", "xpw1"): "p-well on vss",
     ("divider_wells", "xdn"): "deep n-well",
-    ("comparator_wells", "xpw"): "p-well on ready",
-    ("comparator_wells", "xdn"): "deep n-well on vstore",
     ("loadswitch_wells", "xdn"): "pass n-well on well",
 }
 CANCELLED = {
@@ -43,8 +41,6 @@ CANCELLED = {
     ("divider_wells", "cx2"): "p-well on vdiv",
     ("divider_wells", "cx1"): "p-well on vss",
     ("divider_wells", "cxdn"): "deep n-well with its ring",
-    ("comparator_wells", "cxpw"): "p-well on ready",
-    ("comparator_wells", "cxdn"): "deep n-well with its n-well ring",
     ("loadswitch_wells", "cxdn"): "pass n-well on well",
 }
 
@@ -108,6 +104,6 @@ def test_cancelled_areas_are_drawn(drawn, key):
 
 def test_every_well_line_is_checked():
     checked = set(DIODES) | set(CANCELLED)
-    drawn_blocks = {"rectifier_wells", "reference_wells", "divider_wells", "comparator_wells", "loadswitch_wells"}
+    drawn_blocks = {"rectifier_wells", "reference_wells", "divider_wells", "loadswitch_wells"}
     unchecked = [key for key in well_lines() if key[0] in drawn_blocks and key not in checked]
     assert unchecked == []

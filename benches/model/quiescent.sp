@@ -25,7 +25,6 @@ xcmp vstore vdiv vref pg 0 comparator
 xsw vstore pg vout 0 loadswitch
 xrefwells vref 0 reference_wells
 xdivwells vstore vdiv xdiv.tap2 xdiv.tap3 xdiv.tap4 xdiv.tap5 0 divider_wells
-xcmpwells xcmp.ready vstore 0 comparator_wells
 xswwells xsw.well 0 loadswitch_wells
 rt3 trim3 0 1k
 rt2 trim2 vstore 1k

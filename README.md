@@ -8,7 +8,7 @@ The rectifier has four diode-connected nfet_01v8_lvt devices and MIM pump capaci
 
 The rectifier is sized by the non-iterative method of *A Non-Iterative Method for Design of Radio Frequency Energy Harvesters* (Izad et al., IEEE TCAS-I, 2024), Section II-B. The rectifier alone is swept against its input amplitude Va, and its first-harmonic input resistance and capacitance give the L-section in closed form (the same paper, Section III). The efficiency of a battery-loaded two-stage Dickson falls as 1.04 (Vo/2N)/Va, while its input capacitance, set mostly by overlap and junctions, rises with the width that a low Va needs. Va_opt is therefore taken where rectifier and network together are most efficient, at the amplitude where a network matched to the rectifier delivers exactly the power that the rectifier takes. At the chosen width the rectifier's own capacitance supplies most of the susceptance that the match needs, so the L-section is a series inductor and a small shunt capacitor. A shunt inductor would have to resonate that capacitance away at Q 35, which cost 3 percentage points at tt.
 
-The power-good monitor divides vstore by 6 with a stack of diode-connected devices, each in its own well, and compares the result with a zero-Vgs reference near 0.15 V in a self-biased hysteretic comparator. The reference's lower device is a base of 52 unit cells and four trim segments of 7, 15, 32 and 68 cells for a one-point trim. Each step in vref is about n kT/q times the log of the ratio between neighbouring widths, so the segments were chosen by a search (`design/trim_segments.py`) for the smallest largest ratio over a width range of 3.35 to 1. Each segment is larger than the sum of the smaller ones, so a higher code is always a wider device and a lower threshold. The part is trimmed at 27 C to the code whose rising trip lies nearest 0.903 V, 3 mV above the target, because the trimmed trip drifts mostly downwards away from 27 C (the datasheet gives the procedure). A start-up hold keeps pg low while the reference starts, though on a 500 V/s ramp at ss and 0 C it releases before the reference has settled (see Power-good on a falling store and on fast ramps). The comparator's bias comes from vref and is only picoamperes to about a nanoampere at ss and 0 C, too little to slew its nodes when the store collapses. A fall boost therefore raises the bias mostly while vstore falls: an 85 um MIM from vstore pulls a source node below vss, and a device with its gate on vref then draws up to C dV/dt from the bias node, about 14 nA at 1 V/ms. pg is low from the lowest supply at which any device conducts: with no tail current the comparator's mirror reads "below", and the output gate's pull-downs are ten times stronger than its pull-ups. The load switch (ten 210 um pfet_01v8_lvt sections at L = 2 um) is slew-limited by a MIM Miller capacitor, so that the inrush into the tag's 1 uF stays under 4 mA. While pg is high, a nanoampere string pulls the pass device's n-well about 0.3 V below vstore at ss and 0 C, which lowers the drop at 1 mA; while pg is low the n-well is tied to vstore, which keeps the off leakage low.
+The power-good monitor divides vstore by 6 with a stack of diode-connected devices, each in its own well, and compares the result with a zero-Vgs reference near 0.15 V in a self-biased hysteretic comparator. The reference's lower device is a base of 52 unit cells and four trim segments of 7, 15, 32 and 68 cells for a one-point trim. Each step in vref is about n kT/q times the log of the ratio between neighbouring widths, so the segments were chosen by a search (`design/trim_segments.py`) for the smallest largest ratio over a width range of 3.35 to 1. Each segment is larger than the sum of the smaller ones, so a higher code is always a wider device and a lower threshold. The part is trimmed at 27 C to the code whose rising trip lies nearest 0.903 V, 3 mV above the target, because the trimmed trip drifts mostly downwards away from 27 C (the datasheet gives the procedure). A start-up hold keeps pg low after every fast rise of the store, whether the battery is first connected or its contact closes again after an outage. The rise lifts a node through a MIM, and an lvt device biased from vref, like the comparator, draws it down again through a detector, about 0.14 ms at tt and 1.3 ms at ss and 0 C after a step from rest. The hold has no latch, so no edge can set it, and a rise slow enough for the reference to follow leaves it unarmed (see Power-good on a falling store, on a battery contact and on fast ramps). The comparator's bias comes from vref and is only picoamperes to about a nanoampere at ss and 0 C, too little to slew its nodes when the store collapses. A fall boost therefore raises the bias mostly while vstore falls: an 85 um MIM from vstore pulls a source node below vss, and a device with its gate on vref then draws up to C dV/dt from the bias node, about 14 nA at 1 V/ms. pg is low from the lowest supply at which any device conducts: with no tail current the comparator's mirror reads "below", and the output gate's pull-downs are ten times stronger than its pull-ups. The load switch (ten 210 um pfet_01v8_lvt sections at L = 2 um) is slew-limited by a MIM Miller capacitor, so that the inrush into the tag's 1 uF stays under 4 mA. While pg is high, a nanoampere string pulls the pass device's n-well about 0.3 V below vstore at ss and 0 C, which lowers the drop at 1 mA; while pg is low the n-well is tied to vstore, which keeps the off leakage low.
 
 ```
  antenna 50R   L-section (bench)   pad     core (vstore is the storage node)
@@ -74,20 +74,20 @@ Every figure below comes from extracted netlists: the whole core as drawn, the m
 | Block: limiter current at 1.0 V | at most 0.2 uA | 0.095 uA | ff_hot | limiter block, limiter sign-off run | met |
 | Block: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | load switch block, loadswitch sign-off run | met |
 
-The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. Three locked rows carry out_of_reach, each with three recorded attempts under `doc/attempts/`, and the sign-off prints them as unmet with their figures. eff_0dbm_typ: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). icharge_m10dbm: the network matched at 0 dBm leaves the rectifier near 0.49 V at -10 dBm, below conduction, and no L-section at this width gives it more than about 0.61 V (Sensitivity, below). ref_startup: the reference runs on a few pA at ss and 0 C, which also sets its leakage margin and the 500 V/s ramp case, where pg first pulses and then rises late (below). The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
+The open rows, with their reasons, are listed in `signoff/pending`, which CI prints. Three locked rows carry out_of_reach, each with three recorded attempts under `doc/attempts/`, and the sign-off prints them as unmet with their figures. eff_0dbm_typ: a two-stage rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q caps the chain near 28% at tt whatever the width (Design sweep, below). icharge_m10dbm: the network matched at 0 dBm leaves the rectifier near 0.49 V at -10 dBm, below conduction, and no L-section at this width gives it more than about 0.61 V (Sensitivity, below). ref_startup: the reference runs on a few pA at ss and 0 C, which also sets its leakage margin and the 500 V/s ramp case, where pg rises late (below). The monitor benches lower gmin to 1e-15 S, and say why: the default 1 pS on every junction moves the rising trip by 640 mV at ss_cold and 76 mV at tt (refleak bench). The load switch's forward-biased n-well injects into the substrate through a vertical pnp that the kit's MOSFET model leaves out, estimated at 20 to 35 nA at ff_hot and not simulated.
 
 ### Views
 
 Every row is judged on extracted netlists, in one of four views:
 
-- The whole core as drawn, the flat extraction of the top cell `meeva` with the wiring between the blocks, inside the wrapper `blocks/harvester.spice` with the well junctions: every row of `signoff/meeva.toml` whose bench runs the harvester (harvest, clamp, idle, pgramp, pgfall, pgrate and startup), the whole-core harvest run and the start-up hold of the model bench, and the row of `signoff/top.toml`.
-- The monitor as drawn in the core, the flat extraction of the cell `meeva_monitor`, inside the wrapper `blocks/monitor.spice` with the same well junctions: the rows of the pg, pgtrim and refleak benches. `make layout` draws this cell from the top cell's own code with the rectifier, the limiter and rf left out, so the reference, divider, comparator and load switch and every wire among them lie exactly where the core has them. These benches hold the storage node from a source through 10 ohm with no RF, where the rectifier and limiter would only load that source, and the cell's netlist has 527 devices against the core's 670, which cuts the simulation time: the pg deck at tt took 5.1 s of ngspice on the monitor cell against 9.3 s on the whole core (hand reruns of the sign-off's decks, one at a time).
+- The whole core as drawn, the flat extraction of the top cell `meeva` with the wiring between the blocks, inside the wrapper `blocks/harvester.spice` with the well junctions: every row of `signoff/meeva.toml` whose bench runs the harvester (harvest, clamp, idle, pgramp, pgfall, pgrate, reconnect and startup), the whole-core harvest run and the start-up hold of the model bench, and the row of `signoff/top.toml`.
+- The monitor as drawn in the core, the flat extraction of the cell `meeva_monitor`, inside the wrapper `blocks/monitor.spice` with the same well junctions: the rows of the pg, pgtrim and refleak benches. `make layout` draws this cell from the top cell's own code with the rectifier, the limiter and rf left out, so the reference, divider, comparator and load switch and every wire among them lie exactly where the core has them. These benches hold the storage node from a source through 10 ohm with no RF, where the rectifier and limiter would only load that source, and the cell's netlist has 521 devices against the core's 664, which cuts the simulation time: the pg deck at tt took 5.1 s of ngspice on the monitor cell against 9.3 s on the whole core (hand reruns of the sign-off's decks, one at a time).
 - Each block's own extraction: the limiter's loop (clamp_loop) and the load switch's rows (switch) in `signoff/meeva.toml`, each block's own row in `signoff/BLOCK.toml`, and the model bench's tables (the rectifier alone, the limiter and the monitor's blocks on a battery, the reference's trim), whose runs draw on DC currents and a single block, where the wiring between blocks adds no current.
 - The schematic limiter with its resistor's temperature coefficient beside the other blocks' extractions: the rows of `signoff/limiter_temperature.toml` (Limiter resistor over temperature, below).
 
 Moving the harvester's benches from the separately extracted blocks to the whole drawn core moved their figures little, as runs of the same benches on both views show (signoff sim, untrimmed, no mismatch): at ss_cold the rising trip on the 50 V/s ramp went from 0.99786 to 0.99800 V and on the 500 V/s ramp stayed at 1.3067 V; at tt the slow rising trip went from 0.9107 to 0.9111 V, the hysteresis from 87.1 to 87.8 mV, the reference's leakage margin from 0.09047 to 0.09045, and the efficiency at 0 dBm with a 1.0 V battery read 28.04% on both. On the monitor cell the same pg and refleak runs at tt read 0.9107 V, 87.35 mV and 0.09047 (sign-off run of 2a4596a). The mismatch rows move more, because each netlist draws its own values from the same seeds: the trimmed threshold at 3 sigma read 25.8 mV at ss_cold on the separate blocks, 31.67 mV on the whole core (with the trim then aimed at 0.90 V, Power-good monitor in `doc/failures.md`) and 18.7 mV on the monitor cell, where ff_hot is now the worst corner at 25.7 mV.
 
-### Power-good on a falling store and on fast ramps
+### Power-good on a falling store, on a battery contact and on fast ramps
 
 When the battery is removed while the tag draws 1 mA from its 1 uF, vstore and vout fall together at about 1 V/ms, and pg must fall before the tag browns out. The pgfall bench opens a bench switch in the battery's path once the monitor has settled, with the tag's 1 kohm and 1 uF on vout, and reads vstore where pg falls. The same deck finds the falling threshold on a 0.5 V/s ramp. A negative lag means that pg fell above that threshold. Figures from the sign-off run of 2a4596a, whole core as drawn, untrimmed, no mismatch:
 
@@ -99,23 +99,33 @@ When the battery is removed while the tag draws 1 mA from its 1 uF, vstore and v
 
 Before the fall boost, pg fell 60 us late at ff_hot, 525 us late at tt, and never at ss_cold, where it followed vstore down to 0.02 V (`doc/failures.md`, Power-good monitor). The boost draws current only while the store falls, but its device also conducts a little at rest, which raised the core's no-RF current at ff_hot from 208 to 282.8 nA.
 
+When the battery's contact opens under the tag's load and closes again, the store steps back within nanoseconds. The reconnect bench closes the contact of a 1.0 V battery (a bench switch of 10 ohm on and 1e12 ohm off) from rest, opens it for 3 ms and then for 1 ms with the tag's 1 kohm and 1 uF on vout, which leave the store at about 0.09 V and at 0.25 to 0.35 V, and counts pg's rising edges after each return. Figures from signoff sim of the reconnect bench at each corner, whole core as drawn, untrimmed, no mismatch:
+
+| Corner | pg's first rise after closing from rest (ms) | pg's rise after a return, the earlier of the two (ms) | Rising edges after each return, exactly 1 |
+|---|---|---|---|
+| tt | 0.217 | 0.236 | 1 |
+| ss_cold | 2.630 | 0.765 | 1 |
+| ff_hot | 0.0149 | 0.0143 | 1 |
+
+pg rises once both the hold has released and the comparator reads above, and the comparator reads below while vref is still above vdiv. The hold itself releases 0.14 ms after closing from rest at tt, 1.3 ms at ss_cold and 15 us at ff_hot, and 7 to 9 us after the returns at tt and 0.8 to 1.1 ms at ss_cold, because a return lifts vref, which speeds the hold's device (hand runs of the reconnect deck with the inner nodes saved). After the 1 ms outage at ff_hot the store stays at 0.35 V, where the reference keeps its value, and the hold does not arm. The bench gives one edge after each return at ff and 0 C and at ss and 70 C as well (signoff sim).
+
 On a store that charges from 0 V, the rising trip depends on the ramp rate at ss_cold, because the reference and the comparator's bias run on picoamperes and lag the ramp. `make pg-ramp-rate` (outside CI) runs the pgrate bench at ss_cold from 5 to 500 V/s, untrimmed and with no mismatch, on the whole core as drawn (extracted), and takes the trip as the last rising edge of pg, after which pg stays high:
 
 | Ramp (V/s) | Rising trip at ss_cold (V) | First rising edge (V) | Rising edges |
 |---|---|---|---|
 | 5 | 0.907 | 0.907 | 1 |
-| 10 | 0.921 | 0.921 | 1 |
+| 10 | 0.919 | 0.919 | 1 |
 | 20 | 0.943 | 0.943 | 1 |
 | 50 | 0.998 | 0.998 | 1 |
-| 100 | 1.063 | 1.063 | 1 |
-| 200 | 1.155 | 1.155 | 1 |
-| 500 | 1.307 | 1.030 | 2 |
+| 100 | 1.062 | 1.062 | 1 |
+| 200 | 1.148 | 1.148 | 1 |
+| 500 | 1.297 | 1.297 | 1 |
 
 ![Rising trip against ramp rate at ss_cold](doc/datasheet/pg_ramp_rate.png)
 
-*Rising trip against ramp rate, ss_cold, the whole core as drawn, extracted (`make pg-ramp-rate` once the whole core was drawn, on the code of f87e0b0; the pgrate bench and the core's drawing are unchanged since, by a klayout LayoutDiff of the GDS).*
+*Rising trip against ramp rate, ss_cold, the whole core as drawn, extracted (`make pg-ramp-rate` on the code of the commit that brought in the reconnect bench).*
 
-The trip leaves the 0.78 to 1.02 V window above about 60 V/s at ss_cold. The 50 V/s row keeps 22 mV of margin, against 2 mV before the fall boost and the smaller comparator mirror (1.018 V in the sign-off run of c432d27). At 500 V/s pg first pulses high for 44 us at 1.030 V while vref is still rising out of its start-up, falls at 1.052 V when vref overshoots above vdiv, and rises for good at 1.307 V (hand run of the pgrate deck on the whole core). The start-up hold releases before the slow reference has settled there, so the 500 V/s row and the own row that asks for one rising edge stay open with ref_startup. At tt and ff_hot every ramp gives one edge, at 0.996 and 0.942 V at 500 V/s. A tag whose store can charge faster than about 50 V/s at low temperature should filter pg for longer than the 41 us pulse found here.
+The trip leaves the 0.78 to 1.02 V window above about 60 V/s at ss_cold, and the 50 V/s row keeps 22 mV of margin. Every ramp gives one rising edge. At 500 V/s the slow reference lags the store and then overshoots to about 0.22 V. The start-up hold, which so fast a ramp arms, releases at about 1.20 V, and pg rises once, at 1.297 V, after vdiv has passed the overshoot (hand run of the pgrate deck with the inner nodes saved). That row stays open with ref_startup. At tt and ff_hot the trip at 500 V/s is 0.997 and 0.941 V (pgramp bench, signoff sim).
 
 ### Low-power figures
 
@@ -189,13 +199,13 @@ The core is drawn by one script, `layout/meeva_layout.py`, which `make layout` r
 | Block | Size (um) | Area (um2) | Matching and placement |
 |---|---|---|---|
 | rectifier | 166.6 x 191.6 | 31928 | four pump devices of 24 fingers of 6 um, one orientation, mirrored about the RF feed so that n1 and n3 see the same wiring; devices 2, 3 and 4 in their own p-wells and deep n-wells; pump tiles as two 2 x 2 blocks of 38 um, storage and output tiles on one shared bottom plate on vss; a p+ ring on vss and an n-well collector ring on vstore around the block |
-| comparator | 117.1 x 231.4 | 27100 | input pair and hysteresis unit in two flipped rows with dummies at both ends, in one n-well on tail; mirror BAAB; tail, bias and pull-up units interdigitated; pg and vref run between vss tracks; the fall boost's 85 um MIM and the 8 um vdiv MIM below, bottom plates on vstore |
+| comparator | 117.1 x 230.2 | 26960 | input pair and hysteresis unit in two flipped rows with dummies at both ends, in one n-well on tail; mirror BAAB; tail, bias and pull-up units interdigitated; pg and vref run between vss tracks; the start-up hold's sink and detector in a row of their own; the hold's 10 um MIM beside the 4 um sense MIM, and the fall boost's 85 um MIM and the 8 um vdiv MIM below, bottom plates on vstore |
 | reference | 52.5 x 36.7 | 1925 | the 174 units and a centre dummy in a 7 x 25 array, the base and each trim segment point-symmetric about the array centre and spread by `design/trim_segments.py`, a ring of dummies; the upper device in its own p-well and deep n-well on vref, with its columns on li |
 | divider | 87.4 x 19.0 | 1658 | six devices in a row, each in its own p-well, in one deep n-well on vstore, dummies in the end wells |
 | limiter | 105.1 x 44.3 | 4658 | 30 shunt fingers in one row, the 2000 um xhigh_po resistor as 57 legs, the 40 um MIM beside the gate node, the sense device in its own n-well |
 | loadswitch | 95.1 x 92.2 | 8770 | the 2100 um pass device as five rows of 28 fingers of 15 um in one n-well on well, the 70 um Miller MIM over them |
 
-The six blocks take 76038 um2 together. The whole core's bounding box is 405.6 x 282.7 um, 114660 um2, 76% of the 0.15 mm2 budget, as `make layout` prints.
+The six blocks take 75899 um2 together. The whole core's bounding box is 405.6 x 282.7 um, 114660 um2, 76% of the 0.15 mm2 budget, as `make layout` prints.
 
 ### The whole core
 

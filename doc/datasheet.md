@@ -45,7 +45,7 @@ Rising and falling trips of the untrimmed monitor as drawn in the core, extracte
 
 ![The whole core as drawn](layout.png)
 
-The whole core as drawn by `make layout` (`layout/meeva_layout.py`): the six blocks (76038 um2) placed and wired by hand in the top cell `meeva`, 405.6 x 282.7 um, 114660 um2 of bounding box against the 150000 um2 budget. It passes DRC in both decks and LVS as a whole (sign-off run of `signoff/top.toml` named below).
+The whole core as drawn by `make layout` (`layout/meeva_layout.py`): the six blocks (75899 um2) placed and wired by hand in the top cell `meeva`, 405.6 x 282.7 um, 114660 um2 of bounding box against the 150000 um2 budget. It passes DRC in both decks and LVS as a whole (sign-off run of `signoff/top.toml` named below).
 
 ## Power-good monitor
 
@@ -68,7 +68,9 @@ When the store collapses, for example when the battery is removed while the tag 
 
 ![Rising trip against ramp rate](datasheet/pg_ramp_rate.png)
 
-On a store that charges from 0 V, the rising trip at ss_cold grows with the ramp rate, from 0.907 V at 5 V/s to 0.998 V at 50 V/s and 1.307 V at 500 V/s, where pg first pulses high for 44 us at 1.030 V (`make pg-ramp-rate` on the whole core as drawn, extracted, on the code of f87e0b0, whose drawing and pgrate bench 2a4596a keeps, untrimmed, no mismatch). Above about 60 V/s at 0 C the trip lies above the 1.02 V window, and a tag whose store can charge that fast should filter pg for longer than that pulse.
+On a store that charges from 0 V, the rising trip at ss_cold grows with the ramp rate, from 0.907 V at 5 V/s to 0.998 V at 50 V/s and 1.297 V at 500 V/s, with one rising edge at every rate (`make pg-ramp-rate` on the whole core as drawn, extracted, on the code of the commit that brought in the reconnect bench, untrimmed, no mismatch). Above about 60 V/s at 0 C the trip lies above the 1.02 V window, because the reference lags the store and then overshoots.
+
+pg is held low after every fast rise of the store by the start-up hold, which has no latch, so a battery connection and a battery contact that closes again after an outage both give one rising edge. In the reconnect bench, whose 1.0 V battery's contact closes from rest and then again after outages of 3 ms and 1 ms under the tag's 1 kohm and 1 uF, pg rises once after each closure at every corner: first 0.22 ms after closing from rest at tt, 2.6 ms at ss_cold and 15 us at ff_hot (sign-off run below, whole core extracted, untrimmed). Rises slow enough for the reference to follow, such as a 50 V/s ramp, leave the hold unarmed.
 
 ## Rows
 
@@ -147,7 +149,7 @@ These rows stand open in `signoff/pending`, with their figures from the run abov
 - Efficiency at 0 dBm and 1.0 V at tt is 28.04% against 33%. Three recorded attempts (`doc/failures.md`) show it out of reach for a two-stage rectifier behind this network: the rectifier converts at about 1.04 (Vo/2N)/Va, and its input Q, which width does not change, sets the network's loss.
 - The charging current at -10 dBm is the core's leakage (-0.008 to -0.205 uA) against 2 uA. A network sized for -10 dBm fails the 0 dBm rows, so this waits for the stage-count option.
 - The reference settles in 9.5 ms at ss_cold against 2 ms, overshoots by 45 to 68 mV against 1.5 mV, and its leak margin at ss_cold is 0.007 against 10.
-- On a 500 V/s ramp at ss_cold pg pulses high for 44 us at 1.03 V and rises for good at 1.31 V, above the 1.02 V window, because the start-up hold releases before the slow reference has settled.
+- On a 500 V/s ramp at ss_cold pg rises once, at 1.30 V, above the 1.02 V window, after vdiv has passed the slow reference's overshoot.
 
 ## Model
 
@@ -173,7 +175,7 @@ vvp tag.vvp +meeva_tables=model/tables/tt
 
 The rectifier's table holds its battery current and first-harmonic input admittance against Va at storage voltages of 0.5, 1.0, 1.4 and 1.8 V, from runs of the rectifier alone driven through 1 ohm: eleven Va points from 0.5 to 1.15 V at 1.0 V, five from 0.5 to 1.0 V at 0.5 V, and from near conduction to 1.65 V at 1.4 and 1.8 V, where only high power drives the rectifier. Between Va points the model interpolates by monotone cubics. Between storage voltages it weights the two rows around vstore linearly, each read at Va shifted by a quarter of the difference in storage voltage, because a two-stage Dickson delivers a given current at Vo = 4 (Va - Vd); with rows 0.4 V apart this stays within 0.07 points of efficiency of rows 0.1 V apart at 0.9 and 1.1 V and 0 dBm, where unshifted rows were 0.37 points off (tables of tt). The limiter's table is its DC current from 0.5 to 2.1 V in 10 mV steps, so the model clamps the store where the limiter takes what the rectifier delivers. The monitor's current is tabulated from 0.9 to 1.1 V and held beyond, where it is nanoamperes against the rectifier's and limiter's currents. The model solves the L-section, bond wire and pad for the Va at which the network delivers what the rectifier takes, so no table point sits at any particular available power: regula falsi, with the Illinois halving of a stale end, from a bracket around an estimate read from a grid of solutions (1 dB by 50 mV, made at the first solve), until the network and the trial agree within 1 nV. The estimate depends on the inputs alone, so the same inputs give the same outputs.
 
-pg follows the monitor's own runs at the same corner: the rising and falling trips at code 0101, vref at each code (a code scales both trips by its vref over that of 0101), and the start-up hold from a battery connection to pg's rise. The monitor counts as unpowered below 0.5 V, which is the model's own setting and not a measured figure. pg is then low, and the hold starts again on the next rise. The model leaves out the load switch's drop and every time constant but the start-up hold.
+pg follows the monitor's own runs at the same corner: the rising and falling trips at code 0101, vref at each code (a code scales both trips by its vref over that of 0101), and the start-up hold from a battery connection to pg's rise. The monitor counts as unpowered below 0.5 V, which is the model's own setting and not a measured figure. pg is then low, and the hold starts again on the next rise. The transistors arm their hold only on a rise faster than the reference can follow, while the model starts it on every rise through 0.5 V, so on a fast ramp at ss_cold the model's pg can rise later than the transistors' (its hold at ss_cold counts from the store's passing 0.5 V, and at 500 V/s the transistors' pg rises at 1.30 V, 1.6 ms after it). The model leaves out the load switch's drop and every time constant but the start-up hold.
 
 The tables come from the model bench (`python3 -m meeva.modelbench`, bench `model` in `signoff/meeva.toml`). At each corner it runs the rectifier alone at the 29 points above and at rest for each row, the limiter's DC sweep, the monitor on a battery, the power-good sweep, the trim codes and the start-up hold, all on the extracted blocks, and writes the tables into its run folder. Each rectifier point starts from the zero-drift levels of its pump nodes, as the harvest bench does. It then runs the whole core once at 0 dBm and 1.0 V, evaluates the model at the same point, and prints the difference in efficiency as eff_error_pp. In the sign-off run named above, the model read 27.56%, 26.65% and 28.59% against the transistors' 28.04%, 26.86% and 29.39% at tt, ss_cold and ff_hot, within 0.48, 0.21 and 0.80 points. With the planted fault, which ties the limiter to rf in the core's netlist, the difference grew to 18.4 to 22.0 points. The tables for tt are kept in `model/tables/tt` (made by `make model-tables`). Below 0.5 V the rectifier's current is tens of picoamperes, so the model takes the operating point with no RF there and interpolates up to the 0.5 V point. At -10 dBm, where the network gives 0.48 to 0.50 V, it reads -0.0078, -0.0058 and -0.143 uA at tt, ss_cold and ff_hot, against the transistors' settled -0.015, -0.008 and -0.205 uA, so below about -8 dBm it overstates the charging current by up to 62 nA.
 

@@ -79,12 +79,12 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 
   With the comparator's input swap and the reference's deep n-well on vref the figure is 5.61 ms at ss_cold, 0.68 ms at tt and 0.035 ms at ff_hot, and the kick above the final value is 84 to 101 mV (startup bench, signoff sim, schematic). The row stays open.
 - The reference runs on 6.3 pA at ss_cold, 89 pA at tt and 1.8 nA at ff_hot. A leak of 0.33, 4.0 and 75 pA drawn from vref moves the rising trip by 10 mV, against 38 pA of kit junction leakage at vref at 70 C, mostly from the lower units' drains and the off segments' sources. The margins are 0.009, 0.11 and 2.0 (signoff sim, schematic, refleak bench), and 0.55 for ss at 70 C (hand run). The default gmin moves the trip by 610, 74 and 4.5 mV, so the monitor benches keep gmin at 1e-15 S. Lower units that carry more current per capacitance (narrower, longer or shorter than 1 x 0.25 um) add 12 to 35 mV of vref drift over 0 to 70 C in a hand sweep of the three process corners. Not fixed.
-- The power-good sweep stalled with a time step too small, because the comparator's ready node floated at picoamperes. A pfet now latches ready to vstore.
+- The power-good sweep stalled with a time step too small, because the comparator's ready node floated at picoamperes. A pfet then latched ready to vstore (that hold has since been replaced, see the last entry of this section).
 - The load switch never turned on at ff_hot: its short-channel turn-off pfet leaked more than the pull-down current. That device is now 2 um long.
 - A single 2000 um pass device has no model, as the kit's models stop near 1 mm. The pass device is ten 200 um instances.
 - Hysteresis was 128 mV with a full-size hysteresis unit. The unit at L = 12 um gives 89 mV at tt.
 - The comparator's bias start kicked vref up by about 50 mV at ss_cold, through the input gates. Moving the input n-wells to vstore made settling worse (6.6 ms), so the kick remains. The hysteresis unit's drain, not its source, is now steered, so pg edges do not disturb vref.
-- The start-up hold took over 15 ms at ss_cold with its device's bulk on vss. Bulk on the ready node and a MOS capacitor against the edge kick give 9.3 ms at ss_cold, 1.1 ms at tt and 42 us at ff_hot, against vref settling of 3.4, 0.19 and 0.04 ms.
+- The start-up hold took over 15 ms at ss_cold with its device's bulk on vss. Bulk on the ready node and a MOS capacitor against the edge kick gave 9.3 ms at ss_cold, 1.1 ms at tt and 42 us at ff_hot, against vref settling of 3.4, 0.19 and 0.04 ms.
 - Whole-core power-good sweeps did not finish in 10 minutes: the rectifier's well diodes stall the time step. The pg, pgtrim and startup benches instantiate the four monitor blocks with their wire loads, and the rectifier and limiter, which do not move vstore through 10 ohm, are left out.
 - The trim search at ff_hot found no edge: the first code's threshold there is 1.17 V, above the first ramp's 1.15 V top. The first ramp now reaches 1.3 V. The trimmed part's re-measure at 70 C, ff still finds no edge, and the row stays open there.
 - With the monitor's p-well to deep n-well junctions added as the kit's pw2dn diode, the idle bench settled on false operating points (the divider at 1.5 uA with a tap at 0.15 V, vref at 7 uV) and its transient did not finish. The kit's model gives a series resistance of 900e-12 ohm per um2 of area, a few picoohms, whose 2e11 S beside a node held by nanoamperes leaves the matrix singular (one pw2dn on a 1 Gohm node fails its operating point in ngspice). The p-wells on nanoampere nodes now use well_pw2dn in `blocks/wells.spice`, the kit's diode with every parameter and corner parameter kept but the series resistance left out. Idle at tt moved from 21.07 to 21.11 nA (signoff sim, schematic).
@@ -111,8 +111,8 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - pg did not keep up with a falling store. With the battery removed while the tag drew 1 mA from its 1 uF, vstore fell at about 1 V/ms, and pg fell 60 us after vstore passed the falling threshold at ff_hot (at 0.76 V), 525 us after it at tt (at 0.48 V), and never at ss_cold, where it followed vstore down to 0.02 V (pgfall bench, extracted). The comparator's bias comes from vref and is a few picoamperes to about 1 nA at ss and 0 C, too little to slew the mirror's 16 x 4 um gates in a millisecond, and the slow ramps of the pg bench never showed it. A plain tenfold bias would have broken the idle current at ff_hot, where the comparator draws about 17 times its tt current. The comparator now has a fall boost: an 85 x 85 um MIM from vstore pulls a source node below vss while the store falls, and a device with its gate on vref then draws up to C dV/dt from the bias node, about 14 nA at 1 V/ms. The mirror is 8 x 2 um, and an 8 x 8 um MIM couples vdiv to vstore so that a falling store moves vdiv ahead of vref. pg now falls 20.1 mV above the slow-ramp falling threshold at tt, 43.3 mV below it at ss_cold and 19.2 mV below it at ff_hot, against 50 mV (pgfall bench, sign-off run of f60cc4d, extracted). Variants tried on the schematic at ss_cold: the 8 x 2 um mirror alone gave 39.2 mV, with the 85 um boost 32.7 mV and with a 100 um boost 31.8 mV. The boost's clamp device at half width gave 44.5 mV, because the source node then rests higher and the boost idles lower. A 20 x 20 um vdiv MIM gained only 2 mV. Tail devices of 0.5 x 2 um gave 24.8 mV but let pg rise to 0.65 to 0.71 V below the falling threshold on the pgramp bench, and a 24 x 24 um vdiv MIM also let it rise above 0.1 V there. Removing the extracted wiring of single nets from the comparator at ss_cold lowered the lag by 7.2 mV for nbias, 7.1 mV for sense and 2.4 mV each for outa with outb and for the logic nets (hand runs of the pgfall deck, extracted, on an earlier build with a 46.3 mV lag).
 - A mirror of 4 x 2 um, which sped up the fall further, raised the untrimmed rising trip's sigma at ss_cold to 25.8 mV on the schematic and 31.6 mV extracted, where the 3 sigma low end read 0.7789 V against 0.78 V (pg bench, 30 samples). Two fingers of 2 x 2 um gave 32.8 mV and two of 4 x 2 um 27.0 mV on the schematic. One 8 x 2 um finger gives 21.9 mV on the schematic, and the row holds.
 - The fall boost costs the rising side and the idle current. Its device conducts at rest, so the comparator's bias is higher, and the core's current with no RF at ff_hot rose from 208 to 282.8 nA against 300 nA, which also takes the -10 dBm charging current at ff_hot from -0.131 to -0.205 uA. Its 20 um2 gate adds to the capacitance on vref, and the reference's settling at ss_cold rose from 8.66 to 9.51 ms, while its peak above the final value is 44.8 to 68.1 mV against 50.7 to 58.4 mV before. The 50 V/s rising trip at ss_cold moved from 1.018 to 0.998 V, and the hysteresis at 3 sigma at ss_cold from 60.6 to 59.7 mV (sign-off runs of c432d27 and f60cc4d, extracted).
-- The 500 V/s ramp bench read a rising trip of 1.029 V at ss_cold, which looked like a fix of the 1.372 V before. It was a pulse: pg rose at 1.029 V while vref was still rising from its start-up, fell 41 us later at 1.049 V once vref had overshot to 0.229 V (0.216 V settled) above vdiv, and rose for good at 1.306 V (pgrate bench at 500 V/s, hand run with the inner nodes saved, extracted). The comparator, biased from a vref that is still starting, decides late on an overdrive that has already reversed. The ramp benches now take the last rising edge as the trip and count the rising edges, and the own row pgramp_one_rise asks for one. Both it and pgramp_rise_500 stay open with ref_startup, because the start-up hold releases before the slow reference has settled at ss and 0 C.
-
+- The 500 V/s ramp bench read a rising trip of 1.029 V at ss_cold, which looked like a fix of the 1.372 V before. It was a pulse: pg rose at 1.029 V while vref was still rising from its start-up, fell 41 us later at 1.049 V once vref had overshot to 0.229 V (0.216 V settled) above vdiv, and rose for good at 1.306 V (pgrate bench at 500 V/s, hand run with the inner nodes saved, extracted). The comparator, biased from a vref that is still starting, decides late on an overdrive that has already reversed. The ramp benches now take the last rising edge as the trip and count the rising edges, and the own row pgramp_one_rise asks for one. Both it and pgramp_rise_500 stayed open with ref_startup, because the start-up hold released before the slow reference had settled at ss and 0 C. With the hold of the next entry, the 500 V/s ramp gives one edge at every corner.
+- The start-up hold was skipped whenever the store rose abruptly. With the battery's contact closed again through its 10 ohm after an outage under the tag's 1 mA, pg gave two rising edges at tt after a 1 ms outage, and the hold released 9 us after the return at ss_cold (reconnect bench, hand runs on the former hold, whole core extracted). At ss_cold it was skipped on the startup bench's 1 us edge from rest as well: ready stood at 0.90 V 1 us after the edge, and pg pulsed high from 0.62 to 0.65 ms, just after vref had risen past vdiv. The cause was the ready node's coupling to vstore: its p-well junction on a deep n-well at vstore, the zero-Vgs device's drain junction and overlap, and 46 fF of extracted wiring and well capacitance to vstore. A step lifted ready to about 0.4 of the step, against the inverter's threshold near 0.45 of it, and the keeper pfet, whose gate notready had not yet risen, latched ready high. A slow edge gave the inverter time to raise notready first. The zero-Vgs device carries about 0.03 pA per um at ss and 0 C, so no sizing of it reaches a hold of a few ms with the coupling well below the threshold. The hold is now a node, wait, that a 10 x 10 um MIM lifts with every fast rise of the store, and that an lvt device at Vgs = vref draws down through a detector. No latch holds the state, so a rise cannot set it, and the device that draws wait down also holds it near -0.15 V while the store collapses, so that the return lifts it again. From rest the hold releases after 0.14 ms at tt, 1.3 ms at ss_cold and 15 us at ff_hot, and after the returns of the reconnect bench after 7 to 9 us at tt and 0.8 to 1.1 ms at ss_cold. At tt and ff_hot the return lifts vref, which speeds the hold's device, so that hold is short there, and pg waits for the comparator, which reads below while vref is above vdiv. After the 1 ms outage at ff_hot the store stays at 0.35 V, where the reference keeps running, and the hold does not arm. The reconnect bench (signoff sim at each corner and at the two crossings) gives one rising edge after each return at every corner, and at ff and 0 C and ss and 70 C. On the ramps the hold releases at 0.43 V at tt at 500 V/s, at 0.52 V at ss_cold at 50 V/s, and at 1.20 V at ss_cold at 500 V/s, where pg now rises once, at 1.29 V (pgrate deck, hand runs with the hold's node saved, extracted). Trials on the way, each on the extracted core with the new devices added to its netlist: a MIM that bootstraps notready to vstore with the old ready node still left the hold skipped after the returns at ss_cold; ready charged from a pfet on the comparator's bias reached 0.42 V within 55 us after the 3 ms outage at ss_cold, because the fall boost had pulled that bias to -0.21 V; wait without a gate capacitor on ready let ready follow a return to 0.46 V at tt, and pg pulsed high for 60 ns; a 6 x 6 um wait MIM, with the 40 fF of drawn wiring on wait, lifted wait only to 0.46 V after the 1 ms outage at tt, and pg gave two edges there. A clamp device on wait changed no figure, because the sink already holds wait near -0.15 V, and was left out.
 
 ## Load switch
 
