@@ -22,7 +22,7 @@ The power-good monitor divides vstore by 6 with a stack of diode-connected devic
 
 ## Results
 
-Every figure below comes from extracted netlists: the whole core as drawn, the monitor as drawn in it, or a block's own extraction, each from Magic's capacitance extraction of the layout with the kit's well diodes at the drawn areas (Views, below, says which row uses which). They were made by the whole sign-off run of `make check` on a clean clone of commit 2a4596a (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`, and `signoff run signoff/BLOCK.toml` and `signoff/top.toml` for the blocks' and the top's own rows). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner, while the trimmed row on every sample uses 10.
+Every figure below comes from extracted netlists: the whole core as drawn, the monitor as drawn in it, or a block's own extraction, each from Magic's capacitance extraction of the layout with the kit's well diodes at the drawn areas (Views, below, says which row uses which). They were made by the whole sign-off run of `make check` on a clean clone of commit eb8c6d0 (`signoff run signoff/meeva.toml`, which writes `build/signoff/meeva/spec/table.md`, and `signoff run signoff/BLOCK.toml` and `signoff/top.toml` for the blocks' and the top's own rows). The worst value over the corners tt, ss_cold and ff_hot is given, and "3 sigma" rows use 30 fixed-seed mismatch samples a corner, while the trimmed row on every sample uses 10.
 
 | Row | Limit | Worst | Where | View and run | Status |
 |---|---|---|---|---|---|
@@ -32,30 +32,31 @@ Every figure below comes from extracted netlists: the whole core as drawn, the m
 | Input return loss at 0 dBm, every corner | at least 6 dB | 17.0 dB | ss_cold, 1.1 V | whole core, sign-off run | met |
 | Storage node at +10 dBm, 1 nF and 1 Mohm, from 1.6 V, every corner | at most 1.95 V | 1.720 V | ss_cold | whole core, sign-off run | met |
 | Limiter loop phase margin, 0.1 to 5 mA, every corner | at least 45 deg | 90.0 deg | tt | limiter block, sign-off run | met |
-| Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.800 to 0.995 V | low end at ss_cold | monitor as drawn, sign-off run | met |
-| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 62.3 mV | ss_cold | monitor as drawn, sign-off run | met |
-| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 15.9 mV | ff_hot, sample 7 | monitor as drawn, sign-off run | met |
-| Reference settling after battery connection, every corner | at most 2 ms | 9.65 ms | ss_cold | whole core, sign-off run | out of reach, open |
+| Power-good rising threshold, untrimmed, 3 sigma, every corner | 0.78 to 1.02 V | 0.807 to 0.992 V | low end at ss_cold | monitor as drawn, sign-off run | met |
+| Power-good hysteresis, mean less 3 sigma, every corner | at least 50 mV | 58.7 mV | ss_cold | monitor as drawn, sign-off run | met |
+| Power-good rising threshold after a one-point trim at 27 C, 0 to 70 C, every sample | within 30 mV of 0.90 V | 17.3 mV | ff_hot, sample 10 | monitor as drawn, sign-off run | met |
+| Reference settling after battery connection, every corner | at most 2 ms | 9.19 ms | ss_cold | whole core, sign-off run | out of reach, open |
 | Battery current with no RF, 1.0 V, tt | at most 300 nA | 28.4 nA | tt | whole core, sign-off run | met |
 | Model against transistors, efficiency at 0 dBm, 1.0 V battery, every corner | within 3 pp | 0.81 pp | ff_hot | model against the whole core, sign-off run | met |
 | Stretch: efficiency at 0 dBm, tt | at least 40% | 28.04% | tt | whole core, sign-off run | missed |
 | Stretch: charging current at -15 dBm, tt | at least 0.5 uA | -0.029 uA | tt | whole core, sign-off run | missed |
-| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.013% | ss_cold, 0.9 V | whole core, sign-off run | met |
-| Own: charging current still to settle at -10 dBm | at most 40 nA | 1.16 nA | ss_cold | whole core, sign-off run | met |
-| Own: charging current still to settle at -15 dBm, tt | at most 10 nA | 0.27 nA | tt | whole core, sign-off run | met |
-| Own: charging current at -10 dBm above minus the no-RF current | at least -2 nA | +0.7 nA | ss_cold | whole core, sign-off run | met |
+| Own: share of the 0 dBm charging current still to settle | at most 2% | 0.027% | ff_hot, 0.9 V | whole core, sign-off run | met |
+| Own: charging current still to settle at -10 dBm | at most 40 nA | 2.17 nA | ff_hot | whole core, sign-off run | met |
+| Own: charging current still to settle at -15 dBm, tt | at most 10 nA | 0.28 nA | tt | whole core, sign-off run | met |
+| Own: charging current at -10 dBm above minus the no-RF current | at least -2 nA | +0.3 nA | ss_cold | whole core, sign-off run | met |
 | Own: charging current at -15 dBm above minus the no-RF current, tt | at least -2 nA | -0.8 nA | tt | whole core, sign-off run | met |
 | Own: core current with no RF, 1.0 V, ff_hot | at most 300 nA | 282.8 nA | ff_hot | whole core, sign-off run | met |
 | Own: power-good edges over one slow rise and fall | exactly 2 | 2 | every corner | monitor as drawn, sign-off run | met |
 | Own: power-good high after a 0.85 V battery is connected | at most 1 us | 0 us | every corner | whole core, sign-off run | met |
 | Own: highest pg below the falling threshold, store rising from 0 V | at most 0.1 V | 0.048 V | ss_cold | whole core, sign-off run | met |
-| Own: highest vout below the falling threshold, store rising from 0 V | at most 0.1 V | 0.002 V | ss_cold | whole core, sign-off run | met |
+| Own: highest vout below the falling threshold, store rising from 0 V | at most 0.1 V | 0.001 V | ss_cold | whole core, sign-off run | met |
 | Own: rising trip on a 50 V/s ramp from 0 V | 0.78 to 1.02 V | 0.998 V | ss_cold | whole core, sign-off run | met |
-| Own: rising trip on a 500 V/s ramp from 0 V | 0.78 to 1.02 V | 1.307 V | ss_cold | whole core, sign-off run | missed, open |
-| Own: rising edges on each ramp from 0 V, 50 and 500 V/s | exactly 1 | 2 | ss_cold, 500 V/s | whole core, sign-off run | missed, open |
+| Own: rising trip on a 500 V/s ramp from 0 V | 0.78 to 1.02 V | 1.298 V | ss_cold | whole core, sign-off run | missed, open |
+| Own: rising edges on each ramp from 0 V, 50 and 500 V/s | exactly 1 | 1 | every corner | whole core, sign-off run | met |
+| Own: rising edges after the battery's contact closes again after an outage of 3 ms and of 1 ms | exactly 1 | 1 | every corner | whole core, sign-off run | met |
 | Own: store below the falling threshold when pg falls, battery removed, 1 mA from 1 uF | at most 50 mV | 43.2 mV | ss_cold | whole core, sign-off run | met |
-| Own: trimmed rising threshold, 3 sigma over 30 samples | at most 30 mV | 25.7 mV | ff_hot | monitor as drawn, sign-off run | met |
-| Own: reference peak above its final value at battery connection | at most 1.5 mV | 46.6 mV | tt | whole core, sign-off run | missed, open |
+| Own: trimmed rising threshold, 3 sigma over 30 samples | at most 30 mV | 27.6 mV | ff_hot | monitor as drawn, sign-off run | met |
+| Own: reference peak above its final value at battery connection | at most 1.5 mV | 41.2 mV | tt | whole core, sign-off run | missed, open |
 | Own: reference leakage margin, leak for 10 mV over junction leakage at 70 C | at least 10 | 0.0069 | ss_cold | monitor as drawn, sign-off run | missed, open |
 | Own: load switch turn-on | at least 0.25 ms | 0.72 ms | ff_hot | load switch block, sign-off run | met |
 | Own: load switch drop at 1 mA | at most 50 mV | 45.2 mV | ss_cold | load switch block, sign-off run | met |
@@ -65,9 +66,9 @@ Every figure below comes from extracted netlists: the whole core as drawn, the m
 | Own: limiter loop phase margin, pull-down at its temperature | at least 45 deg | 90.0 deg | ss_cold | the same | met |
 | Own: limiter current at 1.0 V, pull-down at its temperature | at most 0.2 uA | 0.083 uA | ff_hot | the same | met |
 | Top: efficiency of the whole extracted harvester at 0 dBm, 1.0 V, tt | at least 26% | 28.04% | tt | whole core, top sign-off run | met |
-| Top: share of that run's charging current still to settle | at most 2% | 0.005% | tt | whole core, top sign-off run | met |
+| Top: share of that run's charging current still to settle | at most 2% | 0.003% | tt | whole core, top sign-off run | met |
 | Block: rectifier alone at the matched 0.87 V amplitude | at least 26% | 27.9% | ss_cold, 0.9 V | rectifier block, rectifier sign-off run | met |
-| Block: comparator hysteresis at vdiv | at least 8.3 mV | 11.5 mV | ss_cold | comparator block, comparator sign-off run | met |
+| Block: comparator hysteresis at vdiv | at least 8.3 mV | 11.6 mV | ss_cold | comparator block, comparator sign-off run | met |
 | Block: largest trim step, referred to vstore | at most 30 mV | 29.09 mV | ff_hot | reference block, reference sign-off run | met |
 | Block: trim range at 27 C, referred to vstore | at least 240 mV | 241.6 mV | ff_hot | reference block, reference sign-off run | met |
 | Block: divider ratio error against 6 | at most 1% | 0.37% | ss_cold, 0.9 V | divider block, divider sign-off run | met |
@@ -85,21 +86,21 @@ Every row is judged on extracted netlists, in one of four views:
 - Each block's own extraction: the limiter's loop (clamp_loop) and the load switch's rows (switch) in `signoff/meeva.toml`, each block's own row in `signoff/BLOCK.toml`, and the model bench's tables (the rectifier alone, the limiter and the monitor's blocks on a battery, the reference's trim), whose runs draw on DC currents and a single block, where the wiring between blocks adds no current.
 - The schematic limiter with its resistor's temperature coefficient beside the other blocks' extractions: the rows of `signoff/limiter_temperature.toml` (Limiter resistor over temperature, below).
 
-Moving the harvester's benches from the separately extracted blocks to the whole drawn core moved their figures little, as runs of the same benches on both views show (signoff sim, untrimmed, no mismatch): at ss_cold the rising trip on the 50 V/s ramp went from 0.99786 to 0.99800 V and on the 500 V/s ramp stayed at 1.3067 V; at tt the slow rising trip went from 0.9107 to 0.9111 V, the hysteresis from 87.1 to 87.8 mV, the reference's leakage margin from 0.09047 to 0.09045, and the efficiency at 0 dBm with a 1.0 V battery read 28.04% on both. On the monitor cell the same pg and refleak runs at tt read 0.9107 V, 87.35 mV and 0.09047 (sign-off run of 2a4596a). The mismatch rows move more, because each netlist draws its own values from the same seeds: the trimmed threshold at 3 sigma read 25.8 mV at ss_cold on the separate blocks, 31.67 mV on the whole core (with the trim then aimed at 0.90 V, Power-good monitor in `doc/failures.md`) and 18.7 mV on the monitor cell, where ff_hot is now the worst corner at 25.7 mV.
+Moving the harvester's benches from the separately extracted blocks to the whole drawn core moved their figures little, as runs of the same benches on both views show (signoff sim, untrimmed, no mismatch): at ss_cold the rising trip on the 50 V/s ramp went from 0.99786 to 0.99800 V and on the 500 V/s ramp stayed at 1.3067 V; at tt the slow rising trip went from 0.9107 to 0.9111 V, the hysteresis from 87.1 to 87.8 mV, the reference's leakage margin from 0.09047 to 0.09045, and the efficiency at 0 dBm with a 1.0 V battery read 28.04% on both. On the monitor cell the same pg and refleak runs at tt read 0.9107 V, 87.35 mV and 0.09047 (sign-off run of 2a4596a). The mismatch rows move more, because each netlist draws its own values from the same seeds: the trimmed threshold at 3 sigma read 25.8 mV at ss_cold on the separate blocks, 31.67 mV on the whole core (with the trim then aimed at 0.90 V, Power-good monitor in `doc/failures.md`) and 18.7 mV on the monitor cell, where ff_hot was the worst corner at 25.7 mV in the sign-off run of 2a4596a and is at 27.6 mV in that of eb8c6d0, whose netlist draws other samples again.
 
 ### Power-good on a falling store, on a battery contact and on fast ramps
 
-When the battery is removed while the tag draws 1 mA from its 1 uF, vstore and vout fall together at about 1 V/ms, and pg must fall before the tag browns out. The pgfall bench opens a bench switch in the battery's path once the monitor has settled, with the tag's 1 kohm and 1 uF on vout, and reads vstore where pg falls. The same deck finds the falling threshold on a 0.5 V/s ramp. A negative lag means that pg fell above that threshold. Figures from the sign-off run of 2a4596a, whole core as drawn, untrimmed, no mismatch:
+When the battery is removed while the tag draws 1 mA from its 1 uF, vstore and vout fall together at about 1 V/ms, and pg must fall before the tag browns out. The pgfall bench opens a bench switch in the battery's path once the monitor has settled, with the tag's 1 kohm and 1 uF on vout, and reads vstore where pg falls. The same deck finds the falling threshold on a 0.5 V/s ramp. A negative lag means that pg fell above that threshold. Figures from the sign-off run of eb8c6d0, whole core as drawn, untrimmed, no mismatch:
 
 | Corner | Battery (V) | vstore falls at (V/ms) | Falling threshold, 0.5 V/s (V) | vstore at pg fall (V) | Lag (mV), at most 50 |
 |---|---|---|---|---|---|
-| tt | 1.0 | 0.94 | 0.824 | 0.843 | -19.1 |
+| tt | 1.0 | 0.94 | 0.824 | 0.843 | -19.5 |
 | ss_cold | 0.9 | 0.84 | 0.819 | 0.776 | 43.2 |
-| ff_hot | 1.1 | 1.04 | 0.815 | 0.796 | 18.6 |
+| ff_hot | 1.1 | 1.05 | 0.815 | 0.796 | 18.9 |
 
 Before the fall boost, pg fell 60 us late at ff_hot, 525 us late at tt, and never at ss_cold, where it followed vstore down to 0.02 V (`doc/failures.md`, Power-good monitor). The boost draws current only while the store falls, but its device also conducts a little at rest, which raised the core's no-RF current at ff_hot from 208 to 282.8 nA.
 
-When the battery's contact opens under the tag's load and closes again, the store steps back within nanoseconds. The reconnect bench closes the contact of a 1.0 V battery (a bench switch of 10 ohm on and 1e12 ohm off) from rest, opens it for 3 ms and then for 1 ms with the tag's 1 kohm and 1 uF on vout, which leave the store at about 0.09 V and at 0.25 to 0.35 V, and counts pg's rising edges after each return. Figures from signoff sim of the reconnect bench at each corner, whole core as drawn, untrimmed, no mismatch:
+When the battery's contact opens under the tag's load and closes again, the store steps back within nanoseconds. The reconnect bench closes the contact of a 1.0 V battery (a bench switch of 10 ohm on and 1e12 ohm off) from rest, opens it for 3 ms and then for 1 ms with the tag's 1 kohm and 1 uF on vout, which leave the store at about 0.09 V and at 0.25 to 0.35 V, and counts pg's rising edges after each return. Figures from the sign-off run of eb8c6d0, whole core as drawn, untrimmed, no mismatch:
 
 | Corner | pg's first rise after closing from rest (ms) | pg's rise after a return, the earlier of the two (ms) | Rising edges after each return, exactly 1 |
 |---|---|---|---|
@@ -123,7 +124,7 @@ On a store that charges from 0 V, the rising trip depends on the ramp rate at ss
 
 ![Rising trip against ramp rate at ss_cold](doc/datasheet/pg_ramp_rate.png)
 
-*Rising trip against ramp rate, ss_cold, the whole core as drawn, extracted (`make pg-ramp-rate` on the code of the commit that brought in the reconnect bench).*
+*Rising trip against ramp rate, ss_cold, the whole core as drawn, extracted (`make pg-ramp-rate` on the code of eb8c6d0).*
 
 The trip leaves the 0.78 to 1.02 V window above about 60 V/s at ss_cold, and the 50 V/s row keeps 22 mV of margin. Every ramp gives one rising edge. At 500 V/s the slow reference lags the store and then overshoots to about 0.22 V. The start-up hold, which so fast a ramp arms, releases at about 1.20 V, and pg rises once, at 1.297 V, after vdiv has passed the overshoot (hand run of the pgrate deck with the inner nodes saved). That row stays open with ref_startup. At tt and ff_hot the trip at 500 V/s is 0.997 and 0.941 V (pgramp bench, signoff sim).
 
@@ -153,7 +154,7 @@ The model covers the storage voltage from the power-on level to the clamp: the r
 
 The model solves each operating point by regula falsi (with the Illinois halving of a stale end) from a bracket around an estimate read from a grid of solutions over available power and storage voltage, made at the first solve; the estimate depends on the inputs alone, so the same inputs give the same outputs whatever came before. The network's impedances are worked out in one pass and the table's slopes once, when it is read. `make model-speed` takes the CPU time of a fixed sweep in Icarus (0.37 dB steps from -20 to +10 dBm at five storage voltages from 0.912 to 1.076 V, 30500 input changes) against a run of no steps. One operating point took 10.5 ms (95 a second, 3050 steps on the tables of tt before the storage range) with the earlier solver, 40 bisections over network functions that recomputed every impedance each time; 0.41 to 0.44 ms with regula falsi from the whole span (commit 2a4596a, about ten evaluations of table and network a point); and now 0.17 to 0.20 ms (about 5500 a second, four evaluations a point, the tables of tt), with the grid taking about half a second at the first solve. Each evaluation costs about 30 us of Icarus. That is still above the 0.1 ms that a tag's own simulation at 1 us steps needs, an open item in `signoff/pending` (model_speed). A tag's own testbench, `model/meeva_tag_tb.sv`, runs in `make model` on the tables of tt (Model, in the datasheet).
 
-The planted fault for the model, `tests/faults/core_limiter_on_rf.patch`, ties the limiter to rf in the core's netlist. The rectifier-alone tables cannot see it, so the whole core falls about 20 points below the model (18.9 to 22.2 pp at the three corners in the sign-off run of 2a4596a) and model_agreement fails.
+The planted fault for the model, `tests/faults/core_limiter_on_rf.patch`, ties the limiter to rf in the core's netlist. The rectifier-alone tables cannot see it, so the whole core falls about 20 points below the model (18.9 to 22.2 pp at the three corners in the sign-off run of eb8c6d0) and model_agreement fails.
 
 ## Signals
 
@@ -220,7 +221,7 @@ The top cell `meeva` places the six blocks and wires them by hand, with no route
 
 `signoff/top.toml`, of kind analog, signs the whole core: DRC in both decks and LVS of the whole against `blocks/meeva.spice`, the top's schematic, which holds only the six blocks and the nets between them. Its one row runs the harvest bench on the whole core's extraction at 0 dBm, tt, with a 1.0 V battery: at least 26%. A planted fault guards the top's wiring: `tests/faults/top_limiter_off_trunk.patch` drops the via3 rows between the limiter's storage bus and the trunk that lies over it, a slip that leaves the limiter clamping nothing, and LVS finds the limiter's vstore apart from the core's.
 
-`make wiring-cap` (part of `make check`) extracts the whole core and each block with `signoff extract`, and `meeva/wiring.py` prints the wiring's capacitance on the nets between blocks: the net's capacitance in the whole core less that in each block that has it as a port. On the layout of this commit it prints 3.08 fF on vref, 5.75 fF on vdiv and 36.30 fF on pg (extracted).
+`make wiring-cap` (part of `make check`) extracts the whole core and each block with `signoff extract`, and `meeva/wiring.py` prints the wiring's capacitance on the nets between blocks: the net's capacitance in the whole core less that in each block that has it as a port. In the clean-clone run of eb8c6d0 it printed 3.09 fF on vref, 5.75 fF on vdiv and 36.30 fF on pg (extracted).
 
 Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and Netgen, capacitance extraction, and one row on that block alone (two for the reference):
 
@@ -237,7 +238,7 @@ Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with 
 
 Magic extracts the MOS devices with their drain and source areas, the MIMs with their met3 bottom plates, and the wiring. It extracts no junction diode, and it counts every well as a linear area capacitance of 120 aF/um2 (deep n-well to substrate, p-well over deep n-well, n-well). The simulation wrapper `blocks/harvester.spice`, which the benches instantiate around the core, therefore keeps the kit's well diodes at the drawn areas (`blocks/wells.spice`, one subcircuit a block, which `make layout` prints the areas for), reached by the core's inner nets as the schematic names them, and it cancels Magic's linear part over the same areas with a negative capacitor, so that each junction is counted once and with its bias. `tests/test_wells.py` checks every diode and cancelled area against the figures that the layout script prints. The small n-wells on vstore and the comparator's n-well on tail have no kit diode and keep Magic's linear capacitance alone. Because the cancellations meet Magic's capacitance only in the extracted view, a run with `--schematic` counts the wells wrongly and is not used for figures.
 
-At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 2.10 mA at ss_cold, 2.82 mA at tt and 4.35 mA at ff_hot in the sign-off run of 2a4596a on the whole core as drawn (2.08, 2.82 and 4.31 mA on the separately extracted blocks, sign-off runs of c432d27 and f60cc4d) (1.80 to 4.05 mA in the earlier runs of 2 us at a 20 ps step, whose windows began at 1 us). They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks are placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
+At +10 dBm the pump nodes swing below the substrate at their negative peaks, and the deep n-well junctions of devices 2 and 4 conduct forward, with peaks (iwell_fwd_max_ua of the clamp bench) of 2.09 mA at ss_cold, 2.78 mA at tt and 4.35 mA at ff_hot in the sign-off run of eb8c6d0 on the whole core as drawn (2.08, 2.82 and 4.31 mA on the separately extracted blocks, sign-off runs of c432d27 and f60cc4d) (1.80 to 4.05 mA in the earlier runs of 2 us at a 20 ps step, whose windows began at 1 us). They inject electrons into the substrate beside a reference that runs on picoamperes. The rectifier is therefore ringed by a p+ ring on vss, which returns the hole current, and by an n-well collector ring on vstore outside it, which collects the electrons that diffuse outward. The monitor's blocks are placed beyond the collector ring, with the limiter and the load switch between the rectifier and the reference. The substrate current is not simulated, because the kit's models have no substrate network.
 
 ![The core as drawn](doc/layout.png)
 
@@ -340,7 +341,7 @@ Run the tests, the model's testbench, the whole sign-off (each block's own confi
 make check
 ```
 
-On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit 2a4596a took 28.9 minutes (1734 s) of wall time and 173.2 CPU minutes (170.9 user and 2.3 system), drawing and extraction included, and ended in SIGNOFF OPEN with every failing item in `signoff/pending`. On a machine with 2 cores that is about 87 minutes of simulation, inside CI's 120 and under the budget of 180 CPU minutes, with little room: the next addition to CI has to pay for itself. A later clean-clone run, of commit 7e481c3 (the model's storage range, its faster solver and a tag's own testbench in `make model`, with the model bench's table runs at the same cost), took 24.8 minutes (1487 s) and 157.9 CPU minutes (155.6 user and 2.3 system) and ended in SIGNOFF OPEN with the same seven failing rows, all in `signoff/pending`, and the same model_agreement (0.484, 0.192 and 0.809 pp); the machine's speed varies by 15 to 20% between runs. The run before it, of 9a42e19, where every harvester bench ran the whole core, took 31.5 minutes and 194.6 CPU minutes, over the budget (`doc/failures.md`, CI time, says what brought it back). Earlier clean-clone runs of the separately extracted blocks took 127.5 to 165.0 CPU minutes (commits c432d27 to 36f3ce6) on the same machine, whose speed varies by 15 to 20% between runs. In the run of 2a4596a the blocks' seven configurations and the limiter's temperature rows ran side by side, the core's rows took 18 minutes (1090 s) and the model's fault 7 minutes (405 s). The slowest single ngspice deck was the harvest bench at ff_hot, 0 dBm, with a 0.9 V battery, 376 s under full load. The table gives each bench's ngspice runs and their summed run time in that run (from the first to the last file written in each run folder), one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
+On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit eb8c6d0 (the start-up hold without a latch and the reconnect bench, whose three runs took 2.8 minutes summed) took 25.0 minutes (1501 s) of wall time and 162.5 CPU minutes (160.2 user and 2.4 system) and ended in SIGNOFF OPEN with every failing item in `signoff/pending`; on 2 cores that is about 81 minutes, inside CI's 120 and under the budget of 180 CPU minutes. On commit 2a4596a the same command took 28.9 minutes (1734 s) of wall time and 173.2 CPU minutes (170.9 user and 2.3 system), drawing and extraction included, and ended in SIGNOFF OPEN with every failing item in `signoff/pending`. On a machine with 2 cores that is about 87 minutes of simulation, inside CI's 120 and under the budget of 180 CPU minutes, with little room: the next addition to CI has to pay for itself. A later clean-clone run, of commit 7e481c3 (the model's storage range, its faster solver and a tag's own testbench in `make model`, with the model bench's table runs at the same cost), took 24.8 minutes (1487 s) and 157.9 CPU minutes (155.6 user and 2.3 system) and ended in SIGNOFF OPEN with the same seven failing rows, all in `signoff/pending`, and the same model_agreement (0.484, 0.192 and 0.809 pp); the machine's speed varies by 15 to 20% between runs. The run before it, of 9a42e19, where every harvester bench ran the whole core, took 31.5 minutes and 194.6 CPU minutes, over the budget (`doc/failures.md`, CI time, says what brought it back). Earlier clean-clone runs of the separately extracted blocks took 127.5 to 165.0 CPU minutes (commits c432d27 to 36f3ce6) on the same machine, whose speed varies by 15 to 20% between runs. In the run of 2a4596a the blocks' seven configurations and the limiter's temperature rows ran side by side, the core's rows took 18 minutes (1090 s) and the model's fault 7 minutes (405 s). The slowest single ngspice deck was the harvest bench at ff_hot, 0 dBm, with a 0.9 V battery, 376 s under full load. The table gives each bench's ngspice runs and their summed run time in that run (from the first to the last file written in each run folder), one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
 
 | Bench | Configuration | Runs | Summed run time (min) |
 |---|---|---|---|

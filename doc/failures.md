@@ -112,7 +112,7 @@ A p-well to deep n-well diode on a pump node made the core's transient about 20 
 - A mirror of 4 x 2 um, which sped up the fall further, raised the untrimmed rising trip's sigma at ss_cold to 25.8 mV on the schematic and 31.6 mV extracted, where the 3 sigma low end read 0.7789 V against 0.78 V (pg bench, 30 samples). Two fingers of 2 x 2 um gave 32.8 mV and two of 4 x 2 um 27.0 mV on the schematic. One 8 x 2 um finger gives 21.9 mV on the schematic, and the row holds.
 - The fall boost costs the rising side and the idle current. Its device conducts at rest, so the comparator's bias is higher, and the core's current with no RF at ff_hot rose from 208 to 282.8 nA against 300 nA, which also takes the -10 dBm charging current at ff_hot from -0.131 to -0.205 uA. Its 20 um2 gate adds to the capacitance on vref, and the reference's settling at ss_cold rose from 8.66 to 9.51 ms, while its peak above the final value is 44.8 to 68.1 mV against 50.7 to 58.4 mV before. The 50 V/s rising trip at ss_cold moved from 1.018 to 0.998 V, and the hysteresis at 3 sigma at ss_cold from 60.6 to 59.7 mV (sign-off runs of c432d27 and f60cc4d, extracted).
 - The 500 V/s ramp bench read a rising trip of 1.029 V at ss_cold, which looked like a fix of the 1.372 V before. It was a pulse: pg rose at 1.029 V while vref was still rising from its start-up, fell 41 us later at 1.049 V once vref had overshot to 0.229 V (0.216 V settled) above vdiv, and rose for good at 1.306 V (pgrate bench at 500 V/s, hand run with the inner nodes saved, extracted). The comparator, biased from a vref that is still starting, decides late on an overdrive that has already reversed. The ramp benches now take the last rising edge as the trip and count the rising edges, and the own row pgramp_one_rise asks for one. Both it and pgramp_rise_500 stayed open with ref_startup, because the start-up hold released before the slow reference had settled at ss and 0 C. With the hold of the next entry, the 500 V/s ramp gives one edge at every corner.
-- The start-up hold was skipped whenever the store rose abruptly. With the battery's contact closed again through its 10 ohm after an outage under the tag's 1 mA, pg gave two rising edges at tt after a 1 ms outage, and the hold released 9 us after the return at ss_cold (reconnect bench, hand runs on the former hold, whole core extracted). At ss_cold it was skipped on the startup bench's 1 us edge from rest as well: ready stood at 0.90 V 1 us after the edge, and pg pulsed high from 0.62 to 0.65 ms, just after vref had risen past vdiv. The cause was the ready node's coupling to vstore: its p-well junction on a deep n-well at vstore, the zero-Vgs device's drain junction and overlap, and 46 fF of extracted wiring and well capacitance to vstore. A step lifted ready to about 0.4 of the step, against the inverter's threshold near 0.45 of it, and the keeper pfet, whose gate notready had not yet risen, latched ready high. A slow edge gave the inverter time to raise notready first. The zero-Vgs device carries about 0.03 pA per um at ss and 0 C, so no sizing of it reaches a hold of a few ms with the coupling well below the threshold. The hold is now a node, wait, that a 10 x 10 um MIM lifts with every fast rise of the store, and that an lvt device at Vgs = vref draws down through a detector. No latch holds the state, so a rise cannot set it, and the device that draws wait down also holds it near -0.15 V while the store collapses, so that the return lifts it again. From rest the hold releases after 0.14 ms at tt, 1.3 ms at ss_cold and 15 us at ff_hot, and after the returns of the reconnect bench after 7 to 9 us at tt and 0.8 to 1.1 ms at ss_cold. At tt and ff_hot the return lifts vref, which speeds the hold's device, so that hold is short there, and pg waits for the comparator, which reads below while vref is above vdiv. After the 1 ms outage at ff_hot the store stays at 0.35 V, where the reference keeps running, and the hold does not arm. The reconnect bench (signoff sim at each corner and at the two crossings) gives one rising edge after each return at every corner, and at ff and 0 C and ss and 70 C. On the ramps the hold releases at 0.43 V at tt at 500 V/s, at 0.52 V at ss_cold at 50 V/s, and at 1.20 V at ss_cold at 500 V/s, where pg now rises once, at 1.29 V (pgrate deck, hand runs with the hold's node saved, extracted). Trials on the way, each on the extracted core with the new devices added to its netlist: a MIM that bootstraps notready to vstore with the old ready node still left the hold skipped after the returns at ss_cold; ready charged from a pfet on the comparator's bias reached 0.42 V within 55 us after the 3 ms outage at ss_cold, because the fall boost had pulled that bias to -0.21 V; wait without a gate capacitor on ready let ready follow a return to 0.46 V at tt, and pg pulsed high for 60 ns; a 6 x 6 um wait MIM, with the 40 fF of drawn wiring on wait, lifted wait only to 0.46 V after the 1 ms outage at tt, and pg gave two edges there. A clamp device on wait changed no figure, because the sink already holds wait near -0.15 V, and was left out.
+- The start-up hold was skipped whenever the store rose abruptly. With the battery's contact closed again through its 10 ohm after an outage under the tag's 1 mA, pg gave two rising edges at tt after a 1 ms outage, and the hold released 9 us after the return at ss_cold (reconnect bench, hand runs on the former hold, whole core extracted). At ss_cold it was skipped on the startup bench's 1 us edge from rest as well: ready stood at 0.90 V 1 us after the edge, and pg pulsed high from 0.62 to 0.65 ms, just after vref had risen past vdiv. The cause was the ready node's coupling to vstore: its p-well junction on a deep n-well at vstore, the zero-Vgs device's drain junction and overlap, and 46 fF of extracted wiring and well capacitance to vstore. A step lifted ready to about 0.4 of the step, against the inverter's threshold near 0.45 of it, and the keeper pfet, whose gate notready had not yet risen, latched ready high. A slow edge gave the inverter time to raise notready first. The zero-Vgs device carries about 0.03 pA per um at ss and 0 C, so no sizing of it reaches a hold of a few ms with the coupling well below the threshold. The hold is now a node, wait, that a 10 x 10 um MIM lifts with every fast rise of the store, and that an lvt device at Vgs = vref draws down through a detector. No latch holds the state, so a rise cannot set it, and the device that draws wait down also holds it near -0.15 V while the store collapses, so that the return lifts it again. From rest the hold releases after 0.14 ms at tt, 1.3 ms at ss_cold and 15 us at ff_hot, and after the returns of the reconnect bench after 7 to 9 us at tt and 0.8 to 1.1 ms at ss_cold. At tt and ff_hot the return lifts vref, which speeds the hold's device, so that hold is short there, and pg waits for the comparator, which reads below while vref is above vdiv. After the 1 ms outage at ff_hot the store stays at 0.35 V, where the reference keeps running, and the hold does not arm. The reconnect bench gives one rising edge after each return at every corner (signoff sim, and the sign-off run of eb8c6d0), and at ff and 0 C and ss and 70 C (signoff sim). On the ramps the hold releases at 0.43 V at tt at 500 V/s, at 0.52 V at ss_cold at 50 V/s, and at 1.20 V at ss_cold at 500 V/s, where pg now rises once, at 1.29 V (pgrate deck, hand runs with the hold's node saved, extracted). Trials on the way, each on the extracted core with the new devices added to its netlist: a MIM that bootstraps notready to vstore with the old ready node still left the hold skipped after the returns at ss_cold; ready charged from a pfet on the comparator's bias reached 0.42 V within 55 us after the 3 ms outage at ss_cold, because the fall boost had pulled that bias to -0.21 V; wait without a gate capacitor on ready let ready follow a return to 0.46 V at tt, and pg pulsed high for 60 ns; a 6 x 6 um wait MIM, with the 40 fF of drawn wiring on wait, lifted wait only to 0.46 V after the 1 ms outage at tt, and pg gave two edges there. A clamp device on wait changed no figure, because the sink already holds wait near -0.15 V, and was left out.
 
 ## Load switch
 
