@@ -13,8 +13,8 @@ Power-good after the battery's contact opens and closes again
 * 1.0 V battery through its contact, a bench switch of 10 ohm
 * The contact closes from rest at 10 us, then opens twice under the tag's 1 mA: for 3 ms at
 * 17 ms and for 1 ms at 27 ms. A switch steps at once, as a contact does, far faster than a
-* source's edge. The store falls to about 0.09 V in the long outage and 0.1 to 0.2 V in the
-* short one, below the level where the reference holds its value.
+* source's edge. The store falls to about 0.09 V in the long outage and to 0.25 to 0.35 V in
+* the short one.
 .param vbattery=1.0
 vbat bat 0 {vbattery}
 vctl ctl 0 pwl 0 0 10u 0 10.01u 1 17m 1 17.00001m 0 20m 0 20.00001m 1 27m 1 27.00001m 0 28m 0 28.00001m 1

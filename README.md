@@ -341,7 +341,7 @@ Run the tests, the model's testbench, the whole sign-off (each block's own confi
 make check
 ```
 
-On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit eb8c6d0 (the start-up hold without a latch and the reconnect bench, whose three runs took 2.8 minutes summed) took 25.0 minutes (1501 s) of wall time and 162.5 CPU minutes (160.2 user and 2.4 system) and ended in SIGNOFF OPEN with every failing item in `signoff/pending`; on 2 cores that is about 81 minutes, inside CI's 120 and under the budget of 180 CPU minutes. On commit 2a4596a the same command took 28.9 minutes (1734 s) of wall time and 173.2 CPU minutes (170.9 user and 2.3 system), drawing and extraction included, and ended in SIGNOFF OPEN with every failing item in `signoff/pending`. On a machine with 2 cores that is about 87 minutes of simulation, inside CI's 120 and under the budget of 180 CPU minutes, with little room: the next addition to CI has to pay for itself. A later clean-clone run, of commit 7e481c3 (the model's storage range, its faster solver and a tag's own testbench in `make model`, with the model bench's table runs at the same cost), took 24.8 minutes (1487 s) and 157.9 CPU minutes (155.6 user and 2.3 system) and ended in SIGNOFF OPEN with the same seven failing rows, all in `signoff/pending`, and the same model_agreement (0.484, 0.192 and 0.809 pp); the machine's speed varies by 15 to 20% between runs. The run before it, of 9a42e19, where every harvester bench ran the whole core, took 31.5 minutes and 194.6 CPU minutes, over the budget (`doc/failures.md`, CI time, says what brought it back). Earlier clean-clone runs of the separately extracted blocks took 127.5 to 165.0 CPU minutes (commits c432d27 to 36f3ce6) on the same machine, whose speed varies by 15 to 20% between runs. In the run of 2a4596a the blocks' seven configurations and the limiter's temperature rows ran side by side, the core's rows took 18 minutes (1090 s) and the model's fault 7 minutes (405 s). The slowest single ngspice deck was the harvest bench at ff_hot, 0 dBm, with a 0.9 V battery, 376 s under full load. The table gives each bench's ngspice runs and their summed run time in that run (from the first to the last file written in each run folder), one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
+On a clean clone with 8 cores and an empty HOME, `time .ci/run` on commit eb8c6d0 (the start-up hold without a latch and the reconnect bench, whose three runs took 2.8 minutes summed) took 25.0 minutes (1501 s) of wall time and 162.5 CPU minutes (160.2 user and 2.4 system) and ended in SIGNOFF OPEN with every failing item in `signoff/pending`; on 2 cores that is about 81 minutes, inside CI's 120 and under the budget of 180 CPU minutes. A second clean-clone run, of 22606f4 (the documents of that run), took 22.1 minutes (1329 s) and 144.9 CPU minutes (142.6 user and 2.3 system) with the same verdicts; the machine's speed varies between runs. On commit 2a4596a the same command took 28.9 minutes (1734 s) of wall time and 173.2 CPU minutes (170.9 user and 2.3 system), drawing and extraction included, and ended in SIGNOFF OPEN with every failing item in `signoff/pending`. On a machine with 2 cores that is about 87 minutes of simulation, inside CI's 120 and under the budget of 180 CPU minutes, with little room: the next addition to CI has to pay for itself. A later clean-clone run, of commit 7e481c3 (the model's storage range, its faster solver and a tag's own testbench in `make model`, with the model bench's table runs at the same cost), took 24.8 minutes (1487 s) and 157.9 CPU minutes (155.6 user and 2.3 system) and ended in SIGNOFF OPEN with the same seven failing rows, all in `signoff/pending`, and the same model_agreement (0.484, 0.192 and 0.809 pp); the machine's speed varies by 15 to 20% between runs. The run before it, of 9a42e19, where every harvester bench ran the whole core, took 31.5 minutes and 194.6 CPU minutes, over the budget (`doc/failures.md`, CI time, says what brought it back). Earlier clean-clone runs of the separately extracted blocks took 127.5 to 165.0 CPU minutes (commits c432d27 to 36f3ce6) on the same machine, whose speed varies by 15 to 20% between runs. In the run of 2a4596a the blocks' seven configurations and the limiter's temperature rows ran side by side, the core's rows took 18 minutes (1090 s) and the model's fault 7 minutes (405 s). The slowest single ngspice deck was the harvest bench at ff_hot, 0 dBm, with a 0.9 V battery, 376 s under full load. The table gives each bench's ngspice runs and their summed run time in that run (from the first to the last file written in each run folder), one thread a run. The sum exceeds the CPU time, because the model bench runs two ngspice runs inside each of signoff's workers and the 8 cores were oversubscribed.
 
 | Bench | Configuration | Runs | Summed run time (min) |
 |---|---|---|---|
