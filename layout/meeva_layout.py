@@ -838,8 +838,9 @@ def draw_comparator(d):
     # must keep 1.34 um from a MIM (capm.11) and 1.2 um from its bottom plate.
     right = widest
     bottom = cursor - 2200 - um(10)
-    tab = comparator_mim(d, wiring, right - 1000 - um(4) - 2000 - um(10), bottom, 10, "wait", "_wait")
-    comparator_mim(d, wiring, right - 1000 - um(4), bottom, 4, "sense", "")
+    sense_x = right - 1000 - um(4)
+    tab = comparator_mim(d, wiring, sense_x - 2000 - um(10), bottom, 10, "wait", "_wait")
+    comparator_mim(d, wiring, sense_x, bottom, 4, "sense", "")
 
     # Place the fall boost and vdiv coupling MIMs below, bottom plates on vstore
     # Each top plate's landing sits 2.2 um over its capm and 3 um under the MIM above, so that
